@@ -1,0 +1,71 @@
+* prelna_det: RFOUT gain chain, peak detector and DET_OUT follower
+.subckt prelna_det RFOUT DET_OUT NB VDD VSS
+
+* load bias for stages 1 and 2
+* about 47 uA, so each W=8 load at 4x carries about 180 uA
+XMLR PL NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L=0.15, since at L=0.5 the 1.3 V Vsg leaves XMLR in triode at ss, -40 C
+XMLD PL PL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.8 pF keeps stage 2's swing off stage 1's load gate
+XCPL PL VDD sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+
+* stage 1, pfet load, shunt-fed gate bias
+* 100 fF against about 22 fF at G1 keeps 83% of RFOUT
+XC1 RFOUT G1 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+* 31 kohm sets the gate to the drain's DC without loading G1 at 2.44 GHz
+XRF1 D1 G1 VSS sky130_fd_pr__res_high_po_0p35 L=30
+* moderate inversion at 18 uA/um, gm about 2 mS
+XM1 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+* 4x the PL diode, about 180 uA
+XMP1 D1 PL VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* stage 2, as stage 1
+* 100 fF keeps 93% of D1 at G2. A larger one slows XRF2's loop, so D2
+* rings after amplitude steps.
+XC2 D1 G2 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+* 9 kohm rather than more, because this loop must restore D2's DC within
+* 2 ns of an amplitude step and stage 3 amplifies any error at D2
+XRF2 D2 G2 VSS sky130_fd_pr__res_high_po_0p35 L=8
+* as XM1
+XM2 D2 G2 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
+* as XMP1
+XMP2 D2 PL VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* stage 3, resistor load
+* DC-coupled from D2, so it mirrors XM2 at 0.8x plus DIBL, about 180 uA
+XM3 D3 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* 3.1 kohm puts D3 near VDD - 0.55 V, which leaves the hold node 0.35 V or more
+XRL3 VDD D3 VSS sky130_fd_pr__res_high_po_0p35 L=2.2
+
+* peak detector
+* weak inversion at 4 uA/um for the most rectification per volt of swing
+XMX VDD D3 HOLD VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* 400 fF with 33 uA: 80 mV/ns of droop, 0.4 ns final time constant
+XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+* about 33 uA discharge
+XMD HOLD NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* output follower
+* 10 uA reference
+XMPR PB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2.5 uA/um keeps XMPS saturated with DET_OUT 0.25 V below VDD
+XMPD PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 12x, about 100 uA into DET_OUT
+XMPS DET_OUT PB VDD VDD sky130_fd_pr__pfet_01v8 W=48 L=0.5 nf=6 ad=6.96 as=9.28 pd=49.7 ps=66.3
+* wide for gm/I near weak inversion, 1.4 mS and 0.7 ns into the 1 pF pad load
+* its own n-well sits on DET_OUT to remove the body effect
+XMF VSS HOLD DET_OUT DET_OUT sky130_fd_pr__pfet_01v8 W=80 L=0.15 nf=8 ad=11.6 as=14.5 pd=82.3 ps=103
+
+* wire loads
+CWRFOUT RFOUT VSS 5f
+CWG1 G1 VSS 5f
+CWD1 D1 VSS 5f
+CWG2 G2 VSS 5f
+CWD2 D2 VSS 5f
+CWD3 D3 VSS 5f
+CWHOLD HOLD VSS 10f
+CWPL PL VSS 10f
+CWPB PB VSS 5f
+CWNB NB VSS 10f
+CWDET DET_OUT VSS 20f
+.ends prelna_det
