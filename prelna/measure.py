@@ -131,6 +131,25 @@ def decay_time(time, y, t_kick, t_stop, fraction=0.1):
     return exit_time(t, excess) - t_kick, True
 
 
+def settle_to(time, y, target, tolerance, start):
+    """Time after start at which y last lies outside target +- tolerance.
+
+    A record still outside in its last tenth never settled: the result is then the
+    whole watch window and False."""
+    time, y = check_trace(time, y)
+    if tolerance <= 0:
+        raise MeasurementError(f"the settling band {tolerance:g} is not positive")
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError(f"the watch start {start:.6g} s is outside the record "
+                               f"({time[0]:.6g} to {time[-1]:.6g} s)")
+    inside = time >= start
+    t = time[inside]
+    excess = np.abs(y[inside] - target) - tolerance
+    if (excess[t >= time[-1] - 0.1 * (time[-1] - start)] > 0).any():
+        return time[-1] - start, False
+    return exit_time(t, excess) - start, True
+
+
 def worst_decay(entries):
     """The worst (label, time, decayed) entry; one that never decayed is worse than any that did."""
     entries = list(entries)

@@ -17,11 +17,15 @@ XRBD VDD PBS sky130_fd_pr__res_generic_po w=0.36 l=8
 XMBD PBD PBD PBS VDD sky130_fd_pr__pfet_01v8 W=4.25 L=0.15 nf=1 ad=1.23 as=1.23 pd=9.08 ps=9.08
 * 20 times the diode, with the same degeneration scaled, for 1.2 mA
 XRBL VDD PBL sky130_fd_pr__res_generic_po w=7.2 l=8
+* bypass so the mirror's own noise stays off the bleed
+XCPBD PBD VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMBL DCG PBD PBL VDD sky130_fd_pr__pfet_01v8 W=85 L=0.15 nf=4 ad=24.65 as=24.65 pd=172.32 ps=172.32
 
 * tuning current from the DAC
 * ITUNE diode at about VDD - 1 V sits inside the DAC's compliance
 XMPD ITUNE ITUNE VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bypass, so the diode's and the DAC's noise do not reach X through the mirrors
+XCITUNE ITUNE VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMPM NR ITUNE VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * replica at 0.4 of the width of M3, so M3 runs at 2.5 times the DAC current
 XMNR NR NR VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from prelna.measure import (band_max_db, decay_time, nf_db, p1db, s11, s21, sine_fit, value_at_db,
+from prelna.measure import (band_max_db, decay_time, nf_db, p1db, s11, s21, settle_to, sine_fit, value_at_db,
                             worst_decay)
 from prelna.table import MeasurementError, read_table
 
@@ -187,3 +187,39 @@ def test_nf_of_known_noise_factor():
 def test_nf_garbled_input_fails(onoise, gain, message):
     with pytest.raises(MeasurementError, match=message):
         nf_db(onoise, gain)
+
+
+def startup_record(tau=200e-9, ramp=1e-6, stop=4e-6, final=0.72, start=0.0):
+    time = np.linspace(0, stop, 4001)
+    after = np.clip(time - ramp, 0, None)
+    return time, final + (start - final) * np.exp(-after / tau)
+
+
+def test_settle_to_exponential():
+    # 0.72 V from 0 V with tau 200 ns enters a 20 mV band after tau ln(36)
+    time, load = startup_record()
+    settle, settled = settle_to(time, load, 0.72, 0.02, 1e-6)
+    assert settled
+    assert settle == pytest.approx(200e-9 * np.log(36), rel=0.01)
+
+
+@pytest.mark.parametrize("start", [0.0, 1.44])
+def test_settle_to_from_either_side(start):
+    time, load = startup_record(start=start)
+    settle, _ = settle_to(time, load, 0.72, 0.02, 1e-6)
+    assert settle == pytest.approx(200e-9 * np.log(36), rel=0.01)
+
+
+def test_settle_to_wrong_state_never_settles():
+    # latched at a rail: flat, but 0.5 V away from the operating point
+    time, load = startup_record(final=0.22)
+    settle, settled = settle_to(time, load, 0.72, 0.02, 1e-6)
+    assert not settled
+    assert settle == pytest.approx(3e-6)
+
+
+@pytest.mark.parametrize("tolerance, start, message", [(0.0, 1e-6, "band"), (0.02, 5e-6, "outside")])
+def test_settle_to_bad_input_fails(tolerance, start, message):
+    time, load = startup_record()
+    with pytest.raises(MeasurementError, match=message):
+        settle_to(time, load, 0.72, tolerance, start)

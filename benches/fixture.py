@@ -1,0 +1,141 @@
+"""Testbench surroundings of prelna and the ngspice runs of the command benches."""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from prelna.table import MeasurementError, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "prelna.spice"
+F0 = 2.44e9
+CODE_PINS = ["CODE4", "CODE3", "CODE2", "CODE1", "CODE0"]
+EDGE = 100e-12
+PIN_RESISTANCE = 1e3
+ROOM = 16.85  # 290 K, the noise figure's reference temperature
+
+
+class Corner:
+    """The run's corner, header and netlist as signoff hands them to a command."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise MeasurementError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        for path in (self.header, self.netlist, TOP):
+            if not path.is_file():
+                raise MeasurementError(f"missing {path}")
+
+
+def bits(code):
+    return [(code >> (4 - index)) & 1 for index in range(5)]
+
+
+def pin_pwl(levels, times, vdd):
+    """PWL text of a pin that takes levels[k] (0 or 1) from times[k] on, with 100 ps edges."""
+    points = [(0.0, levels[0] * vdd)]
+    for level, before, start in zip(levels[1:], levels, times[1:]):
+        if level != before:
+            points.append((start, before * vdd))
+            points.append((start + EDGE, level * vdd))
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def code_sources(schedule, vdd):
+    """Code pins driven through 1 kohm; schedule is a list of (start time, code)."""
+    times = [start for start, _ in schedule]
+    lines = []
+    for index, pin in enumerate(CODE_PINS):
+        levels = [bits(code)[index] for _, code in schedule]
+        lines.append(f"V{pin} {pin}_SRC 0 {pin_pwl(levels, times, vdd)}")
+        lines.append(f"R{pin} {pin}_SRC {pin} {PIN_RESISTANCE:g}")
+    return "\n".join(lines)
+
+
+def surroundings(vdd, rf_source, test_enable, test_tone, code_lines):
+    """Everything around the chip: supply, IREF, pads, ports, pins and the voltmeter."""
+    return f"""
+* supply and reference
+VSUPPLY VDD_SRC 0 {vdd}
+RSUPPLY VDD_SRC VDD 0.1
+IIREF VDD IREF 10u
+RIREF VDD IREF 10meg
+
+* RF input port, source resistor held at 290 K
+VRF RF_SRC 0 {rf_source}
+RRF RF_SRC RFIN 50 temp={ROOM}
+CPADIN RFIN 0 200f
+
+* RF output port through a bench DC block
+CPADOUT RFOUT 0 200f
+CBLOCK RFOUT OUT 100p
+RLOAD OUT 0 50
+
+* test pins
+VTESTEN TEST_EN_SRC 0 {test_enable}
+RTESTEN TEST_EN_SRC TEST_EN {PIN_RESISTANCE:g}
+VTESTIN TEST_SRC 0 {test_tone}
+RTESTIN TEST_SRC TEST_IN 50
+
+* voltmeter on DET_OUT
+CDET DET_OUT 0 1p
+RDET DET_OUT 0 1meg
+
+{code_lines}
+
+XDUT VDD 0 RFIN RFOUT IREF CODE4 CODE3 CODE2 CODE1 CODE0 TEST_EN TEST_IN DET_OUT prelna
+"""
+
+
+def deck(corner, title, body, control):
+    return f"""{title}
+.include {corner.header}
+.include {corner.netlist}
+.include {TOP}
+{body}
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def run(corner, name, text, outputs):
+    """Runs one deck in the bench folder; any error, or an output not written, fails."""
+    path = corner.folder / f"{name}.spice"
+    log = corner.folder / f"{name}.log"
+    path.write_text(text)
+    for output in outputs:
+        (corner.folder / output).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    bad = [line for line in result.stdout.splitlines()
+           if line.lower().startswith("error") or "failed" in line.lower() or "singular" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise MeasurementError(f"ngspice failed in {log}: " + ("; ".join(bad[:3]) or f"exit {result.returncode}"))
+    for output in outputs:
+        if not (corner.folder / output).is_file():
+            raise MeasurementError(f"{name} wrote no {output}; see {log}")
+    return result.stdout
+
+
+def measured(log, name):
+    """A .meas result from a log, which must be there exactly once."""
+    values = [line.split("=", 1)[1].split()[0] for line in log.splitlines()
+              if line.split("=", 1)[0].strip().lower() == name.lower() and "=" in line]
+    if len(values) != 1:
+        raise MeasurementError(f"measure {name} appears {len(values)} times in the log")
+    return float(values[0])
+
+
+def table(corner, output, names):
+    return read_table(corner.folder / output, names)
