@@ -33,6 +33,7 @@ XDUT VDD 0 RFIN RFOUT IREF CODE4 CODE3 CODE2 CODE1 CODE0 TEST_EN TEST_IN DET_OUT
 .control
 set num_threads=1
 tran 50p 40n
-meas tran power_mw avg par('-v(vdd)*i(vsupply)*1000') from=20n to=40n
+let supply_mw = -v(vdd)*i(vsupply)*1000
+meas tran power_mw avg supply_mw from=20n to=40n
 .endc
 .end

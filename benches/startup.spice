@@ -34,20 +34,26 @@ XDUT VDD 0 RFIN RFOUT IREF CODE4 CODE3 CODE2 CODE1 CODE0 TEST_EN TEST_IN DET_OUT
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach code 0 31
-  if $code = 31
-    alterparam code31=1
-  else
-    alterparam code31=0
-  end
-  reset
-  op
-  let load_op = v(xdut.load)
-  let idd_op = i(vsupply)
-  echo "load_op = $&load_op" > startup_op_$code.txt
-  echo "idd_op = $&idd_op" >> startup_op_$code.txt
-  tran 1n 4u 0 1n uic
-  wrdata startup_$code.txt v(xdut.load) i(vsupply)
-end
+* code 0
+alterparam code31=0
+reset
+op
+let load_op = v(xdut.load)
+let idd_op = i(vsupply)
+echo "load_op = $&load_op" > startup_op_0.txt
+echo "idd_op = $&idd_op" >> startup_op_0.txt
+tran 1n 4u 0 1n uic
+wrdata startup_0.txt v(xdut.load) i(vsupply)
+
+* code 31
+alterparam code31=1
+reset
+op
+let load_op = v(xdut.load)
+let idd_op = i(vsupply)
+echo "load_op = $&load_op" > startup_op_31.txt
+echo "idd_op = $&idd_op" >> startup_op_31.txt
+tran 1n 4u 0 1n uic
+wrdata startup_31.txt v(xdut.load) i(vsupply)
 .endc
 .end
