@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from prelna.table import MeasurementError, read_table
+from prelna.table import MeasurementError, read_table, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "prelna.spice"
@@ -102,6 +102,7 @@ def deck(corner, title, body, control):
 {body}
 .control
 set num_threads=1
+set numdgt=15
 {control}
 .endc
 .end
@@ -115,10 +116,11 @@ def run(corner, name, text, outputs):
     path.write_text(text)
     for output in outputs:
         (corner.folder / output).unlink(missing_ok=True)
+    # stderr apart, so that ngspice's notes can't split a printed value
     result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    bad = [line for line in result.stdout.splitlines()
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    log.write_text(result.stdout + "\n* stderr\n" + result.stderr)
+    bad = [line for line in (result.stdout + result.stderr).splitlines()
            if line.lower().startswith("error") or "failed" in line.lower() or "singular" in line.lower()]
     if result.returncode != 0 or bad:
         raise MeasurementError(f"ngspice failed in {log}: " + ("; ".join(bad[:3]) or f"exit {result.returncode}"))
@@ -128,14 +130,9 @@ def run(corner, name, text, outputs):
     return result.stdout
 
 
-def measured(log, name):
-    """A .meas result from a log, which must be there exactly once."""
-    values = [line.split("=", 1)[1].split()[0] for line in log.splitlines()
-              if line.split("=", 1)[0].strip().lower() == name.lower() and "=" in line]
-    if len(values) != 1:
-        raise MeasurementError(f"measure {name} appears {len(values)} times in the log")
-    return float(values[0])
-
-
 def table(corner, output, names):
     return read_table(corner.folder / output, names)
+
+
+def values(corner, output, names):
+    return read_values(corner.folder / output, names)

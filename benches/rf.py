@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from benches.fixture import CODE_PINS, F0, Corner, bits, deck, measured, run, surroundings, table
+from benches.fixture import CODE_PINS, F0, Corner, bits, deck, run, surroundings, table
 from benches.testmode import sweep
 from prelna import measure
 from prelna.table import MeasurementError

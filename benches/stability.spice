@@ -42,6 +42,7 @@ XDUT VDD 0 RFIN RFOUT IREF CODE4 CODE3 CODE2 CODE1 CODE0 TEST_EN TEST_IN DET_OUT
 set num_threads=1
 save v(xdut.load)
 tran 20p 960n 0 20p
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata stability.txt v(xdut.load)

@@ -5,31 +5,18 @@ import sys
 from pathlib import Path
 
 from prelna import measure
-from prelna.table import MeasurementError, read_table
+from prelna.table import MeasurementError, read_table, read_values
 
 RAMP = 1e-6
 LOAD_BAND = 0.02
 CURRENT_BAND = 0.05
 
 
-def operating_point(path):
-    values = {}
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition("=")
-        try:
-            values[name.strip()] = float(value)
-        except ValueError:
-            raise MeasurementError(f"{path}: unreadable line '{line}'")
-    if set(values) != {"load_op", "idd_op"}:
-        raise MeasurementError(f"{path}: expected load_op and idd_op, found {sorted(values)}")
-    return values
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     worst = None
     for code in (0, 31):
-        target = operating_point(folder / f"startup_op_{code}.txt")
+        target = read_values(folder / f"startup_op_{code}.txt", ["load_op", "idd_op"])
         data = read_table(folder / f"startup_{code}.txt", ["v(xdut.load)", "i(vsupply)"])
         load = measure.settle_to(data["time"], data["v(xdut.load)"], target["load_op"], LOAD_BAND, RAMP)
         current = measure.settle_to(data["time"], data["i(vsupply)"], target["idd_op"],

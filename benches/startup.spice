@@ -32,6 +32,7 @@ XDUT VDD 0 RFIN RFOUT IREF CODE4 CODE3 CODE2 CODE1 CODE0 TEST_EN TEST_IN DET_OUT
 
 .control
 set num_threads=1
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 * code 0

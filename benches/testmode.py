@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from benches.fixture import CODE_PINS, F0, code_sources, deck, measured, run, surroundings, table
+from benches.fixture import CODE_PINS, F0, bits, code_sources, deck, run, surroundings, table, values
 from prelna import trim
 from prelna.measure import mean_over
 from prelna.table import MeasurementError
@@ -62,9 +62,12 @@ def s21_by_code(corner):
                         "\n".join(f"V{pin} {pin} 0 dc 0" for pin in CODE_PINS))
     steps = []
     for code in range(32):
-        for pin, bit in zip(CODE_PINS, ((code >> (4 - index)) & 1 for index in range(5))):
+        for pin, bit in zip(CODE_PINS, bits(code)):
             steps.append(f"alter V{pin} dc={bit * corner.vdd}")
         steps.append(f"ac lin 3 {F0 - 1e6:.6g} {F0 + 1e6:.6g}")
         steps.append(f"meas ac s21_code{code} find vdb(out) at={F0:.6g}")
-    log = run(corner, "s21_codes", deck(corner, "prelna S21 by code", body, "\n".join(steps)), [])
-    return np.array([measured(log, f"s21_code{code}") + 20 * np.log10(2) for code in range(32)])
+        steps.append(f'echo "s21_code{code} = $&s21_code{code}" >> s21_codes.txt')
+    run(corner, "s21_codes", deck(corner, "prelna S21 by code", body, "\n".join(steps)), ["s21_codes.txt"])
+    names = [f"s21_code{code}" for code in range(32)]
+    found = values(corner, "s21_codes.txt", names)
+    return np.array([found[name] for name in names]) + 20 * np.log10(2)

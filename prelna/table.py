@@ -1,5 +1,7 @@
 """Tables written by ngspice wrdata, and checks on the traces read from them."""
 
+from pathlib import Path
+
 import numpy as np
 
 
@@ -74,6 +76,32 @@ def read_table(path, names):
         else:
             raise MeasurementError(f"{path} names {name} in {len(columns)} columns that are not a complex pair")
     return table
+
+
+def read_values(path, names):
+    """Reads 'name = number' lines, as ngspice's echo writes them; each name exactly once."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}")
+    values = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        name = name.strip()
+        if not equals or not name or not _is_number(text.strip()):
+            raise MeasurementError(f"{path}:{number}: not a 'name = number' line: {line!r}")
+        if name in values:
+            raise MeasurementError(f"{path}:{number}: {name} is given twice")
+        values[name] = float(text)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: missing {', '.join(missing)}")
+    if not all(np.isfinite(values[name]) for name in names):
+        raise MeasurementError(f"{path}: a value is not finite")
+    return {name: values[name] for name in names}
 
 
 def check_trace(scale, *traces):

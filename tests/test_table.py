@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from prelna.table import MeasurementError, check_trace, read_table
+from prelna.table import MeasurementError, check_trace, read_table, read_values
 
 CASES = Path(__file__).parent / "cases"
 
@@ -69,3 +69,28 @@ def test_missing_file_fails(tmp_path):
 def test_bad_trace_fails(scale, trace, message):
     with pytest.raises(MeasurementError, match=message):
         check_trace(scale, trace)
+
+
+def test_read_values(tmp_path):
+    path = tmp_path / "values.txt"
+    path.write_text("load_op = 0.722931\nidd_op = -0.0113271\n")
+    assert read_values(path, ["load_op", "idd_op"]) == {"load_op": 0.722931, "idd_op": -0.0113271}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("load_op = 0.72\n", "missing idd_op"),
+    ("load_op = 0.72\nidd_op = -2.42152Note: Starting\n", "not a 'name = number'"),
+    ("load_op = 0.72\nidd_op = \n", "not a 'name = number'"),
+    ("load_op = 0.72\nidd_op = -0.01\nload_op = 0.7\n", "twice"),
+    ("load_op = 0.72\nidd_op = nan\n", "not finite"),
+])
+def test_read_values_bad_input_fails(tmp_path, text, message):
+    path = tmp_path / "values.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        read_values(path, ["load_op", "idd_op"])
+
+
+def test_read_values_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        read_values(tmp_path / "none.txt", ["load_op"])
