@@ -14,14 +14,14 @@ F0 = 2.44e9
 CODE_PINS = ["CODE4", "CODE3", "CODE2", "CODE1", "CODE0"]
 EDGE = 100e-12
 PIN_RESISTANCE = 1e3
-ROOM = 16.85  # 290 K, the noise figure's reference temperature
+REFERENCE_KELVIN = 290.0
 
 
 class Corner:
     """The run's corner, header and netlist as signoff hands them to a command."""
 
     def __init__(self):
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
                    if not os.environ.get(name)]
         if missing:
             raise MeasurementError("not run by signoff: " + ", ".join(missing) + " unset")
@@ -29,6 +29,7 @@ class Corner:
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
         for path in (self.header, self.netlist, TOP):
             if not path.is_file():
                 raise MeasurementError(f"missing {path}")
@@ -59,8 +60,28 @@ def code_sources(schedule, vdd):
     return "\n".join(lines)
 
 
-def surroundings(vdd, rf_source, test_enable, test_tone, code_lines):
+def static_code(code, vdd):
+    """Code pins held at one code through 1 kohm."""
+    lines = []
+    for pin, bit in zip(CODE_PINS, bits(code)):
+        lines.append(f"V{pin} {pin}_SRC 0 dc {bit * vdd}")
+        lines.append(f"R{pin} {pin}_SRC {pin} {PIN_RESISTANCE:g}")
+    return "\n".join(lines)
+
+
+def rf_port(rf_source, temp):
+    """The 50 ohm RF source, its resistor held at 290 K whatever the circuit's temperature.
+
+    ngspice 45 takes a resistor's instance temp= as 317 K at every circuit
+    temperature, so the offset dtemp is used instead."""
+    offset = REFERENCE_KELVIN - 273.15 - temp
+    return f"""VRF RF_SRC 0 {rf_source}
+RRF RF_SRC RFIN 50 dtemp={offset:.4f}"""
+
+
+def surroundings(corner, rf_source, test_enable, test_tone, code_lines):
     """Everything around the chip: supply, IREF, pads, ports, pins and the voltmeter."""
+    vdd = corner.vdd
     return f"""
 * supply and reference
 VSUPPLY VDD_SRC 0 {vdd}
@@ -68,9 +89,8 @@ RSUPPLY VDD_SRC VDD 0.1
 IIREF VDD IREF 10u
 RIREF VDD IREF 10meg
 
-* RF input port, source resistor held at 290 K
-VRF RF_SRC 0 {rf_source}
-RRF RF_SRC RFIN 50 temp={ROOM}
+* RF input port
+{rf_port(rf_source, corner.temp)}
 CPADIN RFIN 0 200f
 
 * RF output port through a bench DC block

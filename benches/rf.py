@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from benches.fixture import CODE_PINS, F0, Corner, bits, deck, run, surroundings, table
+from benches.fixture import F0, Corner, deck, run, static_code, surroundings, table
 from benches.testmode import sweep
 from prelna import measure
 from prelna.table import MeasurementError
@@ -23,8 +23,7 @@ def emf(dbm):
 
 
 def normal_mode(corner, code, rf_source):
-    pins = "\n".join(f"V{pin} {pin} 0 dc {bit * corner.vdd}" for pin, bit in zip(CODE_PINS, bits(code)))
-    return surroundings(corner.vdd, rf_source, "dc 0", "dc 0", pins)
+    return surroundings(corner, rf_source, "dc 0", "dc 0", static_code(code, corner.vdd))
 
 
 def small_signal(corner, code):

@@ -40,6 +40,8 @@ XDUT VDD 0 RFIN RFOUT IREF CODE4 CODE3 CODE2 CODE1 CODE0 TEST_EN TEST_IN DET_OUT
 
 .control
 set num_threads=1
+* KLU: the default sparse solver stalls at some code changes of this deck
+option klu
 save v(xdut.load)
 tran 20p 960n 0 20p
 set numdgt=15

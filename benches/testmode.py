@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from benches.fixture import CODE_PINS, F0, bits, code_sources, deck, run, surroundings, table, values
+from benches.fixture import CODE_PINS, F0, bits, code_sources, deck, run, static_code, surroundings, table, values
 from prelna import trim
 from prelna.measure import mean_over
 from prelna.table import MeasurementError
@@ -17,7 +17,7 @@ PROBES = ["v(det_out)"] + [f"v({pin.lower()})" for pin in CODE_PINS]
 
 
 def transient(corner, name, schedule, stop, tone):
-    body = surroundings(corner.vdd, "dc 0", f"dc {corner.vdd}", tone, code_sources(schedule, corner.vdd))
+    body = surroundings(corner, "dc 0", f"dc {corner.vdd}", tone, code_sources(schedule, corner.vdd))
     control = f"""option reltol=1e-4
 option klu
 save {' '.join(PROBES)}
@@ -58,8 +58,7 @@ def jumps(corner, levels, peak, sweep_windows):
 
 def s21_by_code(corner):
     """Normal-mode S21 at 2.44 GHz at every code, from one AC run a code."""
-    body = surroundings(corner.vdd, "dc 0 ac 1", "dc 0", "dc 0",
-                        "\n".join(f"V{pin} {pin} 0 dc 0" for pin in CODE_PINS))
+    body = surroundings(corner, "dc 0 ac 1", "dc 0", "dc 0", static_code(0, corner.vdd))
     steps = []
     for code in range(32):
         for pin, bit in zip(CODE_PINS, bits(code)):

@@ -1,0 +1,32 @@
+prelna noise contributions at 2.44 GHz, code 13
+* leaves: prelna_bias prelna_cin prelna_core prelna_dac prelna_buf prelna_inj prelna_det prelna
+VSUPPLY VDD 0 {vdd}
+IIREF VDD IREF 10u
+RIREF VDD IREF 10meg
+VRF SRC 0 dc 0 ac 1
+RRF SRC RFIN 50 temp=16.85
+CPADIN RFIN 0 200f
+CPADOUT RFOUT 0 200f
+CBLOCK RFOUT OUT 100p
+RLOAD OUT 0 50 noisy=0
+RTESTEN TEST_EN 0 1k
+RTESTIN TEST_IN 0 50
+CDET DET_OUT 0 1p
+RDET DET_OUT 0 1meg
+* code 13 = 01101
+VHIGH HIGH 0 {vdd}
+RC4 0 CODE4 1k
+RC3 HIGH CODE3 1k
+RC2 HIGH CODE2 1k
+RC1 0 CODE1 1k
+RC0 HIGH CODE0 1k
+XDUT VDD 0 RFIN RFOUT IREF CODE4 CODE3 CODE2 CODE1 CODE0 TEST_EN TEST_IN DET_OUT prelna
+.control
+set num_threads=1
+ac lin 3 2.439e9 2.441e9
+meas ac gain_db find vdb(out) at=2.44e9
+noise v(out) VRF lin 3 2.439e9 2.441e9 1
+setplot noise2
+print all
+.endc
+.end
