@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +34,15 @@ class Corner:
         for path in (self.header, self.netlist, TOP):
             if not path.is_file():
                 raise MeasurementError(f"missing {path}")
+
+
+def run_bench(name, main):
+    """Runs a bench's main; a measurement that can't be made exits non-zero with its reason."""
+    try:
+        main()
+    except (MeasurementError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def bits(code):

@@ -1,13 +1,10 @@
 """rf bench: the trim, then S-parameters, noise figure, P1dB and gain at the chosen code."""
 
-import sys
-
 import numpy as np
 
-from benches.fixture import F0, Corner, deck, run, static_code, surroundings, table
+from benches.fixture import F0, Corner, deck, run, run_bench, static_code, surroundings, table
 from benches.testmode import sweep
 from prelna import measure
-from prelna.table import MeasurementError
 
 BAND = (2.40e9, 2.48e9)
 POWERS = np.arange(-40.0, -9.0, 2.0)
@@ -50,6 +47,18 @@ wrdata noise.txt onoise_spectrum"""
     return measure.band_max_db(freq, s11, *BAND), measure.value_at_db(freq, s21, F0), nf
 
 
+def output_transient(corner, name, title, body, stop):
+    # KLU: the default solver crawls through the overdriven steps at slow_hot
+    control = f"""option klu
+save v(out)
+tran {MAX_STEP:.4e} {stop:.4e} 0 {MAX_STEP:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt v(out)"""
+    run(corner, name, deck(corner, title, body, control), [f"{name}.txt"])
+    return table(corner, f"{name}.txt", ["v(out)"])
+
+
 def compression(corner, code):
     """Input P1dB from one transient that steps the input power every 8 ns."""
     starts = SETTLE + STEP * np.arange(len(POWERS))
@@ -61,13 +70,7 @@ def compression(corner, code):
     table_text = ", ".join(f"{t:.5e}, {a:.6g}" for t, a in envelope)
     body = normal_mode(corner, code, "dc 0").replace(
         "VRF RF_SRC 0 dc 0", f"BRF RF_SRC 0 v = pwl(time, {table_text}) * sin(2*pi*{F0:.6g}*time)")
-    control = f"""save v(out)
-tran {MAX_STEP:.4e} {stop:.4e} 0 {MAX_STEP:.4e}
-set wr_singlescale
-set wr_vecnames
-wrdata compression.txt v(out)"""
-    run(corner, "compression", deck(corner, "prelna stepped-power transient", body, control), ["compression.txt"])
-    data = table(corner, "compression.txt", ["v(out)"])
+    data = output_transient(corner, "compression", "prelna stepped-power transient", body, stop)
     amplitudes = [measure.sine_fit(data["time"], data["v(out)"], F0, start + STEP - FIT, start + STEP).amplitude
                   for start in starts]
     return measure.p1db(POWERS, amplitudes)
@@ -77,13 +80,7 @@ def gain_at_minus_40(corner, code):
     """Transducer gain of a -40 dBm tone, from a transient."""
     stop = 30e-9
     body = normal_mode(corner, code, f"sin(0 {emf(-40):.6g} {F0:.6g})")
-    control = f"""save v(out)
-tran {MAX_STEP:.4e} {stop:.4e} 0 {MAX_STEP:.4e}
-set wr_singlescale
-set wr_vecnames
-wrdata gain.txt v(out)"""
-    run(corner, "gain", deck(corner, "prelna -40 dBm transient", body, control), ["gain.txt"])
-    data = table(corner, "gain.txt", ["v(out)"])
+    data = output_transient(corner, "gain", "prelna -40 dBm transient", body, stop)
     amplitude = measure.sine_fit(data["time"], data["v(out)"], F0, stop - 10e-9, stop).amplitude
     return 20 * np.log10(2 * amplitude / emf(-40))
 
@@ -106,8 +103,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"rf: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("rf", main)

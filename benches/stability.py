@@ -1,11 +1,11 @@
 """Post-processing of the stability deck: the worst decay over the 32 kicks."""
 
 import os
-import sys
 from pathlib import Path
 
+from benches.fixture import run_bench
 from prelna import measure
-from prelna.table import MeasurementError, read_table
+from prelna.table import read_table
 
 HOLD = 30e-9
 KICK = 3e-9
@@ -20,7 +20,7 @@ def main():
         decay, decayed = measure.decay_time(time, load, start, (code + 1) * HOLD)
         entries.append((code, decay, decayed))
         print(f"decay_code{code}_ns = {decay * 1e9:.3f}")
-    code, decay, decayed = measure.worst_decay(entries)
+    code, decay, decayed = measure.worst_time(entries)
     if not decayed:
         print(f"code {code} never decayed; decay_ns is its watch window")
     print(f"worst_code = {code}")
@@ -28,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError) as error:
-        print(f"stability: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("stability", main)

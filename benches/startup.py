@@ -1,11 +1,11 @@
 """Post-processing of the startup deck: settling to the full-supply operating point."""
 
 import os
-import sys
 from pathlib import Path
 
+from benches.fixture import run_bench
 from prelna import measure
-from prelna.table import MeasurementError, read_table, read_values
+from prelna.table import read_table, read_values
 
 RAMP = 1e-6
 LOAD_BAND = 0.02
@@ -14,7 +14,7 @@ CURRENT_BAND = 0.05
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    worst = None
+    entries = []
     for code in (0, 31):
         target = read_values(folder / f"startup_op_{code}.txt", ["load_op", "idd_op"])
         data = read_table(folder / f"startup_{code}.txt", ["v(xdut.load)", "i(vsupply)"])
@@ -25,14 +25,10 @@ def main():
             print(f"{what}_code{code}_ns = {settle * 1e9:.1f}")
             if not settled:
                 print(f"the {what} never reached the operating point at code {code}; its time is the watch window")
-        candidate = max(load, current, key=lambda result: (not result[1], result[0]))
-        worst = candidate if worst is None else max(worst, candidate, key=lambda result: (not result[1], result[0]))
-    print(f"settle_ns = {worst[0] * 1e9:.1f}")
+        entries += [(f"load at code {code}", *load), (f"current at code {code}", *current)]
+    _, settle, _ = measure.worst_time(entries)
+    print(f"settle_ns = {settle * 1e9:.1f}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("startup", main)

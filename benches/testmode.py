@@ -41,13 +41,18 @@ def sweep(corner):
 
 
 def jumps(corner, levels, peak, sweep_windows):
-    """Holds the trimmed code with the tone off, then on, then jumps to 0 and 31 and back.
+    """Holds the trimmed code with the tone off, then on, then jumps to 0 and to 31 and back.
+
+    A trim that lands on 0 or 31 jumps only to the other end.
 
     Returns the worst settling and the detector swing between tone off and the peak."""
     start = 2 * TONE_OFF
-    schedule = [(0.0, peak), (start, 0), (start + HOLD, peak), (start + 2 * HOLD, 31), (start + 3 * HOLD, peak)]
+    schedule = [(0.0, peak)]
+    for far in (code for code in (0, 31) if code != peak):
+        schedule += [(start, far), (start + HOLD, peak)]
+        start += 2 * HOLD
     tone = f"sin(0 {TONE} {F0:.6g} {TONE_OFF:.4e})"
-    time, det, windows = transient(corner, "jumps", schedule, start + 4 * HOLD, tone)
+    time, det, windows = transient(corner, "jumps", schedule, start, tone)
     if [code for code, _, _ in windows] != [code for _, code in schedule]:
         raise MeasurementError(f"jump record holds codes {[code for code, _, _ in windows]}")
     quiet = mean_over(time, det, TONE_OFF / 2, TONE_OFF)

@@ -1,12 +1,9 @@
 """trim bench: the test-mode sweep, the trim, detector settling and S21 at every code."""
 
-import sys
-
 import numpy as np
 
-from benches.fixture import Corner
+from benches.fixture import Corner, run_bench
 from benches.testmode import jumps, s21_by_code, sweep
-from prelna.table import MeasurementError
 
 
 def main():
@@ -31,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("trim", main)

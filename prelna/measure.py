@@ -150,11 +150,11 @@ def settle_to(time, y, target, tolerance, start):
     return exit_time(t, excess) - start, True
 
 
-def worst_decay(entries):
-    """The worst (label, time, decayed) entry; one that never decayed is worse than any that did."""
+def worst_time(entries):
+    """The worst (label, time, done) entry; one that never decayed or settled is worse than any that did."""
     entries = list(entries)
     if not entries:
-        raise MeasurementError("no decay records to compare")
+        raise MeasurementError("no records to compare")
     return max(entries, key=lambda entry: (not entry[2], entry[1]))
 
 

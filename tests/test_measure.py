@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from prelna.measure import (band_max_db, decay_time, nf_db, p1db, s11, s21, settle_to, sine_fit, value_at_db,
-                            worst_decay)
+                            worst_time)
 from prelna.table import MeasurementError, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -110,13 +110,13 @@ def test_decay_time_without_response_fails():
     ([("25 ohm code 3", 19e-9, True), ("100 ohm code 31", 2e-9, False)], "100 ohm code 31"),
     ([("100 ohm code 31", 2e-9, False), ("25 ohm code 3", 19e-9, True)], "100 ohm code 31"),
 ])
-def test_worst_decay(entries, label):
-    assert worst_decay(entries)[0] == label
+def test_worst_time(entries, label):
+    assert worst_time(entries)[0] == label
 
 
-def test_worst_decay_of_nothing_fails():
+def test_worst_time_of_nothing_fails():
     with pytest.raises(MeasurementError):
-        worst_decay([])
+        worst_time([])
 
 
 def test_s_parameters_from_port_voltages():

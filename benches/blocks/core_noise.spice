@@ -4,7 +4,8 @@ VSUPPLY VDD 0 {vdd}
 IIREF VDD IREF 10u
 RIREF VDD IREF 10meg
 VRF SRC 0 dc 0 ac 1
-RRF SRC RFIN 50 temp=16.85
+* held at 290 K by dtemp, because ngspice 45 reads a resistor's temp= as 317 K
+RRF SRC RFIN 50 dtemp={16.85-circuit_temp}
 CPADIN RFIN 0 200f
 CPADOUT RFOUT 0 200f
 CBLOCK RFOUT OUT 100p
