@@ -260,6 +260,14 @@ Noise source at the wrong temperature.
   source resistor now takes ``dtemp`` from the corner's temperature, and
   ``tests/test_noise_source.py`` checks 290 K at -40, 27 and 85 C.
 
+Start-up stalled at fast_cold.
+  During the supply ramp at fast_cold the follower's source runs a few
+  millivolts above the rising VDD and forward-biases its p-well to deep
+  n-well junction. With the kit's parasitic pw2dn model ngspice stalled 460 ns
+  into the ramp and never finished. The junction is now stood in by the kit's
+  pw2nd diode sized to the same 88 fF; start-up then settles in 212 ns at
+  fast_cold (``signoff sim signoff/prelna.toml startup --corner fast_cold``).
+
 DAC into a weak load.
   A PMOS diode of W=20, L=0.5 needs about 1.5 V of gate drive at 400 uA,
   which pulled ITUNE below the DAC's working floor. The core's ITUNE diode is
