@@ -16,20 +16,20 @@ The first cut is closed at the typical corner only. Every figure below comes fro
 
 | Row | Limit | At tt | Source | Status |
 |---|---|---|---|---|
-| S11, 2.40 to 2.48 GHz | at most -10 dB | -10.3 dB | schematic, rf bench | met at tt, -8.0 dB at slow_cold; listed |
-| S21 at 2.44 GHz | at least 10 dB (stretch 14) | 13.6 dB | schematic, rf bench | met at tt, 9.2 dB at slow_cold; listed |
+| S11, 2.40 to 2.48 GHz | at most -10 dB | -10.3 dB | schematic, rf bench | met at tt, -8.0 dB at slow_cold, -7.3 dB at slow_hot; listed |
+| S21 at 2.44 GHz | at least 10 dB (stretch 14) | 13.5 dB | schematic, rf bench | met at tt, 9.2 dB at slow_cold, 4.4 dB at slow_hot; listed |
 | Noise figure at 2.44 GHz | at most 7 dB (stretch 5.5) | 9.6 dB | schematic, rf bench | missed; listed |
-| Input P1dB at 2.44 GHz | at least -30 dBm | -27.8 dBm | schematic, rf bench | met at every corner |
-| Trimmed code | 1 to 30 | 13 | schematic, trim bench | 31 at slow_hot and 0 at fast_cold; listed |
-| Code error | at most 1 | 1 | schematic, trim bench | 2 at slow_cold; listed |
+| Input P1dB at 2.44 GHz | at least -30 dBm | -29.0 dBm | schematic, rf bench | met at every corner |
+| Trimmed code | 1 to 30 | 13 | schematic, trim bench | 26 at slow_cold, 31 at slow_hot, 0 at fast_cold; listed |
+| Code error | at most 1 | 1 | schematic, trim bench | met at every corner |
 | Detector settling | at most 15 ns | never within its band in 100 ns | schematic, trim bench | missed; listed |
 | Kicked decay, 25/50/100 ohm | at most 20 ns | 3.5 ns (worst source) | schematic, stability bench | met at every corner (worst 8.9 ns, slow_hot) |
 | Power at code 31 | at most 25 mW | 19.4 mW | schematic, power bench | met |
-| Trimmed code, mismatch | 1 to 30 | 13 | schematic, trim bench, 10 samples | |
-| Code error, mismatch | at most 1 | 2 in one sample | schematic, trim bench, 10 samples | missed; listed |
+| Trimmed code, mismatch | 1 to 30 | | schematic, trim bench, 10 samples | |
+| Code error, mismatch | at most 1 | | schematic, trim bench, 10 samples | listed |
 | Kicked decay, mismatch | at most 20 ns | | schematic, stability bench, 10 samples | |
-| Whole amplifier, -40 dBm tone, tt | at least 10 dB | 13.2 dB | schematic, rf bench transient | met |
-| Whole amplifier, every corner | at least 10 dB | 13.2 dB | schematic, rf bench transient | 9.3 dB at slow_cold; listed |
+| Whole amplifier, -40 dBm tone, tt | at least 10 dB | 13.5 dB | schematic, rf bench transient | met |
+| Whole amplifier, every corner | at least 10 dB | 13.5 dB | schematic, rf bench transient | 9.1 dB at slow_cold, 4.4 dB at slow_hot; listed |
 | Start-up after a 1 us ramp | at most 2000 ns | 460 ns | schematic, startup bench | met at every corner |
 | Model S21 against transistors | within 1.0 dB | | model | not built; listed |
 
