@@ -10,7 +10,7 @@ from prelna.table import MeasurementError
 STEP = 20e-9
 HOLD = 100e-9
 TONE_OFF = 40e-9
-TONE = 0.2  # V peak behind 50 ohm at TEST_IN, about 20 dB under compression at the peak
+TONE = 0.2  # V peak behind 50 ohm at TEST_IN
 SMOOTH = 4 / F0
 MAX_STEP = 1 / (F0 * 32)
 PROBES = ["v(det_out)"] + [f"v({pin.lower()})" for pin in CODE_PINS]

@@ -75,8 +75,10 @@ First review
    * - DR8
      - The test tone's own compression shifts the detector's optimum upwards.
      - blocks code_error
-     - The tone at TEST_IN is 0.2 V peak behind 50 ohm, which puts the tank far
-       below compression because the injection capacitor is only 18.6 fF.
+     - The tone at TEST_IN is 0.2 V peak behind 50 ohm. Through the 18.6 fF
+       injection capacitor it drives IN like a matched source of about
+       -41 dBm (a hand calculation), about 12 dB under the input P1dB at tt,
+       not the 20 dB that the fix asks for. Open.
      - code_error rows. The run with the tone 6 dB lower is not run yet.
    * - DR9
      - An open RFOUT moves the resonance by 2 to 6 codes.
