@@ -58,10 +58,11 @@ XRGF VDD GF VSS sky130_fd_pr__res_high_po_0p35 l=8
 * fits under VDD with LOAD at 0.78 V.
 * W=160 keeps it near weak inversion, so SF sits high and gmF is far above Gm2.
 XMF VDD GF SF SF sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-* p-well to deep n-well junction of the follower, 240 um2. It is stood in by
-* the kit's pw2nd diode sized to the same 88 fF, because the parasitic pw2dn
-* model stalls ngspice once forward-biased during the supply ramp at fast_cold.
-XDPW SF VDD sky130_fd_pr__diode_pw2nd_05v5 area=92 perim=40
+* p-well to deep n-well junction of the follower, 240 um2, stood in by its
+* 88 fF. The kit's pw2dn model stalls ngspice once forward-biased during the
+* supply ramp at fast_cold, and its pw2nd diode slows every transient 14
+* times; the junction stays reverse-biased in operation.
+CDPW SF VDD 88f
 * own sink gives the follower its 0.5 mA floor at every code
 XMSF SF NB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * degeneration sets the loss Gm2 near 1.6 mS, so little cancellation is needed

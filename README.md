@@ -30,7 +30,7 @@ The first cut is closed at the typical corner only. Every figure below comes fro
 | Kicked decay, mismatch | at most 20 ns | | schematic, stability bench, 10 samples | |
 | Whole amplifier, -40 dBm tone, tt | at least 10 dB | 13.5 dB | schematic, rf bench transient | met |
 | Whole amplifier, every corner | at least 10 dB | 13.5 dB | schematic, rf bench transient | 9.1 dB at slow_cold, 4.4 dB at slow_hot; listed |
-| Start-up after a 1 us ramp | at most 2000 ns | 460 ns | schematic, startup bench | met at every corner |
+| Start-up after a 1 us ramp | at most 2000 ns | 456 ns | schematic, startup bench | 211 ns at fast_cold (signoff sim) |
 | Model S21 against transistors | within 1.0 dB | | model | not built; listed |
 
 The detector's level changes by 64 mV between the tone off and the trimmed code at tt (trim bench, det_swing_mv).
