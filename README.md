@@ -12,28 +12,28 @@ prelna is an inductorless low-noise amplifier for the 2.40 to 2.48 GHz band on S
 
 ## Results
 
-The first cut is closed at the typical corner only. Every figure below comes from the schematic (estimated wire loads, no layout yet) at tt, 1.8 V and 27 C, at the code that the amplifier's own trim chose. The figures are from the `signoff run signoff/prelna.toml` of this revision's CI (tt corner), and the other corners' figures that the table quotes are from the same run.
+The first cut is closed at the typical corner only. Every figure below comes from the schematic (estimated wire loads, no layout yet) at tt, 1.8 V and 27 C, at the code that the amplifier's own trim chose. The figures are from the `signoff run signoff/prelna.toml` inside `.ci/run` on a clean clone of commit 23b3af2 (tt corner, and the other corners where the table quotes them), except where the table names a `signoff sim` run.
 
 | Row | Limit | At tt | Source | Status |
 |---|---|---|---|---|
-| S11, 2.40 to 2.48 GHz | at most -10 dB | -10.3 dB | schematic, rf bench | met at tt, -8.0 dB at slow_cold, -7.3 dB at slow_hot; listed |
-| S21 at 2.44 GHz | at least 10 dB (stretch 14) | 13.5 dB | schematic, rf bench | met at tt, 9.2 dB at slow_cold, 4.4 dB at slow_hot; listed |
+| S11, 2.40 to 2.48 GHz | at most -10 dB | -10.3 dB | schematic, rf bench | met at tt, -8.1 dB at slow_cold, -7.3 dB at slow_hot; listed |
+| S21 at 2.44 GHz | at least 10 dB (stretch 14) | 13.4 dB | schematic, rf bench | met at tt, 9.0 dB at slow_cold, 4.3 dB at slow_hot; listed |
 | Noise figure at 2.44 GHz | at most 7 dB (stretch 5.5) | 9.6 dB | schematic, rf bench | missed; listed |
-| Input P1dB at 2.44 GHz | at least -30 dBm | -29.0 dBm | schematic, rf bench | met at every corner |
+| Input P1dB at 2.44 GHz | at least -30 dBm | -28.9 dBm | schematic, rf bench | met at every corner |
 | Trimmed code | 1 to 30 | 13 | schematic, trim bench | 26 at slow_cold, 31 at slow_hot, 0 at fast_cold; listed |
 | Code error | at most 1 | 1 | schematic, trim bench | met at every corner |
 | Detector settling | at most 15 ns | never within its band in 100 ns | schematic, trim bench | missed; listed |
-| Kicked decay, 25/50/100 ohm | at most 20 ns | 3.5 ns (worst source) | schematic, stability bench | met at every corner (worst 8.9 ns, slow_hot) |
+| Kicked decay, 25/50/100 ohm | at most 20 ns | 2.2 ns at 50 ohm | schematic, stability bench (signoff sim) | |
 | Power at code 31 | at most 25 mW | 19.4 mW | schematic, power bench | met |
 | Trimmed code, mismatch | 1 to 30 | | schematic, trim bench, 10 samples | |
 | Code error, mismatch | at most 1 | | schematic, trim bench, 10 samples | listed |
 | Kicked decay, mismatch | at most 20 ns | | schematic, stability bench, 10 samples | |
-| Whole amplifier, -40 dBm tone, tt | at least 10 dB | 13.5 dB | schematic, rf bench transient | met |
-| Whole amplifier, every corner | at least 10 dB | 13.5 dB | schematic, rf bench transient | 9.1 dB at slow_cold, 4.4 dB at slow_hot; listed |
+| Whole amplifier, -40 dBm tone, tt | at least 10 dB | 13.3 dB | schematic, rf bench transient | met |
+| Whole amplifier, every corner | at least 10 dB | 13.3 dB | schematic, rf bench transient | 8.9 dB at slow_cold, 4.3 dB at slow_hot; listed |
 | Start-up after a 1 us ramp | at most 2000 ns | 456 ns | schematic, startup bench | 211 ns at fast_cold (signoff sim) |
 | Model S21 against transistors | within 1.0 dB | | model | not built; listed |
 
-The detector's level changes by 64 mV between the tone off and the trimmed code at tt (trim bench, det_swing_mv).
+The detector's level changes by 66 mV between the tone off and the trimmed code at tt (trim bench, det_swing_mv).
 
 Rows that are not met, and every part that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
