@@ -3,7 +3,8 @@ Design notes
 
 These notes explain the first cut of prelna as it stands at the typical
 corner. Every figure here comes from the schematic (estimated wire loads, no
-layout) at tt, 1.8 V and 27 C. Each table names the testbench that made it;
+layout), at tt, 1.8 V and 27 C unless its table names other corners. Each
+table names the testbench that made it;
 the block testbenches in ``benches/blocks/`` are run with
 ``benches/blocks/run DECK tt 27 1.8`` and are not part of CI.
 
@@ -158,13 +159,48 @@ Codes 1 and 30 span 2.556/1.974 = 1.29 in centre frequency. That is below the
 only from 6.9 to 13.1 mS while its current rises 2.5 times, because it runs
 near strong inversion. This is listed with the trimmed-code rows.
 
-The pair's cancellation ratio m is estimated from the operating point:
-Gm2 = 1/(R_DEG + 1/gm_F) = 1.6 mS, and the pair's negative conductance is about
-1.0 mS, so m = 1.6/(1.6 - 1.0) = 2.7 if the follower were the only loss. The
-measured Rp of about 1 kohm (1.0 mS) shows that other losses (XM3's gate
-network, the cascode's output and the series loss at X) add about 0.4 mS, so
-the effective m is nearer 1.6. A direct measurement, with the pair's tail
-switched off in a copy of the core, is not done yet.
+The pair's cancellation ratio m, the tank's loss over its net conductance, is
+measured by ``benches/blocks/core_pair.spice`` at code 13 (schematic, run with
+``benches/blocks/run`` at each corner): the real part of the load node's
+admittance at the tank's own f0, once as built (G_net) and once with the pair's
+sensing gate G1 shorted to ground for AC by 1 nF, which leaves its DC point and
+M1B's output resistance in place (G_loss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 (GHz)
+     - G_loss (mS)
+     - G_net (mS)
+     - m
+   * - tt, 27 C, 1.8 V
+     - 2.29
+     - 1.86
+     - 1.00
+     - 1.85
+   * - ss, -40 C, 1.62 V
+     - 2.16
+     - 2.11
+     - 1.13
+     - 1.86
+   * - ss, 85 C, 1.62 V
+     - 1.80
+     - 2.61
+     - 1.78
+     - 1.47
+   * - ff, -40 C, 1.98 V
+     - 2.85
+     - 2.22
+     - 1.10
+     - 2.03
+
+m stays between 1.5 and 2.0, below the loaded Q of about 2.7 at which the
+noise floor of the inductor and pair is lowest, and it falls at slow_hot,
+where the loss grows faster than the pair's conductance (DR4). The operating
+point alone had suggested 2.7 with the follower as the only loss; the other
+losses (XM3's gate network, the cascode's output, the series loss at X) make
+up the difference.
 
 Noise
 -----

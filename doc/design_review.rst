@@ -50,10 +50,12 @@ First review
        DAC tunes only the transconductor M3 (LOAD to X). m therefore does not
        move with the code.
      - s21 and p1db rows, stability rows. tt now.
+       ``benches/blocks/core_pair.spice`` measures m at code 13 at the four
+       corners: 1.47 to 2.03 (design notes).
    * - DR5
      - Shunt capacitance on IN took S11 to -9.7 dB at slow_hot.
      - blocks S11 at slow_hot
-     - IN carries the CG (W=48), the sink, the injection MIM (18.6 fF) and
+     - IN carries the CG (W=96), the sink, the injection MIM (18.6 fF) and
        wiring. The coupling capacitor is 11 pF with its bottom plate on RFIN.
      - s11 row. tt now.
    * - DR6
@@ -108,7 +110,10 @@ Second review
      - The 50 ohm source took the corner's temperature in ``.noise``, so the
        noise figure read 0.7 dB low at slow_hot.
      - hides an NF miss
-     - The source resistor is held at 290 K (``temp=16.85``) in every bench,
+     - The source resistor is held at 290 K in every bench by ``dtemp``, set
+       to 16.85 C less the corner's temperature (ngspice reads an instance
+       ``temp=16.85`` as 317 K; ``tests/test_noise_source.py`` runs ngspice
+       at -40, 27 and 85 C and checks 290 K),
        the load resistor is noiseless in the noise run, and F is the output
        noise over the source resistor's share.
      - rf bench, its definition in ``benches/rf.py``.
