@@ -55,11 +55,11 @@ From ``benches/blocks/core_dc.spice`` at tt, whole chip, code pins all low
      - 0.533
      - 0.533
    * - LOAD
-     - 0.791
-     - 0.791
+     - 0.790
+     - 0.790
    * - SF (follower source)
-     - 1.079
-     - 1.079
+     - 1.077
+     - 1.077
    * - X
      - 1.253
      - 1.219
@@ -85,8 +85,8 @@ From ``benches/blocks/core_dc.spice`` at tt, whole chip, code pins all low
      - 0.703
      - 0.703
    * - follower current
-     - 1.109
-     - 1.109
+     - 1.134
+     - 1.134
    * - follower's own sink
      - 0.630
      - 0.630
@@ -100,10 +100,10 @@ From ``benches/blocks/core_dc.spice`` at tt, whole chip, code pins all low
      - 0.233 / 0.109
      - same
    * - chip supply current
-     - 9.79
-     - 10.78
+     - 9.82
+     - 10.81
 
-The follower carries 1.11 mA at both codes, above the floor of 1.0 mA. The
+The follower carries 1.13 mA at both codes, above the floor of 1.0 mA. The
 smallest margins over saturation are the sink on IN (Vds 0.234 V against
 Vdsat 0.182 V) and the cascode (0.257 V against 0.098 V). The DC level of LOAD
 does not move with the code. The pair is unbalanced (XM1A carries twice
@@ -129,20 +129,20 @@ susceptance B crosses zero, Rp = 1/G there, and Q_L = w C_L Rp.
      - Rp (ohm)
      - Q_L
    * - 1
-     - 1.974
-     - 183
-     - 1071
-     - 2.43
+     - 1.976
+     - 182
+     - 1050
+     - 2.37
    * - 13
-     - 2.289
-     - 184
-     - 1019
-     - 2.69
+     - 2.293
+     - 182
+     - 996
+     - 2.62
    * - 30
-     - 2.556
-     - 181
-     - 930
-     - 2.71
+     - 2.560
+     - 180
+     - 908
+     - 2.63
 
 C_L is inside the budget of 200 fF. It is made of the buffer's input
 (39 fF from ``benches/blocks/buf_ac.spice``), XM3's gate through its 100 fF
@@ -154,7 +154,7 @@ The load-node resonance sits about 0.15 GHz below the S21 peak, because the
 input network and the buffer shape the response too: S21 at 2.44 GHz peaks at
 code 13 (trim bench, tt), where the tank alone resonates at 2.29 GHz.
 
-Codes 1 and 30 span 2.556/1.974 = 1.29 in centre frequency. That is below the
+Codes 1 and 30 span 2.560/1.976 = 1.30 in centre frequency. That is below the
 1.7 that the temperature range needs (second review, case 4): XM3's gm rises
 only from 6.9 to 13.1 mS while its current rises 2.5 times, because it runs
 near strong inversion. This is listed with the trimmed-code rows.
@@ -207,8 +207,8 @@ Noise
 
 From ``benches/blocks/core_noise.spice`` at tt, code 13, with the 50 ohm
 source at 290 K and the output load noiseless; the shares are of F - 1,
-from ``benches/blocks/noise_table.py``. The noise figure is 9.64 dB, the
-same as the rf bench's 9.64 dB at tt.
+from ``benches/blocks/noise_table.py``. The noise figure is 9.65 dB, the
+same as the rf bench's 9.65 dB at tt in the last CI run.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +218,7 @@ same as the rf bench's 9.64 dB at tt.
    * - XMCG, the CG device
      - 2.20
    * - XM3, the gyrator's transconductor
-     - 1.29
+     - 1.30
    * - XMSINK, the sink on IN
      - 0.97
    * - XRDEG, the follower's degeneration

@@ -24,7 +24,7 @@ First review
      - The gyrator's follower carries Q_L times the CG signal current, so a
        follower fed with the remainder of the CG current clips near -37 dBm.
      - blocks P1dB
-     - The follower has its own sink, a mirror of IREF, and carries 1.11 mA at
+     - The follower has its own sink, a mirror of IREF, and carries 1.13 mA at
        tt at codes 0 and 31. The degeneration resistor carries only the load
        node's small balance current.
      - p1db row (rf bench), DC table in the design notes. tt now.
@@ -64,7 +64,7 @@ First review
      - The DAC is an offset of 14 units plus codes 0 to 31, a current span of
        3.2 (second review, case 4), and it sets the whole transconductor XM3.
        XM3 runs too close to strong inversion, so codes 1 to 30 span only
-       1.29 in frequency at tt. Open.
+       1.30 in frequency at tt. Open.
      - trim_code rows. The centre at codes 1 and 30 at tt is in the design
        notes. The other corners and crossings are not run yet, and the span
        is listed in ``signoff/pending``.
@@ -139,7 +139,7 @@ Second review
      - An offset of 30 to 40 LSB gives a tuning span of only 1.3 to 1.4.
      - blocks trim_code at the extremes
      - The offset is 14 units, a current span of 45/14. The span in frequency
-       is still only 1.29 at tt, because XM3 is not deep enough in moderate
+       is still only 1.30 at tt, because XM3 is not deep enough in moderate
        inversion for its gm to follow the current.
      - trim_code rows. Still open and listed.
    * - 5

@@ -63,7 +63,7 @@ XMF VDD GF SF SF sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=46.4 as=46.4 pd=3
 * supply ramp at fast_cold, and its pw2nd diode slows every transient 14
 * times; the junction stays reverse-biased in operation.
 CDPW SF VDD 88f
-* own sink, a mirror of NB: 0.63 mA of the follower's 1.11 mA at every code,
+* own sink, a mirror of NB: 0.63 mA of the follower's 1.13 mA at every code,
 * so its floor does not hang on the load node's balance
 XMSF SF NB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * degeneration sets the loss Gm2 near 1.6 mS, so little cancellation is needed

@@ -1,4 +1,4 @@
-prelna load-node tank at codes 1, 13 and 30
+prelna load-node tank at codes 1, 13 and 30, and the pair's ratio m at code 13
 * leaves: prelna_bias prelna_cin prelna_core prelna_dac prelna_buf prelna_inj prelna_det prelna
 VSUPPLY VDD 0 {vdd}
 IIREF VDD IREF 10u
@@ -14,6 +14,10 @@ CDET DET_OUT 0 1p
 RDET DET_OUT 0 1meg
 * 1 A of AC current into LOAD, so v(load) is the node's impedance
 IPROBE 0 XDUT.LOAD dc 0 ac 1
+* Shorts the pair's sensing gate G1 to ground for AC in one extra run at code
+* 13, with the DC point unchanged: the pair then stops cancelling loss, and
+* M1B's output resistance stays on LOAD as part of the loss.
+CKILL XDUT.XCORE.G1 0 1e-18
 VC4 C4 0 0
 VC3 C3 0 0
 VC2 C2 0 0
@@ -59,6 +63,18 @@ foreach code 1 13 30
   let rp = 1/g0
   let q = 2*pi*f0*cl*rp
   echo "code $code: f0 = $&f0 Hz, C_L = $&cl F, Rp = $&rp ohm, Q_L = $&q"
+  * m, the tank's loss over its net conductance, both at the tank's own f0
+  if $code = 13
+    set f0v = "$&f0"
+    set gnetv = "$&g0"
+    alter ckill 1e-9
+    ac lin 601 1.0e9 4.0e9
+    let g = real(1/v(xdut.load))
+    meas ac g_loss find g at=$f0v
+    let m = g_loss/$gnetv
+    echo "code 13: G_net = $gnetv S, G_loss = $&g_loss S, m = $&m"
+    alter ckill 1e-18
+  end
 end
 .endc
 .end

@@ -12,7 +12,7 @@ prelna is an inductorless low-noise amplifier for the 2.40 to 2.48 GHz band on S
 
 ## Results
 
-The first cut is closed at the typical corner only. Every figure below comes from the schematic (estimated wire loads, no layout yet) at tt, 1.8 V and 27 C, at the code that the amplifier's own trim chose. The figures are from the `signoff run signoff/prelna.toml` inside `.ci/run` on a clean clone of commit 23b3af2 (tt corner, and the other corners where the table quotes them), except where the table names a `signoff sim` run.
+The first cut is closed at the typical corner only. Every figure below comes from the schematic (estimated wire loads, no layout yet) at tt, 1.8 V and 27 C, at the code that the amplifier's own trim chose. The figures are from the `signoff run signoff/prelna.toml` inside `.ci/run` on a clean clone of commit aa09932 (tt corner, and the other corners where the table quotes them), except where the table names a `signoff sim` run.
 
 | Row | Limit | At tt | Source | Status |
 |---|---|---|---|---|
