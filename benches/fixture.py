@@ -59,24 +59,25 @@ def pin_pwl(levels, times, vdd):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
+def driven_pins(waves):
+    """Each code pin driven through 1 kohm by its source, waves[k] for CODE_PINS[k]."""
+    lines = []
+    for pin, wave in zip(CODE_PINS, waves, strict=True):
+        lines.append(f"V{pin} {pin}_SRC 0 {wave}")
+        lines.append(f"R{pin} {pin}_SRC {pin} {PIN_RESISTANCE:g}")
+    return "\n".join(lines)
+
+
 def code_sources(schedule, vdd):
     """Code pins driven through 1 kohm; schedule is a list of (start time, code)."""
     times = [start for start, _ in schedule]
-    lines = []
-    for index, pin in enumerate(CODE_PINS):
-        levels = [bits(code)[index] for _, code in schedule]
-        lines.append(f"V{pin} {pin}_SRC 0 {pin_pwl(levels, times, vdd)}")
-        lines.append(f"R{pin} {pin}_SRC {pin} {PIN_RESISTANCE:g}")
-    return "\n".join(lines)
+    return driven_pins(pin_pwl([bits(code)[index] for _, code in schedule], times, vdd)
+                       for index in range(len(CODE_PINS)))
 
 
 def static_code(code, vdd):
-    """Code pins held at one code through 1 kohm."""
-    lines = []
-    for pin, bit in zip(CODE_PINS, bits(code)):
-        lines.append(f"V{pin} {pin}_SRC 0 dc {bit * vdd}")
-        lines.append(f"R{pin} {pin}_SRC {pin} {PIN_RESISTANCE:g}")
-    return "\n".join(lines)
+    """Code pins held at one code through 1 kohm, as DC sources that an AC run can alter."""
+    return driven_pins(f"dc {bit * vdd}" for bit in bits(code))
 
 
 def rf_port(rf_source, temp):

@@ -207,7 +207,8 @@ Noise
 
 From ``benches/blocks/core_noise.spice`` at tt, code 13, with the 50 ohm
 source at 290 K and the output load noiseless; the shares are of F - 1,
-from ``benches/blocks/noise_table.py``. The noise figure is 9.65 dB, the
+from ``benches/blocks/noise_table.py`` (``python3 -m benches.blocks.noise_table
+RUN_LOG``). The noise figure is 9.65 dB, the
 same as the rf bench's 9.65 dB at tt in the last CI run.
 
 .. list-table::
