@@ -8,12 +8,12 @@
 XMCG DCG VG IN VSS sky130_fd_pr__nfet_01v8 W=96 L=0.15 nf=16 ad=13.92 as=15.66 pd=99.48 ps=112.44
 * sink: 20 fingers at the IREF density, L=0.5 for output resistance at IN
 XMSINK IN NB VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=20 ad=14.5 as=15.95 pd=102.9 ps=113.19
-* W=32 at about 0.45 mA: gm large against DCG, drain capacitance small on LOAD
+* W=32 at about 0.4 mA: gm large against DCG, drain capacitance small on LOAD
 XMCAS LOAD VCAS DCG VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 
 * bleed into DCG
 * The bleed returns most of the CG current below the cascode, so the follower's
-* degeneration carries only about 0.55 mA and LOAD stays near 0.78 V.
+* degeneration carries only about 0.5 mA and LOAD stays near 0.79 V.
 XMBN PBD NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * about 0.22 V of degeneration, kept low so the diode still fits at 1.62 V and -40 C
 XRBD VDD PBS sky130_fd_pr__res_generic_po w=0.36 l=30
@@ -55,7 +55,7 @@ XCCF X GF sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * about 9 kohm: with CCF it settles the gate in 7 ns after a code change
 XRGF VDD GF VSS sky130_fd_pr__res_high_po_0p35 l=8
 * Isolated p-well with the body on the source: without body effect the follower
-* fits under VDD with LOAD at 0.78 V.
+* fits under VDD with LOAD at 0.79 V.
 * W=160 keeps it near weak inversion, so SF sits high and gmF is far above Gm2.
 XMF VDD GF SF SF sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 * p-well to deep n-well junction of the follower, 240 um2, stood in by its
@@ -72,8 +72,8 @@ XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=23
 * loss-cancelling pair
 * M1A senses LOAD, M1B returns its current to LOAD: negative conductance -gm/2.
 * The tail is a mirror of NB like the follower's sink, so the cancelled share m
-* tracks the loss across codes. It only lifts Q from about 2.5 to 3.6, which
-* keeps its noise small.
+* tracks the loss across codes. It lifts Q_L from about 1.4 to 2.6 at tt
+* (m = 1.85 in the tank bench), short of m = Q_L, which keeps its noise small.
 XCC1 LOAD G1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRG1 VPAIR G1 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XM1A VDD G1 SA VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
