@@ -73,7 +73,8 @@ XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=23
 * M1A senses LOAD, M1B returns its current to LOAD: negative conductance -gm/2.
 * The tail is a mirror of NB like the follower's sink, so the cancelled share m
 * tracks the loss across codes. It lifts Q_L from about 1.4 to 2.6 at tt
-* (m = 1.85 in the tank bench), short of m = Q_L, which keeps its noise small.
+* (m = 1.85 in the tank bench); XM1A, XM1B and the tail cost 0.82 of F - 1
+* (design notes, Noise).
 XCC1 LOAD G1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRG1 VPAIR G1 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XM1A VDD G1 SA VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
