@@ -17,8 +17,8 @@ The first cut is closed at the typical corner only. Every figure below comes fro
 | Row | Limit | At tt | Source | Status |
 |---|---|---|---|---|
 | S11, 2.40 to 2.48 GHz | at most -10 dB | -10.3 dB | schematic, rf bench | met at tt, -8.1 dB at slow_cold, -7.3 dB at slow_hot; listed |
-| S21 at 2.44 GHz | at least 10 dB (stretch 14) | 13.4 dB | schematic, rf bench | met at tt, 9.0 dB at slow_cold, 4.3 dB at slow_hot; listed |
-| Noise figure at 2.44 GHz | at most 7 dB (stretch 5.5) | 9.6 dB | schematic, rf bench | missed; listed |
+| S21 at 2.44 GHz | at least 10 dB (stretch 14) | 13.4 dB | schematic, rf bench | met at tt, 9.0 dB at slow_cold, 4.3 dB at slow_hot; stretch missed at every corner; both listed |
+| Noise figure at 2.44 GHz | at most 7 dB (stretch 5.5) | 9.6 dB | schematic, rf bench | missed, stretch too; both listed |
 | Input P1dB at 2.44 GHz | at least -30 dBm | -28.9 dBm | schematic, rf bench | met at every corner |
 | Trimmed code | 1 to 30 | 13 | schematic, trim bench | 26 at slow_cold, 31 at slow_hot, 0 at fast_cold; listed |
 | Code error | at most 1 | 1 | schematic, trim bench | met at every corner |
