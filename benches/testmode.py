@@ -10,7 +10,9 @@ from prelna.table import MeasurementError
 STEP = 20e-9
 HOLD = 100e-9
 TONE_OFF = 40e-9
-TONE = 0.2  # V peak behind 50 ohm at TEST_IN
+# V peak behind 50 ohm at TEST_IN: through the 18.6 fF injection capacitor it
+# drives IN like an RF input near -49 dBm, about 20 dB below the input P1dB
+TONE = 0.08
 SMOOTH = 4 / F0
 MAX_STEP = 1 / (F0 * 32)
 PROBES = ["v(det_out)"] + [f"v({pin.lower()})" for pin in CODE_PINS]
@@ -18,7 +20,8 @@ PROBES = ["v(det_out)"] + [f"v({pin.lower()})" for pin in CODE_PINS]
 
 def transient(corner, name, schedule, stop, tone):
     body = surroundings(corner, "dc 0", f"dc {corner.vdd}", tone, code_sources(schedule, corner.vdd))
-    control = f"""option reltol=1e-4
+    # reltol 1e-5, since 1e-4 of a 0.5 V level is already 50 uV
+    control = f"""option reltol=1e-5
 option klu
 save {' '.join(PROBES)}
 tran {MAX_STEP:.4e} {stop:.4e} 0 {MAX_STEP:.4e}

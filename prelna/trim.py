@@ -10,6 +10,7 @@ from prelna.measure import boxcar, exit_time, mean_over
 from prelna.table import MeasurementError, check_trace, read_table
 
 CODES = 32
+AVERAGE = 5e-9
 PINS = [f"v(code{bit})" for bit in range(4, -1, -1)]
 
 
@@ -66,11 +67,13 @@ def code_windows(time, codes, shortest=0.0):
     return windows
 
 
-def sweep_levels(time, det, windows, step):
-    """Detector level of every code, the mean over the second half of its window in the sweep."""
+def sweep_levels(time, det, windows, step, average=AVERAGE):
+    """Detector level of every code, the mean over the last average seconds of its window in the sweep."""
     time, det = check_trace(time, det)
     if not step > 0:
         raise MeasurementError(f"the code step {step:g} s is not positive")
+    if not 0 < average < step:
+        raise MeasurementError(f"the averaging span {average:g} s does not fit in the {step:g} s step")
     if len(windows) < CODES:
         raise MeasurementError(f"the sweep holds {len(windows)} code windows, not {CODES}: "
                                f"a code is missing or the file is truncated")
@@ -83,7 +86,7 @@ def sweep_levels(time, det, windows, step):
         if end - start < 0.9 * step:
             raise MeasurementError(f"code {code} lasts {(end - start) * 1e9:.3g} ns of a {step * 1e9:.3g} ns step: "
                                    f"the file is truncated")
-        levels.append(mean_over(time, det, (start + end) / 2, end))
+        levels.append(mean_over(time, det, end - average, end))
     return np.array(levels)
 
 
@@ -150,6 +153,8 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True, help="supply in volts")
     parser.add_argument("--step", type=float, required=True, help="hold time of each code in the sweep (s)")
     parser.add_argument("--det", default="v(det_out)", help="detector vector")
+    parser.add_argument("--average", type=float, default=AVERAGE,
+                        help="span at the end of each code's step that its level averages (s)")
     parser.add_argument("--smooth", type=float,
                         help="boxcar length (s); when given, the settling of the code jumps is reported too")
     args = parser.parse_args(argv)
@@ -159,7 +164,7 @@ def main(argv=None):
         time, det = table["time"], table[args.det]
         codes = decode_codes([table[pin] for pin in PINS], args.vdd)
         windows = code_windows(time, codes, shortest=args.step / 10)
-        levels = sweep_levels(time, det, windows, args.step)
+        levels = sweep_levels(time, det, windows, args.step, args.average)
         code = pick(levels)
         if args.smooth is not None:
             settling = settle_time(time, det, windows, levels, code, args.smooth)

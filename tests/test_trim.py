@@ -96,6 +96,28 @@ def test_synthetic_sweep_finds_known_peak(tmp_path):
     assert measured == pytest.approx(levels, abs=1e-4)
 
 
+def test_level_is_the_last_5_ns_of_each_step():
+    # each code sits 10 mV high until 5 ns before its window ends, then at its own level
+    late = peaked(20)
+    time, pins, _ = record(late)
+    windows = code_windows(time, decode_codes(pins, VDD), shortest=STEP / 10)
+    det = np.empty_like(time)
+    for code, start, end in windows:
+        inside = (time >= start) & (time <= end)
+        det[inside] = late[code] + np.where(time[inside] < end - 5e-9, 10e-3, 0.0)
+    levels = sweep_levels(time, det, windows, STEP)
+    assert levels == pytest.approx(late, abs=1e-4)
+    assert pick(levels) == 20
+
+
+@pytest.mark.parametrize("average", [0.0, STEP, -1e-9])
+def test_averaging_span_outside_the_step_fails(average):
+    time, pins, det = record(peaked(13))
+    windows = code_windows(time, decode_codes(pins, VDD), shortest=STEP / 10)
+    with pytest.raises(MeasurementError, match="averaging span"):
+        sweep_levels(time, det, windows, STEP, average)
+
+
 @pytest.mark.parametrize("first, second, code", [(10.2e-3, 10.1e-3, 15), (10.1e-3, 10.2e-3, 16)])
 def test_unequal_neighbouring_peaks(tmp_path, first, second, code):
     levels = 0.6 + 1e-3 * (9 - np.abs(np.arange(32) - 15.5))
