@@ -1,9 +1,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := "tt 27 1.8" "ss -40 1.62" "ss 85 1.62" "ff -40 1.98"
+CROSSINGS := "ff 85 1.62 typical" "ss 27 1.8 low" "ff 27 1.8 high"
+CROSSING_CORNERS := fast_hot_low_supply,slow_passives_low,fast_passives_high
 BLOCK_BENCHES := $(wildcard benches/blocks/*.spice)
 
-.PHONY: setup test signoff blocks ci clean
+.PHONY: setup test signoff blocks crossings ci clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -21,6 +23,17 @@ blocks:
 	    echo "== $$deck $$corner"; benches/blocks/run $$deck $$corner || exit 1; \
 	  done; \
 	done
+
+# the crossings of the supply, temperature and passive ranges, and the careless
+# tester's trims, once before the corners close; outside CI
+crossings:
+	@for deck in $(BLOCK_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    echo "== $$deck $$corner"; benches/blocks/run $$deck $$corner || exit 1; \
+	  done; \
+	done
+	signoff sim benches/crossings.toml trim rf --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/sim
+	signoff sim benches/crossings.toml trim_cases --corner tt --samples 0 --out build/crossings/cases
 
 ci:
 	.ci/run

@@ -18,8 +18,10 @@ MAX_STEP = 1 / (F0 * 32)
 PROBES = ["v(det_out)"] + [f"v({pin.lower()})" for pin in CODE_PINS]
 
 
-def transient(corner, name, schedule, stop, tone):
+def transient(corner, name, schedule, stop, tone, ports=None):
     body = surroundings(corner, "dc 0", f"dc {corner.vdd}", tone, code_sources(schedule, corner.vdd))
+    if ports is not None:
+        body = ports(body)
     # reltol 1e-5, since 1e-4 of a 0.5 V level is already 50 uV
     control = f"""option reltol=1e-5
 option klu
@@ -35,10 +37,12 @@ wrdata {name}.txt {' '.join(PROBES)}"""
     return data["time"], data["v(det_out)"], windows
 
 
-def sweep(corner):
-    """Steps codes 0 to 31 in test mode and returns the levels and the trimmed code."""
+def sweep(corner, name="sweep", tone=TONE, ports=None):
+    """Steps codes 0 to 31 in test mode and returns the levels and the trimmed code.
+
+    ports, where given, edits the surroundings' text, for a tester that leaves a port open."""
     schedule = [(code * STEP, code) for code in range(32)]
-    time, det, windows = transient(corner, "sweep", schedule, 32 * STEP, f"sin(0 {TONE} {F0:.6g})")
+    time, det, windows = transient(corner, name, schedule, 32 * STEP, f"sin(0 {tone} {F0:.6g})", ports)
     levels = trim.sweep_levels(time, det, windows, STEP)
     return levels, trim.pick(levels), windows
 
