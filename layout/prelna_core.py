@@ -1,0 +1,572 @@
+"""prelna_core drawn from SKY130 layers: two rows of devices about a routing channel."""
+import math
+import sys
+
+import klayout.db as db
+
+# devices: kind, terminals in schematic order, sizes
+DEVICES = {
+    "XMCG": ("nfet", "DCG VG IN VSS", dict(w=96, l=0.15, nf=16)),
+    "XMSINK": ("nfet", "IN NB VSS VSS", dict(w=100, l=0.5, nf=20)),
+    "XMCAS": ("nfet", "LOAD VCAS DCG VSS", dict(w=32, l=0.15, nf=4)),
+    "XMBN": ("nfet", "PBD NB VSS VSS", dict(w=4, l=0.5, nf=1)),
+    "XRBD": ("res_generic_po", "VDD PBS", dict(w=0.36, l=30)),
+    "XMBD": ("pfet", "PBD PBD PBS VDD", dict(w=4.25, l=0.15, nf=1)),
+    "XRBL": ("res_generic_po", "VDD PBL", dict(w=4.74, l=30)),
+    "XCPBD": ("cap_mim_m3_1", "PBD VDD", dict(w=20, l=20)),
+    "XMBL": ("pfet", "DCG PBD PBL VDD", dict(w=56, l=0.15, nf=4)),
+    "XMPD": ("pfet", "ITUNE ITUNE VDD VDD", dict(w=10, l=0.15, nf=1)),
+    "XCITUNE": ("cap_mim_m3_1", "ITUNE VDD", dict(w=20, l=20)),
+    "XMPM": ("pfet", "NR ITUNE VDD VDD", dict(w=10, l=0.15, nf=1)),
+    "XMNR": ("nfet", "NR NR VSS VSS", dict(w=15, l=0.15, nf=1)),
+    "XMPX": ("pfet", "X ITUNE VDD VDD", dict(w=35, l=0.15, nf=2)),
+    "XRG3": ("res_high_po_0p35", "NR G3 VSS", dict(w=0.35, l=20)),
+    "XCC3": ("cap_mim_m3_1", "LOAD G3", dict(w=7, l=7)),
+    "XM3": ("nfet", "D3 G3 VSS VSS", dict(w=60, l=0.15, nf=6)),
+    "XM3C": ("nfet", "X VCAS D3 VSS", dict(w=60, l=0.15, nf=6)),
+    "XRX": ("res_high_po", "VDD X VSS", dict(w=2, l=16)),
+    "XCX": ("cap_mim_m3_1", "X VSS", dict(w=2, l=2)),
+    "XCCF": ("cap_mim_m3_1", "X GF", dict(w=20, l=20)),
+    "XRGF": ("res_high_po_0p35", "VDD GF VSS", dict(w=0.35, l=8)),
+    "XMF": ("nfet", "VDD GF SF SF", dict(w=160, l=0.15, nf=16)),
+    "XMSF": ("nfet", "SF NB VSS VSS", dict(w=5, l=0.5, nf=1, m=10)),
+    "XRDEG": ("res_generic_po", "SF LOAD", dict(w=2, l=23)),
+    "XCC1": ("cap_mim_m3_1", "LOAD G1", dict(w=10, l=10)),
+    "XRG1": ("res_high_po_0p35", "VPAIR G1 VSS", dict(w=0.35, l=20)),
+    "XM1A": ("nfet", "VDD G1 SA VSS", dict(w=20, l=0.15, nf=2)),
+    "XM1B": ("nfet", "LOAD VPAIR SB VSS", dict(w=20, l=0.15, nf=2)),
+    "XRSA": ("res_generic_po", "SA TAIL", dict(w=2, l=1)),
+    "XRSB": ("res_generic_po", "SB TAIL", dict(w=2, l=1)),
+    "XMT": ("nfet", "TAIL NB VSS VSS", dict(w=5, l=0.5, nf=1, m=6)),
+}
+
+PORTS = "IN LOAD VG VCAS VPAIR ITUNE NB VDD VSS".split()
+
+# Matched groups drawn finger by finger in one diffusion row: each letter
+# is one finger of that device, and D is a dummy tied to the ring.
+MATCHED = {
+    "pair": ({"A": "XM1A", "B": "XM1B"}, "D ABBA D"),
+}
+
+# placement, left to right; the lower row's pins rise to the channel,
+# the upper row's fall to it
+LOWER_ROW = ["XCPBD", "XRBD", "XRBL", "XMBD", "XMBL", "XMPD", "XMPM", "XMPX",
+             "XCITUNE", "XRX", "XMBN", "XMNR", "XRG3", "XCC3", "XCX"]
+UPPER_ROW = ["XCCF", "XRGF", "XMF", "XRDEG", "XM3", "XM3C", "XMSINK", "XMSF", "XMT",
+             "XMCAS", "XMCG", "XCC1", "XRG1", "pair", "XRSA", "XRSB"]
+
+# tallest resistor segment before a resistor is split into series pieces
+MAX_SEGMENT = 18.0
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "met4_label": (71, 5), "met4_pin": (71, 16),
+    "capm": (89, 44), "boundary": (235, 4),
+}
+
+GRID = 0.005
+
+# MOS row geometry, um
+SD = 0.33          # source or drain between gates
+BREAK = 0.40       # diffusion break between islands
+BAR_GAP = 0.35     # diffusion to gate bar
+BAR = 0.33         # gate bar height
+RING = 0.41        # guard ring tap width
+RING_GAP = 0.45    # device to guard ring
+MARGIN = 0.8       # guard ring to cell edge
+NWELL_OVER = 0.3   # n-well beyond the n-tap ring
+
+# routing
+PITCH = 0.8        # riser and track pitch
+WIRE = 0.4         # riser and track width
+POWER_WIRE = 1.0
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.cell.shapes(self.index[layer]).insert(
+            db.Box(*(int(round(snap(v) * 1000)) for v in (x1, y1, x2, y2))))
+
+    def text(self, layer, string, x, y):
+        self.cell.shapes(self.index[layer]).insert(
+            db.Text(string, db.Trans(int(round(x * 1000)), int(round(y * 1000)))))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """Fill a box with as many square cuts as fit, centred."""
+        count_x = max(1, int((x2 - x1 - size) // (size + space)) + 1)
+        count_y = max(1, int((y2 - y1 - size) // (size + space)) + 1)
+        start_x = snap((x1 + x2) / 2 - (count_x * size + (count_x - 1) * space) / 2)
+        start_y = snap((y1 + y2) / 2 - (count_y * size + (count_y - 1) * space) / 2)
+        for i in range(count_x):
+            for j in range(count_y):
+                x = start_x + i * (size + space)
+                y = start_y + j * (size + space)
+                self.box(layer, x, y, x + size, y + size)
+
+
+class Pin:
+    """A piece of a net where a riser may start: met2 (via2 up), met4 (via3 down) or met3."""
+
+    def __init__(self, net, x1, x2, y, start="met2", fixed=None):
+        self.net, self.x1, self.x2, self.y, self.start, self.fixed = net, x1, x2, y, start, fixed
+
+    def moved(self, dx, dy):
+        fixed = None if self.fixed is None else self.fixed + dx
+        return Pin(self.net, self.x1 + dx, self.x2 + dx, self.y + dy, self.start, fixed)
+
+
+# MOS devices
+
+def finger_list(name, count=None):
+    """(gate, left, right) of each finger of a device, alternating to share diffusion."""
+    kind, nets, size = DEVICES[name]
+    drain, gate, source, _ = nets.split()
+    count = count or size["nf"] * size.get("m", 1)
+    return [(gate, source, drain) if i % 2 == 0 else (gate, drain, source) for i in range(count)]
+
+
+def finger_width(name):
+    size = DEVICES[name][2]
+    return size["w"] / size["nf"]
+
+
+def matched_fingers(group):
+    members, pattern = MATCHED[group]
+    pools = {letter: finger_list(name)[:1] for letter, name in members.items()}
+    used = {letter: 0 for letter in members}
+    fingers, previous = [], None
+    for letter in pattern.replace(" ", ""):
+        if letter == "D":
+            fingers.append(None)
+            previous = None
+            continue
+        name = members[letter]
+        gate, source, drain = pools[letter][0]
+        used[letter] += 1
+        if previous == drain:
+            finger = (gate, drain, source)
+        elif previous == source:
+            finger = (gate, source, drain)
+        else:
+            finger = (gate, source, drain) if used[letter] % 2 else (gate, drain, source)
+        fingers.append(finger)
+        previous = finger[2]
+    for letter, name in members.items():
+        size = DEVICES[name][2]
+        expected = size["nf"] * size.get("m", 1)
+        if used[letter] != expected:
+            sys.exit(f"{group}: {name} has {used[letter]} fingers in the pattern, not {expected}")
+    widths = {round(finger_width(name), 4) for name in members.values()}
+    lengths = {DEVICES[name][2]["l"] for name in members.values()}
+    if len(widths) != 1 or len(lengths) != 1:
+        sys.exit(f"{group}: members differ in finger width or length")
+    kind = DEVICES[next(iter(members.values()))][0]
+    return kind, widths.pop(), lengths.pop(), fingers
+
+
+def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
+    """One diffusion row of fingers inside its guard ring. Origin at the cell's lower left."""
+    pins = []
+    pitch = SD + length
+    nplus = kind == "nfet"
+    implant, ring_implant = ("nsdm", "psdm") if nplus else ("psdm", "nsdm")
+
+    gate_nets = []
+    for finger in fingers:
+        if finger and finger[0] not in gate_nets:
+            gate_nets.append(finger[0])
+    if len(gate_nets) > 2:
+        sys.exit("a row takes at most two gate nets")
+    bottom_bar = len(gate_nets) == 2
+
+    # vertical stack: ring, bottom bar, diffusion, top bar, ring
+    inset = MARGIN + (1.43 + 0.8 if isolated else 0) + (NWELL_OVER if not nplus else 0)
+    ring_in_bottom = inset + RING
+    y_diff = ring_in_bottom + RING_GAP + (BAR_GAP + BAR if bottom_bar else 0.13)
+    y_diff_top = y_diff + width
+    y_top_bar = y_diff_top + BAR_GAP
+    ring_in_top = y_top_bar + BAR + RING_GAP
+
+    # horizontal: islands of shared diffusion
+    x = inset + RING + RING_GAP + 0.2
+    x_left = x
+    strips = []      # (x_centre, net) of every source or drain
+    gates = []       # (x_left, gate net) of every finger
+    islands = []
+    previous = "start"
+    for finger in fingers:
+        gate, left, right = finger if finger else ("dummy", "dummy", "dummy")
+        if previous != left or finger is None or previous == "dummy":
+            if previous != "start":
+                x += SD + BREAK
+            islands.append([x, None])
+            strips.append((x + SD / 2, left))
+        gates.append((x + SD, gate))
+        strips.append((x + pitch + SD / 2, right))
+        x += pitch
+        islands[-1][1] = x + SD
+        previous = right if finger else "dummy"
+    x_right = x + SD
+    ring_in_right = x_right + RING_GAP + 0.2
+
+    for x1, x2 in islands:
+        canvas.box("diff", x1, y_diff, x2, y_diff_top)
+    canvas.box(implant, x_left - 0.125, y_diff - 0.125, x_right + 0.125, y_diff_top + 0.125)
+
+    # gates and their bars
+    top_gate = gate_nets[0] if gate_nets else None
+    for x_gate, gate in gates:
+        if gate == "dummy":
+            canvas.box("poly", x_gate, y_diff - 0.13, x_gate + length, y_top_bar + BAR)
+            pad = x_gate + length / 2
+            canvas.box("poly", pad - 0.165, y_top_bar, pad + 0.165, y_top_bar + BAR)
+            canvas.cuts("licon", pad - 0.085, y_top_bar + 0.08, pad + 0.085, y_top_bar + 0.25, 0.17, 0.17)
+            canvas.box("npc", pad - 0.185, y_top_bar - 0.02, pad + 0.185, y_top_bar + BAR + 0.02)
+        elif gate == top_gate:
+            canvas.box("poly", x_gate, y_diff - 0.13, x_gate + length, y_top_bar)
+        else:
+            canvas.box("poly", x_gate, y_diff - BAR_GAP, x_gate + length, y_diff_top + 0.13)
+
+    bars = [(top_gate, y_top_bar)]
+    if bottom_bar:
+        bars.append((gate_nets[1], y_diff - BAR_GAP - BAR))
+    for net, y_bar in bars:
+        if net is None:
+            continue
+        xs = [x_gate for x_gate, gate in gates if gate == net]
+        x1, x2 = min(xs), max(xs) + length
+        if x2 - x1 < 0.33:
+            x1, x2 = (x1 + x2) / 2 - 0.165, (x1 + x2) / 2 + 0.165
+        canvas.box("poly", x1, y_bar, x2, y_bar + BAR)
+        canvas.cuts("licon", x1 + 0.08, y_bar + 0.08, x2 - 0.08, y_bar + 0.25, 0.17, 0.17)
+        canvas.box("npc", x1 - 0.02, y_bar - 0.02, x2 + 0.02, y_bar + BAR + 0.02)
+        canvas.box("li", min(x1, (x1 + x2) / 2 - 0.25), y_bar + 0.08, max(x2, (x1 + x2) / 2 + 0.25), y_bar + 0.25)
+        canvas.cuts("mcon", x1 + 0.05, y_bar + 0.08, x2 - 0.05, y_bar + 0.25, 0.17, 0.19)
+        canvas.box("met1", x1, y_bar + 0.02, x2, y_bar + 0.31)
+        canvas.cuts("via", x1 + 0.085, y_bar + 0.02, x2 - 0.085, y_bar + 0.31, 0.15, 0.17)
+        pins.append(("gate", net, y_bar + 0.02, y_bar + 0.31))
+
+    # sources and drains: li and met1 strips, met2 buses across the diffusion
+    bus_nets = []
+    for _, net in strips:
+        if net != "dummy" and net not in bus_nets:
+            bus_nets.append(net)
+    count = len(bus_nets)
+    bus_height = min(0.8, (width - 0.2 - 0.3 * (count - 1)) / count)
+    if bus_height < 0.28:
+        sys.exit(f"fingers of {width} um are too narrow for {count} buses")
+    bus_y = {net: y_diff + 0.1 + i * (bus_height + 0.3) for i, net in enumerate(bus_nets)}
+    for x_strip, net in strips:
+        canvas.cuts("licon", x_strip - 0.085, y_diff + 0.06, x_strip + 0.085, y_diff_top - 0.06, 0.17, 0.17)
+        if net == "dummy":
+            canvas.box("li", x_strip - 0.085, y_diff, x_strip + 0.085, y_top_bar + 0.25)
+            continue
+        canvas.box("li", x_strip - 0.085, y_diff, x_strip + 0.085, y_diff_top)
+        canvas.cuts("mcon", x_strip - 0.085, y_diff + 0.06, x_strip + 0.085, y_diff_top - 0.06, 0.17, 0.19)
+        canvas.box("met1", x_strip - 0.13, y_diff, x_strip + 0.13, y_diff_top)
+        y_bus = bus_y[net]
+        canvas.cuts("via", x_strip - 0.075, y_bus + 0.055, x_strip + 0.075, y_bus + bus_height - 0.055, 0.15, 0.17)
+    for net, y_bus in bus_y.items():
+        pins.append(("bus", net, y_bus, y_bus + bus_height))
+
+    # dummies: gate pad, both sides and the ring joined in li
+    for i, (x_gate, gate) in enumerate(gates):
+        if gate != "dummy":
+            continue
+        left = max(s for s, _ in strips if s < x_gate)
+        right = min(s for s, _ in strips if s > x_gate)
+        outer_left = left < (x_left + x_right) / 2
+        x1 = inset + RING - 0.1 if outer_left else left - 0.085
+        x2 = right + 0.085 if outer_left else ring_in_right + 0.1
+        canvas.box("li", x1, y_top_bar + 0.08, x2, y_top_bar + 0.25)
+
+    # guard ring: the body tap
+    ring_out_right = ring_in_right + RING
+    ring_out_top = ring_in_top + RING
+    for x1, y1, x2, y2 in ((inset, inset, ring_out_right, ring_in_bottom),
+                           (inset, ring_in_top, ring_out_right, ring_out_top),
+                           (inset, ring_in_bottom, inset + RING, ring_in_top),
+                           (ring_in_right, ring_in_bottom, ring_out_right, ring_in_top)):
+        canvas.box("tap", x1, y1, x2, y2)
+        canvas.box("li", x1, y1, x2, y2)
+        vertical = y2 - y1 > x2 - x1
+        canvas.cuts("licon", x1 + 0.06, y1 + (0.2 if vertical else 0.06),
+                    x2 - 0.06, y2 - (0.2 if vertical else 0.06), 0.17, 0.17)
+    canvas.box(ring_implant, inset - 0.125, inset - 0.125, ring_out_right + 0.125, ring_in_bottom + 0.125)
+    canvas.box(ring_implant, inset - 0.125, ring_in_top - 0.125, ring_out_right + 0.125, ring_out_top + 0.125)
+    canvas.box(ring_implant, inset - 0.125, inset - 0.125, inset + RING + 0.125, ring_out_top + 0.125)
+    canvas.box(ring_implant, ring_in_right - 0.125, inset - 0.125, ring_out_right + 0.125, ring_out_top + 0.125)
+    canvas.cuts("mcon", inset + 0.1, inset + 0.12, ring_out_right - 0.1, ring_in_bottom - 0.12, 0.17, 0.19)
+    canvas.box("met1", inset, inset + 0.06, ring_out_right, ring_in_bottom - 0.06)
+    canvas.cuts("via", inset + 0.1, inset + 0.06, ring_out_right - 0.1, ring_in_bottom - 0.06, 0.15, 0.17)
+    pins.append(("ring", body, inset + 0.06, ring_in_bottom - 0.06))
+    if not nplus:
+        canvas.box("nwell", inset - NWELL_OVER, inset - NWELL_OVER,
+                   ring_out_right + NWELL_OVER, ring_out_top + NWELL_OVER)
+
+    # isolated p-well: deep n-well under an n-well ring to VDD
+    width_cell = ring_out_right + inset
+    height_cell = ring_out_top + inset
+    if isolated:
+        outer = MARGIN
+        x1, y1, x2, y2 = outer, outer, width_cell - outer, height_cell - outer
+        canvas.box("dnwell", x1 + 0.4, y1 + 0.4, x2 - 0.4, y2 - 0.4)
+        ring_w = 1.43
+        for box in ((x1, y1, x2, y1 + ring_w), (x1, y2 - ring_w, x2, y2),
+                    (x1, y1, x1 + ring_w, y2), (x2 - ring_w, y1, x2, y2)):
+            canvas.box("nwell", *box)
+        tap_in = 0.51
+        for bx1, by1, bx2, by2 in ((x1 + tap_in, y1 + tap_in, x2 - tap_in, y1 + tap_in + RING),
+                                   (x1 + tap_in, y2 - tap_in - RING, x2 - tap_in, y2 - tap_in),
+                                   (x1 + tap_in, y1 + tap_in + RING, x1 + tap_in + RING, y2 - tap_in - RING),
+                                   (x2 - tap_in - RING, y1 + tap_in + RING, x2 - tap_in, y2 - tap_in - RING)):
+            canvas.box("tap", bx1, by1, bx2, by2)
+            canvas.box("li", bx1, by1, bx2, by2)
+            vertical = by2 - by1 > bx2 - bx1
+            canvas.cuts("licon", bx1 + 0.06, by1 + (0.2 if vertical else 0.06),
+                        bx2 - 0.06, by2 - (0.2 if vertical else 0.06), 0.17, 0.17)
+            canvas.box("nsdm", bx1 - 0.125, by1 - 0.125, bx2 + 0.125, by2 + 0.125)
+        by1, by2 = y2 - tap_in - RING, y2 - tap_in
+        canvas.cuts("mcon", x1 + tap_in + 0.1, by1 + 0.12, x2 - tap_in - 0.1, by2 - 0.12, 0.17, 0.19)
+        canvas.box("met1", x1 + tap_in, by1 + 0.06, x2 - tap_in, by2 - 0.06)
+        canvas.cuts("via", x1 + tap_in + 0.1, by1 + 0.06, x2 - tap_in - 0.1, by2 - 0.06, 0.15, 0.17)
+        pins.append(("well", "VDD", by1 + 0.06, by2 - 0.06))
+
+    width_cell = max(width_cell, PITCH * len(pins) + 1.2)
+    result = []
+    for role, net, y1, y2 in pins:
+        canvas.box("met2", 0.2, y1, width_cell - 0.2, y2)
+        result.append(Pin(net, 0.2, width_cell - 0.2, (y1 + y2) / 2))
+    return width_cell, height_cell, result
+
+
+# poly resistors
+
+def resistor(canvas, kind, width, length, nets):
+    """A poly resistor, split into series segments when long, with met2 pads at its ends."""
+    high = kind.startswith("res_high_po")
+    # an odd count puts the two terminals at opposite ends
+    segments = max(1, math.ceil(length / MAX_SEGMENT))
+    segments += 1 - segments % 2
+    bodies = [snap(length / segments)] * (segments - 1)
+    bodies.append(snap(length - sum(bodies)))
+    body = max(bodies)
+    head = 2.08 if high else 2.23      # contact end beyond the body
+    pitch_x = max(width + 1.0, 1.6)
+    x0 = MARGIN + 0.8
+    y_body = MARGIN + 0.8 + head
+    y_end = y_body + body
+    ends = []
+    for k in range(segments):
+        x1 = x0 + k * pitch_x
+        x2 = x1 + width
+        # shorter segments keep their far end on the common line
+        y_start = y_end - bodies[k] if k % 2 else y_body
+        y_stop = y_start + bodies[k]
+        canvas.box("poly", x1, y_start - head, x2, y_stop + head)
+        canvas.box("polyres", x1, y_start, x2, y_stop)
+        heads = ((y_start - head, y_start), (y_stop, y_stop + head))
+        for y1, y2 in heads:
+            low_end = y2 == y_start
+            if high:
+                # contact slots 0.19 by 2.0 from the body edge
+                count = max(1, int((width - 0.16 + 0.35) // 0.54))
+                span = count * 0.19 + (count - 1) * 0.35
+                slot_y1, slot_y2 = (y1 + 0.08, y2) if low_end else (y1, y2 - 0.08)
+                for s in range(count):
+                    sx = snap((x1 + x2) / 2 - span / 2 + s * 0.54)
+                    canvas.box("licon", sx, slot_y1, sx + 0.19, slot_y2)
+                li_y1, li_y2 = slot_y1 - 0.08, slot_y2 + 0.08
+            else:
+                # one row of contacts at the far end, as the kit's own resistor
+                row_y = y1 + 0.08 if low_end else y2 - 0.25
+                canvas.cuts("licon", x1 + 0.08, row_y, x2 - 0.08, row_y + 0.17, 0.17, 0.17)
+                canvas.box("npc", x1 - 0.02, row_y - 0.1, x2 + 0.02, row_y + 0.27)
+                li_y1, li_y2 = (y1 + 0.08 - 0.0, y2 - 0.085) if low_end else (y1 + 0.085, y2 - 0.08)
+            canvas.box("li", x1, li_y1, x2, li_y2)
+            mx1, mx2 = (x1 + x2) / 2 - max(width, 0.4) / 2, (x1 + x2) / 2 + max(width, 0.4) / 2
+            canvas.cuts("mcon", x1 + 0.03, li_y1 + 0.03, x2 - 0.03, li_y2 - 0.03, 0.17, 0.19)
+            canvas.box("met1", mx1, li_y1 - 0.03, mx2, li_y2 + 0.03)
+            ends.append((k, low_end, mx1, mx2, li_y1 - 0.03, li_y2 + 0.03))
+    right = x0 + (segments - 1) * pitch_x + width
+    if high:
+        canvas.box("rpm", x0 - 0.2 - 0.3, y_body - head - 0.2, right + 0.2 + 0.3, y_end + head + 0.2)
+        canvas.box("psdm", x0 - 0.11, y_body - head - 0.11, right + 0.11, y_end + head + 0.11)
+        canvas.box("npc", x0 - 0.095, y_body - head - 0.095, right + 0.095, y_end + head + 0.095)
+
+    # series bridges, then the two terminals
+    def end(k, low):
+        return next(e for e in ends if e[0] == k and e[1] == low)
+    for k in range(segments - 1):
+        low = k % 2 == 1
+        a, b = end(k, low), end(k + 1, low)
+        canvas.box("met1", a[2], a[4], b[3], a[5])
+    terminal_a = end(0, True)
+    terminal_b = end(segments - 1, segments % 2 == 0)
+    width_cell = max(right + MARGIN + 0.8, 2 * PITCH + 1.6)
+    height_cell = y_end + head + MARGIN + 0.8
+    pins = []
+    spans = ((0.2, width_cell - 0.2), (0.2, width_cell - 0.2))
+    for net, terminal, (px1, px2) in zip(nets[:2], (terminal_a, terminal_b), spans):
+        _, _, mx1, mx2, my1, my2 = terminal
+        canvas.cuts("via", mx1 + 0.06, my1 + 0.06, mx2 - 0.06, my2 - 0.06, 0.15, 0.17)
+        canvas.box("met2", min(px1, mx1), my1, max(px2, mx2), my2)
+        pins.append(Pin(net, min(px1, mx1), max(px2, mx2), (my1 + my2) / 2))
+    return width_cell, height_cell, pins
+
+
+# MIM capacitors
+
+def mim(canvas, width, length, nets):
+    """cap_mim_m3_1: top plate (capm, met4) on the first net, met3 bottom plate on the second."""
+    top, bottom = nets
+    x1 = 1.7
+    y1 = MARGIN + 0.8
+    x2, y2 = x1 + width, y1 + length
+    canvas.box("capm", x1, y1, x2, y2)
+    canvas.box("met3", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    canvas.cuts("via3", x1 + 0.25, y1 + 0.25, x2 - 0.25, y2 - 0.25, 0.2, 0.2)
+    x_top = x2 + 1.7
+    canvas.box("met4", x1 + 0.15, y1 + 0.15, x2 - 0.15, y2 - 0.15)
+    y_mid = (y1 + y2) / 2
+    canvas.box("met4", x2 - 0.15, y_mid - 0.2, x_top + 0.2, y_mid + 0.2)
+    canvas.box("via3", x_top - 0.1, y_mid - 0.1, x_top + 0.1, y_mid + 0.1)
+    x_bottom = x1 + 0.2
+    pins = [Pin(top, x_top, x_top, y_mid, "met4", fixed=x_top),
+            Pin(bottom, x_bottom, x_bottom, y_mid, "met3", fixed=x_bottom)]
+    return x_top + 0.2 + MARGIN + 0.4, y2 + 0.2 + MARGIN + 0.6, pins
+
+
+# placement and wiring
+
+def draw_item(canvas, name):
+    if name in MATCHED:
+        kind, width, length, fingers = matched_fingers(name)
+        return mos_row(canvas, kind, width, length, fingers, "VSS" if kind == "nfet" else "VDD")
+    kind, nets, size = DEVICES[name]
+    nets = nets.split()
+    if kind in ("nfet", "pfet"):
+        isolated = kind == "nfet" and nets[3] != "VSS"
+        return mos_row(canvas, kind, finger_width(name), size["l"], finger_list(name), nets[3], isolated)
+    if kind.startswith("res_"):
+        return resistor(canvas, kind, size["w"], size["l"], nets)
+    if kind == "cap_mim_m3_1":
+        return mim(canvas, size["w"], size["l"], nets)
+    sys.exit(f"{name}: no drawing for {kind}")
+
+
+def place_row(canvas, names, y_edge, upward):
+    """Draw each item in a scratch cell, then copy it into the row."""
+    x = 0.0
+    pins = []
+    for name in names:
+        scratch = Canvas(name)
+        width, height, item_pins = draw_item(scratch, name)
+        dy = y_edge - height if upward else y_edge
+        trans = db.Trans(int(round(snap(x) * 1000)), int(round(snap(dy) * 1000)))
+        for layer, index in scratch.index.items():
+            shapes = scratch.cell.shapes(index)
+            for shape in shapes.each():
+                canvas.cell.shapes(canvas.index[layer]).insert(shape, trans)
+        pins += [p.moved(snap(x), snap(dy)) for p in item_pins]
+        x += snap(width)
+    return x, pins
+
+
+def assign_risers(pins, track_y, upper):
+    """Give every pin a riser x. Risers closer than a pitch may share an x only
+    when one rises from the lower row to a track below the other's, which falls
+    from the upper row."""
+    def clash(x, y_track, from_upper, other):
+        x_other, y_other, other_upper = other
+        if abs(x - x_other) >= PITCH:
+            return False
+        if from_upper == other_upper:
+            return True
+        below, above = (y_other, y_track) if from_upper else (y_track, y_other)
+        return above - below < 2 * PITCH
+
+    used = []
+    for pin in (p for p in pins if p.fixed is not None):
+        entry = (pin.fixed, track_y[pin.net], id(pin) in upper)
+        if any(clash(*entry, u) for u in used):
+            sys.exit(f"fixed riser of {pin.net} at {pin.fixed:.2f} clashes with another")
+        used.append(entry)
+    for pin in sorted((p for p in pins if p.fixed is None), key=lambda p: p.x2 - p.x1):
+        x = pin.x1 + WIRE
+        entry = lambda x: (x, track_y[pin.net], id(pin) in upper)
+        while any(clash(*entry(x), u) for u in used):
+            x += GRID * 10
+        if x > pin.x2 - WIRE:
+            sys.exit(f"no room for a riser of {pin.net} between {pin.x1:.2f} and {pin.x2:.2f}")
+        pin.fixed = snap(x)
+        used.append(entry(pin.fixed))
+
+
+def main(path):
+    canvas = Canvas("prelna_core")
+    nets = sorted({p for _, terminals, _ in DEVICES.values() for p in terminals.split()})
+    track_width = {net: POWER_WIRE if net in ("VDD", "VSS") else WIRE for net in nets}
+    channel_height = sum(track_width[n] + PITCH - WIRE for n in nets) + 1.0
+    channel_bottom, channel_top = 0.0, channel_height
+
+    _, lower = place_row(canvas, LOWER_ROW, channel_bottom, True)
+    _, upper = place_row(canvas, UPPER_ROW, channel_top, False)
+    pins = lower + upper
+
+    # nets used mostly by the lower row take the lower tracks
+    def lean(net):
+        ups = sum(p.net == net for p in upper)
+        downs = sum(p.net == net for p in lower)
+        return ((ups - downs) / max(1, ups + downs), net)
+    track_y, y = {}, channel_bottom + 0.5
+    for net in sorted(nets, key=lean):
+        track_y[net] = snap(y + track_width[net] / 2)
+        y += track_width[net] + PITCH - WIRE
+    assign_risers(pins, track_y, {id(p) for p in upper})
+
+    spans = {}
+    for pin in pins:
+        x, y_track = pin.fixed, snap(track_y[pin.net])
+        pin.y = snap(pin.y)
+        if pin.start == "met2":
+            canvas.box("via2", x - 0.1, pin.y - 0.1, x + 0.1, pin.y + 0.1)
+        y_far = y_track + (track_width[pin.net] / 2 if pin.y < y_track else -track_width[pin.net] / 2)
+        y_near = pin.y - 0.2 if pin.y < y_track else pin.y + 0.2
+        canvas.box("met3", x - WIRE / 2, y_near, x + WIRE / 2, y_far)
+        canvas.box("via3", x - 0.1, y_track - 0.1, x + 0.1, y_track + 0.1)
+        low, high = spans.get(pin.net, (x, x))
+        spans[pin.net] = (min(low, x), max(high, x))
+    for net, (x1, x2) in spans.items():
+        half = track_width[net] / 2
+        canvas.box("met4", x1 - 0.3, track_y[net] - half, x2 + 0.3, track_y[net] + half)
+        if net in PORTS:
+            canvas.box("met4_pin", x1 - 0.3, track_y[net] - half, x2 + 0.3, track_y[net] + half)
+            canvas.text("met4_label", net, x1, track_y[net])
+    missing = [net for net in PORTS if net not in spans]
+    if missing:
+        sys.exit(f"ports with no pin: {' '.join(missing)}")
+
+    canvas.layout.write(path)
+    bbox = canvas.cell.dbbox()
+    print(f"prelna_core: {bbox.width():.1f} x {bbox.height():.1f} um, {len(pins)} risers")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/prelna_core.gds")
