@@ -195,15 +195,8 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         sys.exit("a row takes at most two gate nets")
     bottom_bar = len(gate_nets) == 2
 
-    # vertical stack: ring, bottom bar, diffusion, top bar, ring
-    inset = MARGIN + (1.43 + 0.8 if isolated else 0) + (NWELL_OVER if not nplus else 0)
-    ring_in_bottom = inset + RING
-    y_diff = ring_in_bottom + RING_GAP + (BAR_GAP + BAR if bottom_bar else 0.13)
-    y_diff_top = y_diff + width
-    y_top_bar = y_diff_top + BAR_GAP
-    ring_in_top = y_top_bar + BAR + RING_GAP
-
     # horizontal: islands of shared diffusion
+    inset = MARGIN + (1.43 + 0.8 if isolated else 0) + (NWELL_OVER if not nplus else 0)
     x = inset + RING + RING_GAP + 0.2
     x_left = x
     strips = []      # (x_centre, net) of every source or drain
@@ -224,6 +217,31 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         previous = right if finger else "dummy"
     x_right = x + SD
     ring_in_right = x_right + RING_GAP + 0.2
+
+    # Source and drain buses run over the diffusion where they fit, otherwise
+    # in a field below it, where the met1 strips reach down to them.
+    bus_nets = []
+    for _, net in strips:
+        if net != "dummy" and net not in bus_nets:
+            bus_nets.append(net)
+    count = len(bus_nets)
+    bus_height = min(0.8, (width - 0.2 - 0.3 * (count - 1)) / count)
+    field = bus_height < 0.28
+    if field and bottom_bar:
+        sys.exit(f"fingers of {width} um with two gate nets are too narrow for {count} buses")
+    field_height = 0.6 * count if field else 0.0
+
+    # vertical stack: ring, bus field or bottom bar, diffusion, top bar, ring
+    ring_in_bottom = inset + RING
+    y_diff = ring_in_bottom + RING_GAP + (BAR_GAP + BAR if bottom_bar else 0.13) + field_height
+    y_diff_top = y_diff + width
+    y_top_bar = y_diff_top + BAR_GAP
+    ring_in_top = y_top_bar + BAR + RING_GAP
+    if field:
+        bus_height = 0.3
+        bus_y = {net: y_diff - 0.7 - 0.6 * i for i, net in enumerate(bus_nets)}
+    else:
+        bus_y = {net: y_diff + 0.1 + i * (bus_height + 0.3) for i, net in enumerate(bus_nets)}
 
     for x1, x2 in islands:
         canvas.box("diff", x1, y_diff, x2, y_diff_top)
@@ -263,24 +281,15 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         pins.append(("gate", net, y_bar + 0.02, y_bar + 0.31))
 
     # sources and drains: li and met1 strips, met2 buses across the diffusion
-    bus_nets = []
-    for _, net in strips:
-        if net != "dummy" and net not in bus_nets:
-            bus_nets.append(net)
-    count = len(bus_nets)
-    bus_height = min(0.8, (width - 0.2 - 0.3 * (count - 1)) / count)
-    if bus_height < 0.28:
-        sys.exit(f"fingers of {width} um are too narrow for {count} buses")
-    bus_y = {net: y_diff + 0.1 + i * (bus_height + 0.3) for i, net in enumerate(bus_nets)}
     for x_strip, net in strips:
-        canvas.cuts("licon", x_strip - 0.085, y_diff + 0.06, x_strip + 0.085, y_diff_top - 0.06, 0.17, 0.17)
+        canvas.cuts("licon", x_strip - 0.085, y_diff + 0.1, x_strip + 0.085, y_diff_top - 0.1, 0.17, 0.17)
         if net == "dummy":
             canvas.box("li", x_strip - 0.085, y_diff, x_strip + 0.085, y_top_bar + 0.25)
             continue
         canvas.box("li", x_strip - 0.085, y_diff, x_strip + 0.085, y_diff_top)
         canvas.cuts("mcon", x_strip - 0.085, y_diff + 0.06, x_strip + 0.085, y_diff_top - 0.06, 0.17, 0.19)
-        canvas.box("met1", x_strip - 0.13, y_diff, x_strip + 0.13, y_diff_top)
         y_bus = bus_y[net]
+        canvas.box("met1", x_strip - 0.13, min(y_diff, y_bus - 0.05), x_strip + 0.13, y_diff_top)
         canvas.cuts("via", x_strip - 0.075, y_bus + 0.055, x_strip + 0.075, y_bus + bus_height - 0.055, 0.15, 0.17)
     for net, y_bus in bus_y.items():
         pins.append(("bus", net, y_bus, y_bus + bus_height))
