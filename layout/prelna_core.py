@@ -151,7 +151,8 @@ def matched_fingers(group):
     pools = {letter: finger_list(name)[:1] for letter, name in members.items()}
     used = {letter: 0 for letter in members}
     fingers, previous = [], None
-    for letter in pattern.replace(" ", ""):
+    letters = pattern.replace(" ", "")
+    for position, letter in enumerate(letters):
         if letter == "D":
             fingers.append(None)
             previous = None
@@ -164,7 +165,15 @@ def matched_fingers(group):
         elif previous == source:
             finger = (gate, source, drain)
         else:
-            finger = (gate, source, drain) if used[letter] % 2 else (gate, drain, source)
+            # starting an island: face the next finger with a net it shares
+            following = letters[position + 1] if position + 1 < len(letters) else "D"
+            shared = set(pools[following][0][1:]) if following != "D" else set()
+            if drain in shared and source not in shared:
+                finger = (gate, source, drain)
+            elif source in shared and drain not in shared:
+                finger = (gate, drain, source)
+            else:
+                finger = (gate, source, drain) if used[letter] % 2 else (gate, drain, source)
         fingers.append(finger)
         previous = finger[2]
     for letter, name in members.items():
