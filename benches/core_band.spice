@@ -1,5 +1,12 @@
 prelna core band: the load node's resonance at codes 3 and 28 around 2.44 GHz
 .include spice/prelna.spice
+* every leaf but the core stays schematic here
+.include spice/prelna_bias.spice
+.include spice/prelna_cin.spice
+.include spice/prelna_dac.spice
+.include spice/prelna_buf.spice
+.include spice/prelna_inj.spice
+.include spice/prelna_det.spice
 
 VSUPPLY VDD 0 {vdd}
 IIREF VDD IREF 10u
@@ -44,7 +51,7 @@ set vhigh = "$&high"
 * code 3
 alter vc1 dc=$vhigh
 alter vc0 dc=$vhigh
-ac lin 601 1.0e9 4.0e9
+ac lin 1001 0.5e9 6.0e9
 let b = imag(1/v(xdut.load))
 meas ac f_low when b=0 cross=1
 set low = "$&f_low"
@@ -55,7 +62,7 @@ alter vc3 dc=$vhigh
 alter vc2 dc=$vhigh
 alter vc1 dc=0
 alter vc0 dc=0
-ac lin 601 1.0e9 4.0e9
+ac lin 1001 0.5e9 6.0e9
 let b = imag(1/v(xdut.load))
 meas ac f_high when b=0 cross=1
 
