@@ -65,7 +65,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
     "met4": (71, 20), "met4_label": (71, 5), "met4_pin": (71, 16),
-    "capm": (89, 44), "boundary": (235, 4),
+    "capm": (89, 44),
 }
 
 GRID = 0.005
@@ -133,12 +133,22 @@ class Pin:
 
 # MOS devices
 
-def finger_list(name, count=None):
+def terminals(name):
+    """(gate, source, drain) of a MOS device."""
+    drain, gate, source, _ = DEVICES[name][1].split()
+    return gate, source, drain
+
+
+def finger_count(name):
+    size = DEVICES[name][2]
+    return size["nf"] * size.get("m", 1)
+
+
+def finger_list(name):
     """(gate, left, right) of each finger of a device, alternating to share diffusion."""
-    kind, nets, size = DEVICES[name]
-    drain, gate, source, _ = nets.split()
-    count = count or size["nf"] * size.get("m", 1)
-    return [(gate, source, drain) if i % 2 == 0 else (gate, drain, source) for i in range(count)]
+    gate, source, drain = terminals(name)
+    return [(gate, source, drain) if i % 2 == 0 else (gate, drain, source)
+            for i in range(finger_count(name))]
 
 
 def finger_width(name):
@@ -148,7 +158,6 @@ def finger_width(name):
 
 def matched_fingers(group):
     members, pattern = MATCHED[group]
-    pools = {letter: finger_list(name)[:1] for letter, name in members.items()}
     used = {letter: 0 for letter in members}
     fingers, previous = [], None
     letters = pattern.replace(" ", "")
@@ -158,7 +167,7 @@ def matched_fingers(group):
             previous = None
             continue
         name = members[letter]
-        gate, source, drain = pools[letter][0]
+        gate, source, drain = terminals(name)
         used[letter] += 1
         if previous == drain:
             finger = (gate, drain, source)
@@ -167,7 +176,7 @@ def matched_fingers(group):
         else:
             # starting an island: face the next finger with a net it shares
             following = letters[position + 1] if position + 1 < len(letters) else "D"
-            shared = set(pools[following][0][1:]) if following != "D" else set()
+            shared = set(terminals(members[following])[1:]) if following != "D" else set()
             if drain in shared and source not in shared:
                 finger = (gate, source, drain)
             elif source in shared and drain not in shared:
@@ -177,8 +186,7 @@ def matched_fingers(group):
         fingers.append(finger)
         previous = finger[2]
     for letter, name in members.items():
-        size = DEVICES[name][2]
-        expected = size["nf"] * size.get("m", 1)
+        expected = finger_count(name)
         if used[letter] != expected:
             sys.exit(f"{group}: {name} has {used[letter]} fingers in the pattern, not {expected}")
     widths = {round(finger_width(name), 4) for name in members.values()}
@@ -304,7 +312,7 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         pins.append(("bus", net, y_bus, y_bus + bus_height))
 
     # dummies: gate pad, both sides and the ring joined in li
-    for i, (x_gate, gate) in enumerate(gates):
+    for x_gate, gate in gates:
         if gate != "dummy":
             continue
         left = max(s for s, _ in strips if s < x_gate)
