@@ -6,54 +6,95 @@ import klayout.db as db
 
 # devices: kind, terminals in schematic order, sizes
 DEVICES = {
-    "XMCG": ("nfet", "DCG VG IN VSS", dict(w=96, l=0.15, nf=16)),
-    "XMSINK": ("nfet", "IN NB VSS VSS", dict(w=100, l=0.5, nf=20)),
-    "XMCAS": ("nfet", "LOAD VCAS DCG VSS", dict(w=32, l=0.15, nf=4)),
-    "XMBN": ("nfet", "PBD NB VSS VSS", dict(w=4, l=0.5, nf=1)),
-    "XRBD": ("res_generic_po", "VDD PBS", dict(w=0.36, l=30)),
-    "XMBD": ("pfet", "PBD PBD PBS VDD", dict(w=4.25, l=0.15, nf=1)),
-    "XRBL": ("res_generic_po", "VDD PBL", dict(w=4.74, l=30)),
+    "XMCG": ("nfet", "DCG VG IN VSS", dict(w=150, l=0.15, nf=15)),
+    "XMSINK": ("nfet", "IN NS SSINK VSS", dict(w=150, l=0.15, nf=15)),
+    "XRSINK": ("res_generic_po", "SSINK VSS", dict(w=4, l=12.5)),
+    "XMCAS": ("nfet", "LOAD VCAS DCG VSS", dict(w=64, l=0.15, nf=8)),
+    "XMBN": ("nfet", "PBD NG VSS VSS", dict(w=6.6, l=0.5, nf=1)),
+    "XRBD": ("res_generic_po", "VDD PBS", dict(w=0.36, l=50)),
+    "XMBD": ("pfet", "PBD PBD PBS VDD", dict(w=8.5, l=0.15, nf=1)),
     "XCPBD": ("cap_mim_m3_1", "PBD VDD", dict(w=20, l=20)),
-    "XMBL": ("pfet", "DCG PBD PBL VDD", dict(w=56, l=0.15, nf=4)),
-    "XMPD": ("pfet", "ITUNE ITUNE VDD VDD", dict(w=10, l=0.15, nf=1)),
-    "XCITUNE": ("cap_mim_m3_1", "ITUNE VDD", dict(w=20, l=20)),
-    "XMPM": ("pfet", "NR ITUNE VDD VDD", dict(w=10, l=0.15, nf=1)),
-    "XMNR": ("nfet", "NR NR VSS VSS", dict(w=15, l=0.15, nf=1)),
-    "XMPX": ("pfet", "X ITUNE VDD VDD", dict(w=35, l=0.15, nf=2)),
-    "XRG3": ("res_high_po_0p35", "NR G3 VSS", dict(w=0.35, l=20)),
-    "XCC3": ("cap_mim_m3_1", "LOAD G3", dict(w=7, l=7)),
-    "XM3": ("nfet", "D3 G3 VSS VSS", dict(w=60, l=0.15, nf=6)),
-    "XM3C": ("nfet", "X VCAS D3 VSS", dict(w=60, l=0.15, nf=6)),
-    "XRX": ("res_high_po", "VDD X VSS", dict(w=2, l=16)),
-    "XCX": ("cap_mim_m3_1", "X VSS", dict(w=2, l=2)),
-    "XCCF": ("cap_mim_m3_1", "X GF", dict(w=20, l=20)),
-    "XRGF": ("res_high_po_0p35", "VDD GF VSS", dict(w=0.35, l=8)),
-    "XMF": ("nfet", "VDD GF SF SF", dict(w=160, l=0.15, nf=16)),
-    "XMSF": ("nfet", "SF NB VSS VSS", dict(w=5, l=0.5, nf=1, m=10)),
-    "XRDEG": ("res_generic_po", "SF LOAD", dict(w=2, l=23)),
+    "XRBL": ("res_generic_po", "VDD PBL", dict(w=4, l=22.2)),
+    "XMBL": ("pfet", "DCG PBD PBL VDD", dict(w=212, l=0.15, nf=16)),
+    "XCC3": ("cap_mim_m3_1", "LOAD G3", dict(w=13.4, l=13.4)),
+    "XRG3": ("res_high_po_0p35", "VB3 G3 VSS", dict(w=0.35, l=40)),
+    "XM3O": ("nfet", "DO G3 S3 VSS", dict(w=72, l=0.15, nf=24)),
+    "XM30": ("nfet", "D0 G3 S3 VSS", dict(w=3, l=0.15, nf=1)),
+    "XM31": ("nfet", "D1 G3 S3 VSS", dict(w=6, l=0.15, nf=2)),
+    "XM32": ("nfet", "D2 G3 S3 VSS", dict(w=12, l=0.15, nf=4)),
+    "XM33": ("nfet", "D3 G3 S3 VSS", dict(w=24, l=0.15, nf=8)),
+    "XM34": ("nfet", "D4 G3 S3 VSS", dict(w=48, l=0.15, nf=16)),
+    "XR3": ("res_generic_po", "S3 VSS", dict(w=10.6, l=7.4)),
+    "XMSO": ("nfet", "X VSW DO VSS", dict(w=48, l=0.15, nf=24)),
+    "XMX0": ("nfet", "X B0 D0 VSS", dict(w=2, l=0.15, nf=1)),
+    "XMD0": ("nfet", "DM BB0 D0 VSS", dict(w=2, l=0.15, nf=1)),
+    "XMX1": ("nfet", "X B1 D1 VSS", dict(w=4, l=0.15, nf=2)),
+    "XMD1": ("nfet", "DM BB1 D1 VSS", dict(w=4, l=0.15, nf=2)),
+    "XMX2": ("nfet", "X B2 D2 VSS", dict(w=8, l=0.15, nf=4)),
+    "XMD2": ("nfet", "DM BB2 D2 VSS", dict(w=8, l=0.15, nf=4)),
+    "XMX3": ("nfet", "X B3 D3 VSS", dict(w=16, l=0.15, nf=8)),
+    "XMD3": ("nfet", "DM BB3 D3 VSS", dict(w=16, l=0.15, nf=8)),
+    "XMX4": ("nfet", "X B4 D4 VSS", dict(w=32, l=0.15, nf=16)),
+    "XMD4": ("nfet", "DM BB4 D4 VSS", dict(w=32, l=0.15, nf=16)),
+    "XRDD": ("res_generic_po", "VDD DMS", dict(w=8, l=7.4)),
+    "XMDD": ("pfet", "DM DM DMS VDD", dict(w=128, l=0.15, nf=16)),
+    "XRDF": ("res_high_po_0p35", "DM DMG VSS", dict(w=0.35, l=2)),
+    "XCDF": ("cap_mim_m3_1", "DMG VDD", dict(w=16, l=16)),
+    "XRDM": ("res_generic_po", "VDD DMMS", dict(w=1, l=7.4)),
+    "XMDM": ("pfet", "NDD DMG DMMS VDD", dict(w=16, l=0.15, nf=2)),
+    "XMDN": ("nfet", "NDD NDD NDS VSS", dict(w=8, l=0.15, nf=1)),
+    "XRDN": ("res_generic_po", "NDS VSS", dict(w=1, l=7.4)),
+    "XRNF": ("res_high_po_0p35", "NDD NDG VSS", dict(w=0.35, l=2)),
+    "XCNF": ("cap_mim_m3_1", "NDG VSS", dict(w=16, l=16)),
+    "XMDX": ("nfet", "DXD NDG DXS VSS", dict(w=72, l=0.15, nf=8)),
+    "XMDC": ("nfet", "X VSW DXD VSS", dict(w=48, l=0.15, nf=8)),
+    "XRDX": ("res_generic_po", "DXS VSS", dict(w=8, l=7.4)),
+    "XRPX": ("res_generic_po", "VDD PXS", dict(w=9, l=14.8)),
+    "XMPX": ("pfet", "X PXG PXS VDD", dict(w=180, l=0.15, nf=18)),
+    "XRXF": ("res_high_po_0p35", "X PXG VSS", dict(w=0.35, l=50)),
+    "XCXF": ("cap_mim_m3_1", "PXG VDD", dict(w=20, l=20)),
+    "XMXS": ("nfet", "PXG NG VSS VSS", dict(w=2, l=0.5, nf=1)),
+    "XCCF": ("cap_mim_m3_1", "X GF", dict(w=11, l=11)),
+    "XRGF": ("res_high_po_0p35", "VGF GF VSS", dict(w=0.35, l=37)),
+    "XMF": ("pfet", "VSS GF SF SF", dict(w=160, l=0.15, nf=16)),
+    "XRFS": ("res_generic_po", "VDD FSS", dict(w=16, l=9)),
+    "XMFS": ("pfet", "SF PF FSS VDD", dict(w=160, l=0.15, nf=16)),
+    "XRDEG": ("res_generic_po", "SF LOAD", dict(w=2, l=12.2)),
     "XCC1": ("cap_mim_m3_1", "LOAD G1", dict(w=10, l=10)),
     "XRG1": ("res_high_po_0p35", "VPAIR G1 VSS", dict(w=0.35, l=20)),
     "XM1A": ("nfet", "VDD G1 SA VSS", dict(w=20, l=0.15, nf=2)),
     "XM1B": ("nfet", "LOAD VPAIR SB VSS", dict(w=20, l=0.15, nf=2)),
     "XRSA": ("res_generic_po", "SA TAIL", dict(w=2, l=1)),
     "XRSB": ("res_generic_po", "SB TAIL", dict(w=2, l=1)),
-    "XMT": ("nfet", "TAIL NB VSS VSS", dict(w=5, l=0.5, nf=1, m=6)),
+    "XRT": ("res_generic_po", "TAIL VSS", dict(w=2, l=14.3)),
 }
 
-PORTS = "IN LOAD VG VCAS VPAIR ITUNE NB VDD VSS".split()
+PORTS = ("IN LOAD VG VCAS VPAIR VB3 VSW NS NG PF VGF B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0 "
+         "VDD VSS").split()
 
 # Matched groups drawn finger by finger in one diffusion row: each letter
-# is one finger of that device, and D is a dummy tied to the ring.
+# is one finger of that device, and D is a dummy tied to the ring. The
+# slices mirror about the unit-1 pair and the single unit-0 finger.
+SLICE_HALF = "OO 44 OO 33 44 OO 22 OO 44 33 OO 44 OO"
 MATCHED = {
     "pair": ({"A": "XM1A", "B": "XM1B"}, "D ABBA D"),
+    "slices": ({"O": "XM3O", "0": "XM30", "1": "XM31", "2": "XM32", "3": "XM33", "4": "XM34"},
+               f"D {SLICE_HALF} 11 0 {SLICE_HALF} D"),
 }
+
+# each slice's two switches share its drain in one row
+for bit, fingers in enumerate((1, 2, 4, 8, 16)):
+    MATCHED[f"steer{bit}"] = ({"x": f"XMX{bit}", "d": f"XMD{bit}"},
+                              "xd" if fingers == 1 else "xddx" * (fingers // 2))
 
 # placement, left to right; the lower row's pins rise to the channel,
 # the upper row's fall to it
-LOWER_ROW = ["XCPBD", "XRBD", "XRBL", "XMBD", "XMBL", "XMPD", "XMPM", "XMPX",
-             "XCITUNE", "XRX", "XMBN", "XMNR", "XRG3", "XCC3", "XCX"]
-UPPER_ROW = ["XCCF", "XRGF", "XMF", "XRDEG", "XM3", "XM3C", "XMSINK", "XMSF", "XMT",
-             "XMCAS", "XMCG", "XCC1", "XRG1", "pair", "XRSA", "XRSB"]
+UPPER_ROW = ["XRSINK", "XMSINK", "XMCG", "XMCAS", "XCC3", "XRG3", "slices", "XR3",
+             "XMSO", "steer0", "steer1", "steer2", "steer3", "steer4", "XMDC", "XMDX", "XRDX",
+             "XMDN", "XRDN", "XRNF", "XCNF", "XMBN", "XMXS"]
+LOWER_ROW = ["XMBL", "XRBL", "XMBD", "XRBD", "XCPBD", "XRT", "XRSA", "XRSB", "pair", "XRG1",
+             "XCC1", "XRDEG", "XMF", "XRGF", "XCCF", "XMFS", "XRFS", "XRXF", "XMPX", "XRPX", "XCXF",
+             "XMDD", "XRDD", "XRDF", "XCDF", "XMDM", "XRDM"]
 
 # tallest resistor segment before a resistor is split into series pieces
 MAX_SEGMENT = 18.0
