@@ -89,11 +89,11 @@ for bit, fingers in enumerate((1, 2, 4, 8, 16)):
 
 # placement, left to right; the lower row's pins rise to the channel,
 # the upper row's fall to it
-UPPER_ROW = ["XRSINK", "XMSINK", "XMCG", "XMCAS", "XCC3", "XRG3", "slices", "XR3",
+UPPER_ROW = ["XRBL", "XMBL", "XRSINK", "XMSINK", "XMCG", "XMCAS", "XCC3", "XRG3", "slices",
              "XMSO", "steer0", "steer1", "steer2", "steer3", "steer4", "XMDC", "XMDX", "XRDX",
              "XMDN", "XRDN", "XRNF", "XCNF", "XMBN", "XMXS"]
-LOWER_ROW = ["XMBL", "XRBL", "XMBD", "XRBD", "XCPBD", "XRT", "XRSA", "XRSB", "pair", "XRG1",
-             "XCC1", "XRDEG", "XMF", "XRGF", "XCCF", "XMFS", "XRFS", "XRXF", "XMPX", "XRPX", "XCXF",
+LOWER_ROW = ["XMBD", "XRBD", "XCPBD", "XRT", "XRSA", "XRSB", "pair", "XRG1", "XCC1", "XRDEG",
+             "XR3", "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XMPX", "XRXF", "XRPX", "XCXF",
              "XMDD", "XRDD", "XRDF", "XCDF", "XMDM", "XRDM"]
 
 # tallest resistor segment before a resistor is split into series pieces
@@ -508,11 +508,14 @@ def mim(canvas, width, length, nets):
     x2, y2 = x1 + width, y1 + length
     canvas.box("capm", x1, y1, x2, y2)
     canvas.box("met3", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
-    canvas.cuts("via3", x1 + 0.25, y1 + 0.25, x2 - 0.25, y2 - 0.25, 0.2, 0.2)
+    # The top plate is reached by one met4 strip down its middle rather than a
+    # full met4 plate, which Magic would count as met4 to met3 wiring
+    # capacitance across the whole capacitor.
+    x_mid, y_mid = (x1 + x2) / 2, (y1 + y2) / 2
+    canvas.cuts("via3", x_mid - 0.4, y1 + 0.25, x_mid + 0.4, y2 - 0.25, 0.2, 0.2)
+    canvas.box("met4", x_mid - 0.5, y1 + 0.15, x_mid + 0.5, y2 - 0.15)
     x_top = x2 + 1.7
-    canvas.box("met4", x1 + 0.15, y1 + 0.15, x2 - 0.15, y2 - 0.15)
-    y_mid = (y1 + y2) / 2
-    canvas.box("met4", x2 - 0.15, y_mid - 0.2, x_top + 0.2, y_mid + 0.2)
+    canvas.box("met4", x_mid, y_mid - 0.2, x_top + 0.2, y_mid + 0.2)
     canvas.box("via3", x_top - 0.1, y_mid - 0.1, x_top + 0.1, y_mid + 0.1)
     x_bottom = x1 + 0.2
     pins = [Pin(top, x_top, x_top, y_mid, "met4", fixed=x_top),
@@ -539,19 +542,27 @@ def draw_item(canvas, name):
 
 
 def place_row(canvas, names, y_edge, upward):
-    """Draw each item in a scratch cell, then copy it into the row."""
+    """Draw each item in a scratch cell, then copy it into the row. The upper
+    row is mirrored, so every gate bar faces the channel and gate risers stay short."""
     x = 0.0
     pins = []
     for name in names:
         scratch = Canvas(name)
         width, height, item_pins = draw_item(scratch, name)
-        dy = y_edge - height if upward else y_edge
-        trans = db.Trans(int(round(snap(x) * 1000)), int(round(snap(dy) * 1000)))
+        x = snap(x)
+        if upward:
+            dy = snap(y_edge - height)
+            trans = db.Trans(int(round(x * 1000)), int(round(dy * 1000)))
+            pins += [p.moved(x, dy) for p in item_pins]
+        else:
+            top = snap(y_edge + height)
+            trans = db.Trans(db.Trans.M0, int(round(x * 1000)), int(round(top * 1000)))
+            for pin in item_pins:
+                pin.y = -pin.y
+            pins += [p.moved(x, top) for p in item_pins]
         for layer, index in scratch.index.items():
-            shapes = scratch.cell.shapes(index)
-            for shape in shapes.each():
+            for shape in scratch.cell.shapes(index).each():
                 canvas.cell.shapes(canvas.index[layer]).insert(shape, trans)
-        pins += [p.moved(snap(x), snap(dy)) for p in item_pins]
         x += snap(width)
     return x, pins
 
