@@ -125,6 +125,7 @@ NWELL_OVER = 0.3   # n-well beyond the n-tap ring
 PITCH = 0.8        # riser and track pitch
 WIRE = 0.4         # riser and track width
 POWER_WIRE = 1.0
+POWER = ("VDD", "VSS")
 
 
 def snap(value):
@@ -597,26 +598,52 @@ def assign_risers(pins, track_y, upper):
         used.append(entry(pin.fixed))
 
 
-def main(path):
-    canvas = Canvas("prelna_core")
-    nets = sorted({p for _, terminals, _ in DEVICES.values() for p in terminals.split()})
-    track_width = {net: POWER_WIRE if net in ("VDD", "VSS") else WIRE for net in nets}
-    channel_height = sum(track_width[n] + PITCH - WIRE for n in nets) + 1.0
-    channel_bottom, channel_top = 0.0, channel_height
-
-    _, lower = place_row(canvas, LOWER_ROW, channel_bottom, True)
-    _, upper = place_row(canvas, UPPER_ROW, channel_top, False)
-    pins = lower + upper
-
-    # nets used mostly by the lower row take the lower tracks
+def pack_tracks(nets, lower, upper):
+    """Tracks from the bottom of the channel up. Nets used mostly by the lower
+    row come first, and a net shares a recent track where its pins do not
+    overlap those already on it along x."""
     def lean(net):
         ups = sum(p.net == net for p in upper)
         downs = sum(p.net == net for p in lower)
         return ((ups - downs) / max(1, ups + downs), net)
-    track_y, y = {}, channel_bottom + 0.5
+
+    spans = {}
+    for pin in lower + upper:
+        low, high = spans.get(pin.net, (pin.x1, pin.x2))
+        spans[pin.net] = (min(low, pin.x1), max(high, pin.x2))
+    tracks = []
     for net in sorted(nets, key=lean):
-        track_y[net] = snap(y + track_width[net] / 2)
-        y += track_width[net] + PITCH - WIRE
+        low, high = spans[net]
+        for track in reversed(tracks[-6:]):
+            if net in POWER or track[0] in POWER:
+                continue
+            if all(high + 1.0 < spans[other][0] or low > spans[other][1] + 1.0 for other in track):
+                track.append(net)
+                break
+        else:
+            tracks.append([net])
+    return tracks
+
+
+def main(path):
+    nets = sorted({p for _, terminals, _ in DEVICES.values() for p in terminals.split()})
+    track_width = {net: POWER_WIRE if net in POWER else WIRE for net in nets}
+
+    # a first placement gives the pins along x, which do not depend on the channel
+    _, lower = place_row(Canvas("scratch"), LOWER_ROW, 0.0, True)
+    _, upper = place_row(Canvas("scratch"), UPPER_ROW, 0.0, False)
+    track_y, y = {}, 0.5
+    for track in pack_tracks(nets, lower, upper):
+        width = max(track_width[net] for net in track)
+        for net in track:
+            track_y[net] = snap(y + width / 2)
+        y += width + PITCH - WIRE
+    channel_bottom, channel_top = 0.0, snap(y + 0.5)
+
+    canvas = Canvas("prelna_core")
+    _, lower = place_row(canvas, LOWER_ROW, channel_bottom, True)
+    _, upper = place_row(canvas, UPPER_ROW, channel_top, False)
+    pins = lower + upper
     assign_risers(pins, track_y, {id(p) for p in upper})
 
     spans = {}
