@@ -14,4 +14,6 @@ properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tec
 view.load_layer_props(properties)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1400, 560)
+box = view.active_cellview().cell.dbbox()
+width = 1400
+view.save_image(png, width, int(width * box.height() / box.width()) + 40)
