@@ -83,7 +83,8 @@ MATCHED = {
 }
 
 # each slice's two switches share its drain in one row
-for bit, fingers in enumerate((1, 2, 4, 8, 16)):
+for bit in range(5):
+    fingers = DEVICES[f"XMX{bit}"][2]["nf"]
     MATCHED[f"steer{bit}"] = ({"x": f"XMX{bit}", "d": f"XMD{bit}"},
                               "xd" if fingers == 1 else "xddx" * (fingers // 2))
 
