@@ -419,7 +419,7 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
 
     width_cell = max(width_cell, PITCH * len(pins) + 1.2)
     result = []
-    for role, net, y1, y2 in pins:
+    for _, net, y1, y2 in pins:
         canvas.box("met2", 0.2, y1, width_cell - 0.2, y2)
         result.append(Pin(net, 0.2, width_cell - 0.2, (y1 + y2) / 2))
     return width_cell, height_cell, result
@@ -467,7 +467,7 @@ def resistor(canvas, kind, width, length, nets):
                 row_y = y1 + 0.08 if low_end else y2 - 0.25
                 canvas.cuts("licon", x1 + 0.08, row_y, x2 - 0.08, row_y + 0.17, 0.17, 0.17)
                 canvas.box("npc", x1 - 0.02, row_y - 0.1, x2 + 0.02, row_y + 0.27)
-                li_y1, li_y2 = (y1 + 0.08 - 0.0, y2 - 0.085) if low_end else (y1 + 0.085, y2 - 0.08)
+                li_y1, li_y2 = (y1 + 0.08, y2 - 0.085) if low_end else (y1 + 0.085, y2 - 0.08)
             canvas.box("li", x1, li_y1, x2, li_y2)
             mx1, mx2 = (x1 + x2) / 2 - max(width, 0.4) / 2, (x1 + x2) / 2 + max(width, 0.4) / 2
             canvas.cuts("mcon", x1 + 0.03, li_y1 + 0.03, x2 - 0.03, li_y2 - 0.03, 0.17, 0.19)
@@ -490,13 +490,14 @@ def resistor(canvas, kind, width, length, nets):
     terminal_b = end(segments - 1, segments % 2 == 0)
     width_cell = max(right + MARGIN + 0.8, 2 * PITCH + 1.6)
     height_cell = y_end + head + MARGIN + 0.8
+    # pads across the cell, so a riser can start anywhere along them
     pins = []
-    spans = ((0.2, width_cell - 0.2), (0.2, width_cell - 0.2))
-    for net, terminal, (px1, px2) in zip(nets[:2], (terminal_a, terminal_b), spans):
+    for net, terminal in zip(nets[:2], (terminal_a, terminal_b)):
         _, _, mx1, mx2, my1, my2 = terminal
         canvas.cuts("via", mx1 + 0.06, my1 + 0.06, mx2 - 0.06, my2 - 0.06, 0.15, 0.17)
-        canvas.box("met2", min(px1, mx1), my1, max(px2, mx2), my2)
-        pins.append(Pin(net, min(px1, mx1), max(px2, mx2), (my1 + my2) / 2))
+        px1, px2 = min(0.2, mx1), max(width_cell - 0.2, mx2)
+        canvas.box("met2", px1, my1, px2, my2)
+        pins.append(Pin(net, px1, px2, (my1 + my2) / 2))
     return width_cell, height_cell, pins
 
 
