@@ -164,14 +164,19 @@ class Canvas:
 
 
 class Pin:
-    """A piece of a net where a riser may start: met2 (via2 up), met4 (via3 down) or met3."""
+    """Where a net's riser may start, anywhere from x1 to x2: on a met2 strip
+    (via2 up), a met4 top plate (via3 down) or a met3 bottom plate. A met2 strip
+    is drawn once its riser is placed, over its core (x from core[0] to core[1],
+    half height half) and on to the riser."""
 
-    def __init__(self, net, x1, x2, y, start="met2", fixed=None):
+    def __init__(self, net, x1, x2, y, start="met2", fixed=None, core=None, half=0.0):
         self.net, self.x1, self.x2, self.y, self.start, self.fixed = net, x1, x2, y, start, fixed
+        self.core, self.half = core, half
 
     def moved(self, dx, dy):
         fixed = None if self.fixed is None else self.fixed + dx
-        return Pin(self.net, self.x1 + dx, self.x2 + dx, self.y + dy, self.start, fixed)
+        core = None if self.core is None else (self.core[0] + dx, self.core[1] + dx)
+        return Pin(self.net, self.x1 + dx, self.x2 + dx, self.y + dy, self.start, fixed, core, self.half)
 
 
 # MOS devices
@@ -338,7 +343,7 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         canvas.cuts("mcon", x1 + 0.05, y_bar + 0.08, x2 - 0.05, y_bar + 0.25, 0.17, 0.19)
         canvas.box("met1", x1, y_bar + 0.02, x2, y_bar + 0.31)
         canvas.cuts("via", x1 + 0.085, y_bar + 0.02, x2 - 0.085, y_bar + 0.31, 0.15, 0.17)
-        pins.append(("gate", net, y_bar + 0.02, y_bar + 0.31))
+        pins.append((net, y_bar + 0.02, y_bar + 0.31, (x1, x2)))
 
     # sources and drains: li and met1 strips, met2 buses across the diffusion
     for x_strip, net in strips:
@@ -352,7 +357,7 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         canvas.box("met1", x_strip - 0.13, min(y_diff, y_bus - 0.05), x_strip + 0.13, y_diff_top)
         canvas.cuts("via", x_strip - 0.075, y_bus + 0.055, x_strip + 0.075, y_bus + bus_height - 0.055, 0.15, 0.17)
     for net, y_bus in bus_y.items():
-        pins.append(("bus", net, y_bus, y_bus + bus_height))
+        pins.append((net, y_bus, y_bus + bus_height, (x_left, x_right)))
 
     # dummies: gate pad, both sides and the ring joined in li
     for x_gate, gate in gates:
@@ -384,7 +389,7 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
     canvas.cuts("mcon", inset + 0.1, inset + 0.12, ring_out_right - 0.1, ring_in_bottom - 0.12, 0.17, 0.19)
     canvas.box("met1", inset, inset + 0.06, ring_out_right, ring_in_bottom - 0.06)
     canvas.cuts("via", inset + 0.1, inset + 0.06, ring_out_right - 0.1, ring_in_bottom - 0.06, 0.15, 0.17)
-    pins.append(("ring", body, inset + 0.06, ring_in_bottom - 0.06))
+    pins.append((body, inset + 0.06, ring_in_bottom - 0.06, (inset, ring_out_right)))
     if not nplus:
         canvas.box("nwell", inset - NWELL_OVER, inset - NWELL_OVER,
                    ring_out_right + NWELL_OVER, ring_out_top + NWELL_OVER)
@@ -415,13 +420,12 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         canvas.cuts("mcon", x1 + tap_in + 0.1, by1 + 0.12, x2 - tap_in - 0.1, by2 - 0.12, 0.17, 0.19)
         canvas.box("met1", x1 + tap_in, by1 + 0.06, x2 - tap_in, by2 - 0.06)
         canvas.cuts("via", x1 + tap_in + 0.1, by1 + 0.06, x2 - tap_in - 0.1, by2 - 0.06, 0.15, 0.17)
-        pins.append(("well", "VDD", by1 + 0.06, by2 - 0.06))
+        pins.append(("VDD", by1 + 0.06, by2 - 0.06, (x1 + tap_in, x2 - tap_in)))
 
     width_cell = max(width_cell, PITCH * len(pins) + 1.2)
     result = []
-    for _, net, y1, y2 in pins:
-        canvas.box("met2", 0.2, y1, width_cell - 0.2, y2)
-        result.append(Pin(net, 0.2, width_cell - 0.2, (y1 + y2) / 2))
+    for net, y1, y2, core in pins:
+        result.append(Pin(net, 0.2, width_cell - 0.2, (y1 + y2) / 2, core=core, half=(y2 - y1) / 2))
     return width_cell, height_cell, result
 
 
@@ -490,14 +494,12 @@ def resistor(canvas, kind, width, length, nets):
     terminal_b = end(segments - 1, segments % 2 == 0)
     width_cell = max(right + MARGIN + 0.8, 2 * PITCH + 1.6)
     height_cell = y_end + head + MARGIN + 0.8
-    # pads across the cell, so a riser can start anywhere along them
     pins = []
     for net, terminal in zip(nets[:2], (terminal_a, terminal_b)):
         _, _, mx1, mx2, my1, my2 = terminal
         canvas.cuts("via", mx1 + 0.06, my1 + 0.06, mx2 - 0.06, my2 - 0.06, 0.15, 0.17)
-        px1, px2 = min(0.2, mx1), max(width_cell - 0.2, mx2)
-        canvas.box("met2", px1, my1, px2, my2)
-        pins.append(Pin(net, px1, px2, (my1 + my2) / 2))
+        pins.append(Pin(net, min(0.2, mx1), max(width_cell - 0.2, mx2), (my1 + my2) / 2,
+                        core=(mx1, mx2), half=(my2 - my1) / 2))
     return width_cell, height_cell, pins
 
 
@@ -654,6 +656,8 @@ def main(path):
         pin.y = snap(pin.y)
         if pin.start == "met2":
             canvas.box("via2", x - 0.1, pin.y - 0.1, x + 0.1, pin.y + 0.1)
+            canvas.box("met2", min(pin.core[0], x - 0.2), pin.y - pin.half,
+                       max(pin.core[1], x + 0.2), pin.y + pin.half)
         y_far = y_track + (track_width[pin.net] / 2 if pin.y < y_track else -track_width[pin.net] / 2)
         y_near = pin.y - 0.2 if pin.y < y_track else pin.y + 0.2
         canvas.box("met3", x - WIRE / 2, y_near, x + WIRE / 2, y_far)
