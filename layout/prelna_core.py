@@ -591,15 +591,17 @@ def assign_risers(pins, track_y, upper):
         if any(clash(*entry, u) for u in used):
             sys.exit(f"fixed riser of {pin.net} at {pin.fixed:.2f} clashes with another")
         used.append(entry)
-    for pin in sorted((p for p in pins if p.fixed is None), key=lambda p: p.x2 - p.x1):
-        x = pin.x1 + WIRE
+    # small pins first, each as near its own metal as a free place allows
+    for pin in sorted((p for p in pins if p.fixed is None), key=lambda p: p.core[1] - p.core[0]):
+        count = int((pin.x2 - pin.x1 - 2 * WIRE) / (GRID * 10)) + 1
+        places = [snap(pin.x1 + WIRE + i * GRID * 10) for i in range(count)]
+        places.sort(key=lambda x: max(0.0, pin.core[0] - x, x - pin.core[1]))
         entry = lambda x: (x, track_y[pin.net], id(pin) in upper)
-        while any(clash(*entry(x), u) for u in used):
-            x += GRID * 10
-        if x > pin.x2 - WIRE:
+        free = next((x for x in places if not any(clash(*entry(x), u) for u in used)), None)
+        if free is None:
             sys.exit(f"no room for a riser of {pin.net} between {pin.x1:.2f} and {pin.x2:.2f}")
-        pin.fixed = snap(x)
-        used.append(entry(pin.fixed))
+        pin.fixed = free
+        used.append(entry(free))
 
 
 def pack_tracks(nets, lower, upper):
