@@ -127,6 +127,9 @@ PITCH = 0.8        # riser and track pitch
 WIRE = 0.4         # riser and track width
 POWER_WIRE = 1.0
 POWER = ("VDD", "VSS")
+# Nets of the tank and its gyrator keep a free riser place on each side and a
+# track of their own, since much of their wiring capacitance is to neighbouring wires.
+QUIET = ("LOAD", "X", "G3", "GF", "G1", "IN")
 
 
 def snap(value):
@@ -422,7 +425,8 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         canvas.cuts("via", x1 + tap_in + 0.1, by1 + 0.06, x2 - tap_in - 0.1, by2 - 0.06, 0.15, 0.17)
         pins.append(("VDD", by1 + 0.06, by2 - 0.06, (x1 + tap_in, x2 - tap_in)))
 
-    width_cell = max(width_cell, PITCH * len(pins) + 1.2)
+    quiet = sum(net in QUIET for net, _, _, _ in pins)
+    width_cell = max(width_cell, PITCH * (len(pins) + 2 * quiet) + 1.2)
     result = []
     for net, y1, y2, core in pins:
         result.append(Pin(net, 0.2, width_cell - 0.2, (y1 + y2) / 2, core=core, half=(y2 - y1) / 2))
@@ -576,9 +580,11 @@ def assign_risers(pins, track_y, upper):
     """Give every pin a riser x. Risers closer than a pitch may share an x only
     when one rises from the lower row to a track below the other's, which falls
     from the upper row."""
-    def clash(x, y_track, from_upper, other):
-        x_other, y_other, other_upper = other
-        if abs(x - x_other) >= PITCH:
+    def clash(x, y_track, from_upper, net, other):
+        x_other, y_other, other_upper, other_net = other
+        quiet = net != other_net and (net in QUIET or other_net in QUIET)
+        apart = 2 * PITCH if quiet else PITCH
+        if abs(x - x_other) >= apart:
             return False
         if from_upper == other_upper:
             return True
@@ -587,7 +593,7 @@ def assign_risers(pins, track_y, upper):
 
     used = []
     for pin in (p for p in pins if p.fixed is not None):
-        entry = (pin.fixed, track_y[pin.net], id(pin) in upper)
+        entry = (pin.fixed, track_y[pin.net], id(pin) in upper, pin.net)
         if any(clash(*entry, u) for u in used):
             sys.exit(f"fixed riser of {pin.net} at {pin.fixed:.2f} clashes with another")
         used.append(entry)
@@ -596,7 +602,7 @@ def assign_risers(pins, track_y, upper):
         count = int((pin.x2 - pin.x1 - 2 * WIRE) / (GRID * 10)) + 1
         places = [snap(pin.x1 + WIRE + i * GRID * 10) for i in range(count)]
         places.sort(key=lambda x: max(0.0, pin.core[0] - x, x - pin.core[1]))
-        entry = lambda x: (x, track_y[pin.net], id(pin) in upper)
+        entry = lambda x: (x, track_y[pin.net], id(pin) in upper, pin.net)
         free = next((x for x in places if not any(clash(*entry(x), u) for u in used)), None)
         if free is None:
             sys.exit(f"no room for a riser of {pin.net} between {pin.x1:.2f} and {pin.x2:.2f}")
@@ -621,7 +627,7 @@ def pack_tracks(nets, lower, upper):
     for net in sorted(nets, key=lean):
         low, high = spans[net]
         for track in reversed(tracks[-6:]):
-            if net in POWER or track[0] in POWER:
+            if net in POWER + QUIET or track[0] in POWER + QUIET:
                 continue
             if all(high + 1.0 < spans[other][0] or low > spans[other][1] + 1.0 for other in track):
                 track.append(net)
@@ -641,9 +647,10 @@ def main(path):
     track_y, y = {}, 0.5
     for track in pack_tracks(nets, lower, upper):
         width = max(track_width[net] for net in track)
+        space = PITCH - WIRE
         for net in track:
             track_y[net] = snap(y + width / 2)
-        y += width + PITCH - WIRE
+        y += width + space
     channel_bottom, channel_top = 0.0, snap(y + 0.5)
 
     canvas = Canvas("prelna_core")
