@@ -168,18 +168,18 @@ class Canvas:
 
 class Pin:
     """Where a net's riser may start, anywhere from x1 to x2: on a met2 strip
-    (via2 up), a met4 top plate (via3 down) or a met3 bottom plate. A met2 strip
-    is drawn once its riser is placed, over its core (x from core[0] to core[1],
-    half height half) and on to the riser."""
+    (via2 up), a met4 arm from a MIM top plate (via3 down) or a met3 bottom
+    plate. Strips and arms are drawn once the riser is placed, over their core
+    (x from core[0] to core[1], half height half) and on to the riser."""
 
-    def __init__(self, net, x1, x2, y, start="met2", fixed=None, core=None, half=0.0):
-        self.net, self.x1, self.x2, self.y, self.start, self.fixed = net, x1, x2, y, start, fixed
+    def __init__(self, net, x1, x2, y, start="met2", core=None, half=0.0):
+        self.net, self.x1, self.x2, self.y, self.start = net, x1, x2, y, start
         self.core, self.half = core, half
+        self.riser = None
 
     def moved(self, dx, dy):
-        fixed = None if self.fixed is None else self.fixed + dx
         core = None if self.core is None else (self.core[0] + dx, self.core[1] + dx)
-        return Pin(self.net, self.x1 + dx, self.x2 + dx, self.y + dy, self.start, fixed, core, self.half)
+        return Pin(self.net, self.x1 + dx, self.x2 + dx, self.y + dy, self.start, core, self.half)
 
 
 # MOS devices
@@ -426,7 +426,7 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         pins.append(("VDD", by1 + 0.06, by2 - 0.06, (x1 + tap_in, x2 - tap_in)))
 
     quiet = sum(net in QUIET for net, _, _, _ in pins)
-    width_cell = max(width_cell, PITCH * (len(pins) + 2 * quiet) + 1.2)
+    width_cell = max(width_cell, PITCH * (len(pins) + 2 * quiet + 1) + 1.2)
     result = []
     for net, y1, y2, core in pins:
         result.append(Pin(net, 0.2, width_cell - 0.2, (y1 + y2) / 2, core=core, half=(y2 - y1) / 2))
@@ -523,13 +523,12 @@ def mim(canvas, width, length, nets):
     x_mid, y_mid = (x1 + x2) / 2, (y1 + y2) / 2
     canvas.cuts("via3", x_mid - 0.4, y1 + 0.25, x_mid + 0.4, y2 - 0.25, 0.2, 0.2)
     canvas.box("met4", x_mid - 0.5, y1 + 0.15, x_mid + 0.5, y2 - 0.15)
-    x_top = x2 + 1.7
-    canvas.box("met4", x_mid, y_mid - 0.2, x_top + 0.2, y_mid + 0.2)
-    canvas.box("via3", x_top - 0.1, y_mid - 0.1, x_top + 0.1, y_mid + 0.1)
-    x_bottom = x1 + 0.2
-    pins = [Pin(top, x_top, x_top, y_mid, "met4", fixed=x_top),
-            Pin(bottom, x_bottom, x_bottom, y_mid, "met3", fixed=x_bottom)]
-    return x_top + 0.2 + MARGIN + 0.4, y2 + 0.2 + MARGIN + 0.6, pins
+    # the top plate's riser keeps 1.34 um from capm (capm.11), the bottom
+    # plate's may start anywhere over its own met3
+    reach = x2 + 3.4
+    pins = [Pin(top, x2 + 1.6 - WIRE, reach + WIRE, y_mid, "met4", core=(x_mid, x_mid), half=0.2),
+            Pin(bottom, x1 - 0.2, x2 + 0.2, y_mid, "met3", core=(x1, x2))]
+    return reach + 0.2 + MARGIN + 0.4, y2 + 0.2 + MARGIN + 0.6, pins
 
 
 # placement and wiring
@@ -591,14 +590,9 @@ def assign_risers(pins, track_y, upper):
         below, above = (y_other, y_track) if from_upper else (y_track, y_other)
         return above - below < 2 * PITCH
 
-    used = []
-    for pin in (p for p in pins if p.fixed is not None):
-        entry = (pin.fixed, track_y[pin.net], id(pin) in upper, pin.net)
-        if any(clash(*entry, u) for u in used):
-            sys.exit(f"fixed riser of {pin.net} at {pin.fixed:.2f} clashes with another")
-        used.append(entry)
     # small pins first, each as near its own metal as a free place allows
-    for pin in sorted((p for p in pins if p.fixed is None), key=lambda p: p.core[1] - p.core[0]):
+    used = []
+    for pin in sorted(pins, key=lambda p: p.core[1] - p.core[0]):
         count = int((pin.x2 - pin.x1 - 2 * WIRE) / (GRID * 10)) + 1
         places = [snap(pin.x1 + WIRE + i * GRID * 10) for i in range(count)]
         places.sort(key=lambda x: max(0.0, pin.core[0] - x, x - pin.core[1]))
@@ -606,7 +600,7 @@ def assign_risers(pins, track_y, upper):
         free = next((x for x in places if not any(clash(*entry(x), u) for u in used)), None)
         if free is None:
             sys.exit(f"no room for a riser of {pin.net} between {pin.x1:.2f} and {pin.x2:.2f}")
-        pin.fixed = free
+        pin.riser = free
         used.append(entry(free))
 
 
@@ -661,11 +655,14 @@ def main(path):
 
     spans = {}
     for pin in pins:
-        x, y_track = pin.fixed, snap(track_y[pin.net])
+        x, y_track = pin.riser, snap(track_y[pin.net])
         pin.y = snap(pin.y)
         if pin.start == "met2":
             canvas.box("via2", x - 0.1, pin.y - 0.1, x + 0.1, pin.y + 0.1)
-            canvas.box("met2", min(pin.core[0], x - 0.2), pin.y - pin.half,
+        if pin.start == "met4":
+            canvas.box("via3", x - 0.1, pin.y - 0.1, x + 0.1, pin.y + 0.1)
+        if pin.start in ("met2", "met4"):
+            canvas.box(pin.start, min(pin.core[0], x - 0.2), pin.y - pin.half,
                        max(pin.core[1], x + 0.2), pin.y + pin.half)
         y_far = y_track + (track_width[pin.net] / 2 if pin.y < y_track else -track_width[pin.net] / 2)
         y_near = pin.y - 0.2 if pin.y < y_track else pin.y + 0.2
