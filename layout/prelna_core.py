@@ -130,6 +130,11 @@ POWER = ("VDD", "VSS")
 # Nets of the tank and its gyrator keep a free riser place on each side and a
 # track of their own, since much of their wiring capacitance is to neighbouring wires.
 QUIET = ("LOAD", "X", "G3", "GF", "G1", "IN")
+# Rows that carry one of these nets leave met1 off their source and drain
+# strips. Opposite met1 strips 0.22 um apart couple about 94 aF per um of
+# finger, against 57 aF for the li strips alone.
+BARE = ("X", "LOAD", "IN", "DCG", "SF", "PXS", "SSINK", "DO", "DXD", "S3",
+        "D0", "D1", "D2", "D3", "D4", "DM", "SB", "SA", "FSS", "PBL")
 
 
 def snap(value):
@@ -309,7 +314,10 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         bus_height = 0.3
         bus_y = {net: y_diff - 0.7 - 0.6 * i for i, net in enumerate(bus_nets)}
     else:
-        bus_y = {net: y_diff + 0.1 + i * (bus_height + 0.3) for i, net in enumerate(bus_nets)}
+        # centred on the fingers, so no point of a bare li strip is far from its bus
+        stack = count * bus_height + (count - 1) * 0.3
+        y_stack = snap(y_diff + (width - stack) / 2)
+        bus_y = {net: y_stack + i * (bus_height + 0.3) for i, net in enumerate(bus_nets)}
 
     for x1, x2 in islands:
         canvas.box("diff", x1, y_diff, x2, y_diff_top)
@@ -348,16 +356,23 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         canvas.cuts("via", x1 + 0.085, y_bar + 0.02, x2 - 0.085, y_bar + 0.31, 0.15, 0.17)
         pins.append((net, y_bar + 0.02, y_bar + 0.31, (x1, x2)))
 
-    # sources and drains: li and met1 strips, met2 buses across the diffusion
+    # sources and drains: li strips, met1 on them where no RF net is in the row, met2 buses
+    bare = any(net in BARE for _, net in strips)
     for x_strip, net in strips:
         canvas.cuts("licon", x_strip - 0.085, y_diff + 0.1, x_strip + 0.085, y_diff_top - 0.1, 0.17, 0.17)
         if net == "dummy":
             canvas.box("li", x_strip - 0.085, y_diff, x_strip + 0.085, y_top_bar + 0.25)
             continue
-        canvas.box("li", x_strip - 0.085, y_diff, x_strip + 0.085, y_diff_top)
-        canvas.cuts("mcon", x_strip - 0.085, y_diff + 0.06, x_strip + 0.085, y_diff_top - 0.06, 0.17, 0.19)
         y_bus = bus_y[net]
-        canvas.box("met1", x_strip - 0.13, min(y_diff, y_bus - 0.05), x_strip + 0.13, y_diff_top)
+        if bare:
+            # li alone down the finger, with met1 only where the via lands
+            canvas.box("li", x_strip - 0.085, min(y_diff, y_bus - 0.03), x_strip + 0.085, y_diff_top)
+            canvas.cuts("mcon", x_strip - 0.085, y_bus, x_strip + 0.085, y_bus + bus_height, 0.17, 0.19)
+            canvas.box("met1", x_strip - 0.13, y_bus - 0.03, x_strip + 0.13, y_bus + bus_height + 0.03)
+        else:
+            canvas.box("li", x_strip - 0.085, y_diff, x_strip + 0.085, y_diff_top)
+            canvas.cuts("mcon", x_strip - 0.085, y_diff + 0.06, x_strip + 0.085, y_diff_top - 0.06, 0.17, 0.19)
+            canvas.box("met1", x_strip - 0.13, min(y_diff, y_bus - 0.05), x_strip + 0.13, y_diff_top)
         canvas.cuts("via", x_strip - 0.075, y_bus + 0.055, x_strip + 0.075, y_bus + bus_height - 0.055, 0.15, 0.17)
     for net, y_bus in bus_y.items():
         pins.append((net, y_bus, y_bus + bus_height, (x_left, x_right)))
