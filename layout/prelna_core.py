@@ -130,6 +130,9 @@ POWER = ("VDD", "VSS")
 # Nets of the tank and its gyrator keep a free riser place on each side and a
 # track of their own, since much of their wiring capacitance is to neighbouring wires.
 QUIET = ("LOAD", "X", "G3", "GF", "G1", "IN")
+# Nets whose track lies at one edge of the channel, next to the row that holds
+# most of their pins, with a free track between it and the rest.
+EDGE = {"X": "top"}
 # Rows that carry one of these nets leave met1 off their source and drain
 # strips. Opposite met1 strips 0.22 um apart couple about 94 aF per um of
 # finger, against 57 aF for the li strips alone.
@@ -298,8 +301,11 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         if net != "dummy" and net not in bus_nets:
             bus_nets.append(net)
     count = len(bus_nets)
+    bare = any(net in BARE for net in bus_nets)
     bus_height = min(0.8, (width - 0.2 - 0.3 * (count - 1)) / count)
     field = bus_height < 0.28
+    if bare:
+        bus_height = min(bus_height, 0.4)
     if field and bottom_bar:
         sys.exit(f"fingers of {width} um with two gate nets are too narrow for {count} buses")
     field_height = 0.6 * count if field else 0.0
@@ -314,10 +320,10 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         bus_height = 0.3
         bus_y = {net: y_diff - 0.7 - 0.6 * i for i, net in enumerate(bus_nets)}
     else:
-        # centred on the fingers, so no point of a bare li strip is far from its bus
-        stack = count * bus_height + (count - 1) * 0.3
-        y_stack = snap(y_diff + (width - stack) / 2)
-        bus_y = {net: y_stack + i * (bus_height + 0.3) for i, net in enumerate(bus_nets)}
+        # Spread over the fingers, which keeps opposite buses apart and every
+        # point of a bare li strip near its bus.
+        bus_y = {net: snap(y_diff + width * (i + 0.5) / count - bus_height / 2)
+                 for i, net in enumerate(bus_nets)}
 
     for x1, x2 in islands:
         canvas.box("diff", x1, y_diff, x2, y_diff_top)
@@ -357,7 +363,6 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         pins.append((net, y_bar + 0.02, y_bar + 0.31, (x1, x2)))
 
     # sources and drains: li strips, met1 on them where no RF net is in the row, met2 buses
-    bare = any(net in BARE for _, net in strips)
     for x_strip, net in strips:
         canvas.cuts("licon", x_strip - 0.085, y_diff + 0.1, x_strip + 0.085, y_diff_top - 0.1, 0.17, 0.17)
         if net == "dummy":
@@ -536,8 +541,8 @@ def mim(canvas, width, length, nets):
     # full met4 plate, which Magic would count as met4 to met3 wiring
     # capacitance across the whole capacitor.
     x_mid, y_mid = (x1 + x2) / 2, (y1 + y2) / 2
-    canvas.cuts("via3", x_mid - 0.4, y1 + 0.25, x_mid + 0.4, y2 - 0.25, 0.2, 0.2)
-    canvas.box("met4", x_mid - 0.5, y1 + 0.15, x_mid + 0.5, y2 - 0.15)
+    canvas.cuts("via3", x_mid - 0.1, y1 + 0.25, x_mid + 0.1, y2 - 0.25, 0.2, 0.2)
+    canvas.box("met4", x_mid - 0.2, y1 + 0.15, x_mid + 0.2, y2 - 0.15)
     # the top plate's riser keeps 1.34 um from capm (capm.11), the bottom
     # plate's may start anywhere over its own met3
     reach = x2 + 3.4
@@ -558,6 +563,9 @@ def draw_item(canvas, name):
         isolated = kind == "nfet" and nets[3] != "VSS"
         return mos_row(canvas, kind, finger_width(name), size["l"], finger_list(name), nets[3], isolated)
     if kind.startswith("res_"):
+        # a tank or gyrator net takes the end that faces the channel
+        if nets[0] in QUIET and nets[1] not in QUIET:
+            nets = [nets[1], nets[0]] + nets[2:]
         return resistor(canvas, kind, size["w"], size["l"], nets)
     if kind == "cap_mim_m3_1":
         return mim(canvas, size["w"], size["l"], nets)
@@ -626,7 +634,8 @@ def pack_tracks(nets, lower, upper):
     def lean(net):
         ups = sum(p.net == net for p in upper)
         downs = sum(p.net == net for p in lower)
-        return ((ups - downs) / max(1, ups + downs), net)
+        edge = {"top": 2, "bottom": -2}.get(EDGE.get(net))
+        return (edge if edge else (ups - downs) / max(1, ups + downs), net)
 
     spans = {}
     for pin in lower + upper:
@@ -657,9 +666,13 @@ def main(path):
     for track in pack_tracks(nets, lower, upper):
         width = max(track_width[net] for net in track)
         space = PITCH - WIRE
+        if any(EDGE.get(net) == "top" for net in track):
+            y += PITCH
         for net in track:
             track_y[net] = snap(y + width / 2)
         y += width + space
+        if any(EDGE.get(net) == "bottom" for net in track):
+            y += PITCH
     channel_bottom, channel_top = 0.0, snap(y + 0.5)
 
     canvas = Canvas("prelna_core")
