@@ -537,10 +537,10 @@ def mim(canvas, width, length, nets):
     x2, y2 = x1 + width, y1 + length
     canvas.box("capm", x1, y1, x2, y2)
     canvas.box("met3", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
-    # The top plate is reached by one met4 strip down its middle rather than a
-    # full met4 plate, which Magic would count as met4 to met3 wiring
-    # capacitance across the whole capacitor.
-    x_mid, y_mid = (x1 + x2) / 2, (y1 + y2) / 2
+    # The top plate is reached by one column of via3 along its edge on the
+    # riser's side, since Magic counts any met4 over the plate as met4 to met3
+    # wiring capacitance.
+    x_mid, y_mid = x2 - 0.35, (y1 + y2) / 2
     canvas.cuts("via3", x_mid - 0.1, y1 + 0.25, x_mid + 0.1, y2 - 0.25, 0.2, 0.2)
     canvas.box("met4", x_mid - 0.2, y1 + 0.15, x_mid + 0.2, y2 - 0.15)
     # the top plate's riser keeps 1.34 um from capm (capm.11), the bottom
