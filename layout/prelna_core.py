@@ -359,8 +359,11 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
         canvas.box("li", min(x1, (x1 + x2) / 2 - 0.25), y_bar + 0.08, max(x2, (x1 + x2) / 2 + 0.25), y_bar + 0.25)
         canvas.cuts("mcon", x1 + 0.05, y_bar + 0.08, x2 - 0.05, y_bar + 0.25, 0.17, 0.19)
         canvas.box("met1", x1, y_bar + 0.02, x2, y_bar + 0.31)
-        canvas.cuts("via", x1 + 0.085, y_bar + 0.02, x2 - 0.085, y_bar + 0.31, 0.15, 0.17)
-        pins.append((net, y_bar + 0.02, y_bar + 0.31, (x1, x2)))
+        # met1 carries the gate along the bar, so met2 meets it only at the middle
+        middle = (x1 + x2) / 2
+        land = (max(x1, middle - 0.5), min(x2, middle + 0.5))
+        canvas.cuts("via", land[0] + 0.085, y_bar + 0.02, land[1] - 0.085, y_bar + 0.31, 0.15, 0.17)
+        pins.append((net, y_bar + 0.02, y_bar + 0.31, land))
 
     # sources and drains: li strips, met1 on them where no RF net is in the row, met2 buses
     for x_strip, net in strips:
