@@ -300,6 +300,8 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
     for _, net in strips:
         if net != "dummy" and net not in bus_nets:
             bus_nets.append(net)
+    # a tank or gyrator net takes the bus nearest the channel, which shortens its riser
+    bus_nets.sort(key=lambda net: net in QUIET)
     count = len(bus_nets)
     bare = any(net in BARE for net in bus_nets)
     bus_height = min(0.8, (width - 0.2 - 0.3 * (count - 1)) / count)
@@ -549,7 +551,9 @@ def mim(canvas, width, length, nets):
     # the top plate's riser keeps 1.34 um from capm (capm.11), the bottom
     # plate's may start anywhere over its own met3
     reach = x2 + 3.4
-    pins = [Pin(top, x2 + 1.6 - WIRE, reach + WIRE, y_mid, "met4", core=(x_mid, x_mid), half=0.2),
+    # the top plate's arm leaves at the channel end of its column
+    y_arm = y2 - 0.35
+    pins = [Pin(top, x2 + 1.6 - WIRE, reach + WIRE, y_arm, "met4", core=(x_mid, x_mid), half=0.2),
             Pin(bottom, x1 - 0.2, x2 + 0.2, y_mid, "met3", core=(x1, x2))]
     return reach + 0.2 + MARGIN + 0.4, y2 + 0.2 + MARGIN + 0.6, pins
 
