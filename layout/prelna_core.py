@@ -120,7 +120,7 @@ BAR = 0.33         # gate bar height
 RING = 0.41        # guard ring tap width
 RING_GAP = 0.45    # device to guard ring
 MARGIN = 0.8       # guard ring to cell edge
-NWELL_OVER = 0.3   # n-well beyond the n-tap ring
+NWELL_OVER = 0.18  # n-well beyond the n-tap ring
 
 # routing
 PITCH = 0.8        # riser and track pitch
