@@ -138,6 +138,11 @@ EDGE = {"X": "top"}
 # finger, against 57 aF for the li strips alone.
 BARE = ("X", "LOAD", "IN", "DCG", "SF", "PXS", "SSINK", "DO", "DXD", "S3",
         "D0", "D1", "D2", "D3", "D4", "DM", "SB", "SA", "FSS", "PBL")
+# These nets keep met1 on the strips of the devices whose source they are,
+# since their series resistance counts there. li runs at about 13 ohm per
+# square, so a bare strip down a 10 um finger adds some 50 ohm, against the
+# pair's 24 ohm and the slices' 34 ohm of degeneration and the input's 38 ohm.
+KEEP = ("SA", "SB", "S3", "IN")
 
 
 def snap(value):
@@ -256,7 +261,7 @@ def matched_fingers(group):
     return kind, widths.pop(), lengths.pop(), fingers
 
 
-def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
+def mos_row(canvas, kind, width, length, fingers, body, isolated=False, keep=()):
     """One diffusion row of fingers inside its guard ring. Origin at the cell's lower left."""
     pins = []
     pitch = SD + length
@@ -374,7 +379,7 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False):
             canvas.box("li", x_strip - 0.085, y_diff, x_strip + 0.085, y_top_bar + 0.25)
             continue
         y_bus = bus_y[net]
-        if bare:
+        if bare and net not in keep:
             # li alone down the finger, with met1 only where the via lands
             canvas.box("li", x_strip - 0.085, min(y_diff, y_bus - 0.03), x_strip + 0.085, y_diff_top)
             canvas.cuts("mcon", x_strip - 0.085, y_bus, x_strip + 0.085, y_bus + bus_height, 0.17, 0.19)
@@ -563,12 +568,16 @@ def mim(canvas, width, length, nets):
 def draw_item(canvas, name):
     if name in MATCHED:
         kind, width, length, fingers = matched_fingers(name)
-        return mos_row(canvas, kind, width, length, fingers, "VSS" if kind == "nfet" else "VDD")
+        sources = {terminals(member)[1] for member in MATCHED[name][0].values()}
+        return mos_row(canvas, kind, width, length, fingers, "VSS" if kind == "nfet" else "VDD",
+                       keep=sources & set(KEEP))
     kind, nets, size = DEVICES[name]
     nets = nets.split()
     if kind in ("nfet", "pfet"):
         isolated = kind == "nfet" and nets[3] != "VSS"
-        return mos_row(canvas, kind, finger_width(name), size["l"], finger_list(name), nets[3], isolated)
+        keep = {terminals(name)[1]} & set(KEEP)
+        return mos_row(canvas, kind, finger_width(name), size["l"], finger_list(name), nets[3], isolated,
+                       keep)
     if kind.startswith("res_"):
         # a tank or gyrator net takes the end that faces the channel
         if nets[0] in QUIET and nets[1] not in QUIET:
