@@ -131,8 +131,9 @@ POWER = ("VDD", "VSS")
 # track of their own, since much of their wiring capacitance is to neighbouring wires.
 QUIET = ("LOAD", "X", "G3", "GF", "G1", "IN")
 # Nets whose track lies at one edge of the channel, next to the row that holds
-# most of their pins, with a free track between it and the rest.
-EDGE = {"X": "top"}
+# most of their pins, with a free track between it and the rest. Nets on the
+# same edge share the track where their pins lie apart.
+EDGE = {"X": "top", "G3": "top", "IN": "top", "GF": "bottom", "G1": "bottom"}
 # Rows that carry one of these nets leave met1 off their source and drain
 # strips. Opposite met1 strips 0.22 um apart couple about 94 aF per um of
 # finger, against 57 aF for the li strips alone.
@@ -653,14 +654,22 @@ def pack_tracks(nets, lower, upper):
         edge = {"top": 2, "bottom": -2}.get(EDGE.get(net))
         return (edge if edge else (ups - downs) / max(1, ups + downs), net)
 
-    spans = {}
+    spans, cores = {}, {}
     for pin in lower + upper:
         low, high = spans.get(pin.net, (pin.x1, pin.x2))
         spans[pin.net] = (min(low, pin.x1), max(high, pin.x2))
+        low, high = cores.get(pin.net, pin.core)
+        cores[pin.net] = (min(low, pin.core[0]), max(high, pin.core[1]))
     tracks = []
     for net in sorted(nets, key=lean):
         low, high = spans[net]
         for track in reversed(tracks[-6:]):
+            if net in EDGE and all(EDGE.get(other) == EDGE[net] for other in track):
+                if all(cores[net][1] + 2.0 < cores[other][0] or cores[net][0] > cores[other][1] + 2.0
+                       for other in track):
+                    track.append(net)
+                    break
+                continue
             if net in POWER + QUIET or track[0] in POWER + QUIET:
                 continue
             if all(high + 1.0 < spans[other][0] or low > spans[other][1] + 1.0 for other in track):
@@ -720,6 +729,10 @@ def main(path):
         if net in PORTS:
             canvas.box("met4_pin", x1 - 0.3, track_y[net] - half, x2 + 0.3, track_y[net] + half)
             canvas.text("met4_label", net, x1, track_y[net])
+    for net, (x1, x2) in spans.items():
+        for other, (low, high) in spans.items():
+            if other != net and track_y[other] == track_y[net] and low <= x2 + 1.0 and high >= x1 - 1.0:
+                sys.exit(f"{net} and {other} meet on their shared track")
     missing = [net for net in PORTS if net not in spans]
     if missing:
         sys.exit(f"ports with no pin: {' '.join(missing)}")
