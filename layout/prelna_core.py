@@ -313,7 +313,7 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False, keep=())
     bus_height = min(0.8, (width - 0.2 - 0.3 * (count - 1)) / count)
     field = bus_height < 0.28
     if bare:
-        bus_height = min(bus_height, 0.4)
+        bus_height = min(bus_height, 0.3)
     if field and bottom_bar:
         sys.exit(f"fingers of {width} um with two gate nets are too narrow for {count} buses")
     field_height = 0.6 * count if field else 0.0
