@@ -134,6 +134,9 @@ QUIET = ("LOAD", "X", "G3", "GF", "G1", "IN")
 # most of their pins, with a free track between it and the rest. Nets on the
 # same edge share the track where their pins lie apart.
 EDGE = {"X": "top", "G3": "top", "IN": "top", "GF": "bottom", "G1": "bottom"}
+# VSW's pins lie under X's, so its track goes low in the channel rather than
+# along X's.
+LOW = ("VSW",)
 # Rows that carry one of these nets leave met1 off their source and drain
 # strips. Opposite met1 strips 0.22 um apart couple about 94 aF per um of
 # finger, against 57 aF for the li strips alone.
@@ -652,6 +655,8 @@ def pack_tracks(nets, lower, upper):
         ups = sum(p.net == net for p in upper)
         downs = sum(p.net == net for p in lower)
         edge = {"top": 2, "bottom": -2}.get(EDGE.get(net))
+        if net in LOW:
+            edge = -1
         return (edge if edge else (ups - downs) / max(1, ups + downs), net)
 
     spans, cores = {}, {}
