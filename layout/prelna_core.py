@@ -91,10 +91,10 @@ for bit in range(5):
 # placement, left to right; the lower row's pins rise to the channel,
 # the upper row's fall to it
 UPPER_ROW = ["XRBL", "XMBL", "XRSINK", "XMSINK", "XMCG", "XMCAS", "XCC3", "XRG3", "slices",
-             "XMSO", "steer0", "steer1", "steer2", "steer3", "steer4", "XMDC", "XRXF", "XMDX", "XRDX",
+             "XMSO", "steer0", "steer1", "steer2", "steer3", "steer4", "XMDC", "XRXF", "XMPX", "XRPX",
              "XMDN", "XRDN", "XRNF", "XCNF", "XMBN", "XMXS"]
 LOWER_ROW = ["XMBD", "XRBD", "XCPBD", "XRT", "XRSA", "XRSB", "pair", "XRG1", "XCC1", "XRDEG",
-             "XR3", "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XMPX", "XRPX", "XCXF",
+             "XR3", "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XMDX", "XRDX", "XCXF",
              "XMDD", "XRDD", "XRDF", "XCDF", "XMDM", "XRDM"]
 
 # tallest resistor segment before a resistor is split into series pieces
