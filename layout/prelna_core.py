@@ -133,7 +133,7 @@ QUIET = ("LOAD", "X", "G3", "GF", "G1", "IN")
 # Nets whose track lies at one edge of the channel, next to the row that holds
 # most of their pins, with a free track between it and the rest. Nets on the
 # same edge share the track where their pins lie apart.
-EDGE = {"X": "top", "G3": "top", "IN": "top", "GF": "bottom", "G1": "bottom"}
+EDGE = {"X": "top", "G3": "top", "IN": "top", "GF": "bottom", "G1": "bottom", "LOAD": "bottom"}
 # VSW's pins lie under X's, so its track goes low in the channel rather than
 # along X's.
 LOW = ("VSW",)
