@@ -633,12 +633,21 @@ def assign_risers(pins, track_y, upper):
         below, above = (y_other, y_track) if from_upper else (y_track, y_other)
         return above - below < 2 * PITCH
 
-    # small pins first, each as near its own metal as a free place allows
+    # the middle of each net's pins, which keeps its track short
+    middles = {}
+    for pin in pins:
+        middles.setdefault(pin.net, []).append((pin.core[0] + pin.core[1]) / 2)
+    middles = {net: sum(xs) / len(xs) for net, xs in middles.items()}
+
+    # small pins first, each as near its own metal as a free place allows, a
+    # MIM bottom plate's then as near the middle of its net
     used = []
     for pin in sorted(pins, key=lambda p: p.core[1] - p.core[0]):
         count = int((pin.x2 - pin.x1 - 2 * WIRE) / (GRID * 10)) + 1
         places = [snap(pin.x1 + WIRE + i * GRID * 10) for i in range(count)]
-        places.sort(key=lambda x: max(0.0, pin.core[0] - x, x - pin.core[1]))
+        toward = middles[pin.net] if pin.start == "met3" else pin.core[0]
+        places.sort(key=lambda x: (round(max(0.0, pin.core[0] - x, x - pin.core[1]), 3),
+                                   abs(x - toward)))
         entry = lambda x: (x, track_y[pin.net], id(pin) in upper, pin.net)
         free = next((x for x in places if not any(clash(*entry(x), u) for u in used)), None)
         if free is None:
