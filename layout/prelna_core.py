@@ -128,7 +128,8 @@ WIRE = 0.4         # riser and track width
 POWER_WIRE = 1.0
 POWER = ("VDD", "VSS")
 # Nets of the tank and its gyrator keep a free riser place on each side and a
-# track of their own, since much of their wiring capacitance is to neighbouring wires.
+# track of their own or on a channel edge, since much of their wiring
+# capacitance is to neighbouring wires.
 QUIET = ("LOAD", "X", "G3", "GF", "G1", "IN")
 # Nets whose track lies at one edge of the channel, next to the row that holds
 # most of their pins, with a free track between it and the rest. Nets on the
@@ -376,7 +377,7 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False, keep=())
         canvas.cuts("via", land[0] + 0.085, y_bar + 0.02, land[1] - 0.085, y_bar + 0.31, 0.15, 0.17)
         pins.append((net, y_bar + 0.02, y_bar + 0.31, land))
 
-    # sources and drains: li strips, met1 on them where no RF net is in the row, met2 buses
+    # sources and drains: li strips, met1 strips unless the row is bare, met2 buses
     for x_strip, net in strips:
         canvas.cuts("licon", x_strip - 0.085, y_diff + 0.1, x_strip + 0.085, y_diff_top - 0.1, 0.17, 0.17)
         if net == "dummy":
@@ -554,15 +555,15 @@ def mim(canvas, width, length, nets):
     # The top plate is reached by one column of via3 along its edge on the
     # riser's side, since Magic counts any met4 over the plate as met4 to met3
     # wiring capacitance.
-    x_mid, y_mid = x2 - 0.35, (y1 + y2) / 2
-    canvas.cuts("via3", x_mid - 0.1, y1 + 0.25, x_mid + 0.1, y2 - 0.25, 0.2, 0.2)
-    canvas.box("met4", x_mid - 0.2, y1 + 0.15, x_mid + 0.2, y2 - 0.15)
+    x_column, y_mid = x2 - 0.35, (y1 + y2) / 2
+    canvas.cuts("via3", x_column - 0.1, y1 + 0.25, x_column + 0.1, y2 - 0.25, 0.2, 0.2)
+    canvas.box("met4", x_column - 0.2, y1 + 0.15, x_column + 0.2, y2 - 0.15)
     # the top plate's riser keeps 1.34 um from capm (capm.11), the bottom
     # plate's may start anywhere over its own met3
     reach = x2 + 3.4
     # the top plate's arm leaves at the channel end of its column
     y_arm = y2 - 0.35
-    pins = [Pin(top, x2 + 1.6 - WIRE, reach + WIRE, y_arm, "met4", core=(x_mid, x_mid), half=0.2),
+    pins = [Pin(top, x2 + 1.6 - WIRE, reach + WIRE, y_arm, "met4", core=(x_column, x_column), half=0.2),
             Pin(bottom, x1 - 0.2, x2 + 0.2, y_mid, "met3", core=(x1, x2))]
     return reach + 0.2 + MARGIN + 0.4, y2 + 0.2 + MARGIN + 0.6, pins
 
