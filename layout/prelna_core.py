@@ -1,0 +1,761 @@
+"""prelna_core drawn from SKY130 layers: two rows of devices about a routing channel."""
+import math
+import sys
+
+import klayout.db as db
+
+# devices: kind, terminals in schematic order, sizes
+DEVICES = {
+    "XMCG": ("nfet", "DCG VG IN VSS", dict(w=150, l=0.15, nf=15)),
+    "XMSINK": ("nfet", "IN NS SSINK VSS", dict(w=150, l=0.15, nf=15)),
+    "XRSINK": ("res_generic_po", "SSINK VSS", dict(w=4, l=12.5)),
+    "XMCAS": ("nfet", "LOAD VCAS DCG VSS", dict(w=64, l=0.15, nf=8)),
+    "XMBN": ("nfet", "PBD NG VSS VSS", dict(w=6.6, l=0.5, nf=1)),
+    "XRBD": ("res_generic_po", "VDD PBS", dict(w=0.36, l=50)),
+    "XMBD": ("pfet", "PBD PBD PBS VDD", dict(w=8.5, l=0.15, nf=1)),
+    "XCPBD": ("cap_mim_m3_1", "PBD VDD", dict(w=20, l=20)),
+    "XRBL": ("res_generic_po", "VDD PBL", dict(w=4, l=22.2)),
+    "XMBL": ("pfet", "DCG PBD PBL VDD", dict(w=212, l=0.15, nf=16)),
+    "XCC3": ("cap_mim_m3_1", "LOAD G3", dict(w=13.4, l=13.4)),
+    "XRG3": ("res_high_po_0p35", "VB3 G3 VSS", dict(w=0.35, l=40)),
+    "XM3O": ("nfet", "DO G3 S3 VSS", dict(w=72, l=0.15, nf=24)),
+    "XM30": ("nfet", "D0 G3 S3 VSS", dict(w=3, l=0.15, nf=1)),
+    "XM31": ("nfet", "D1 G3 S3 VSS", dict(w=6, l=0.15, nf=2)),
+    "XM32": ("nfet", "D2 G3 S3 VSS", dict(w=12, l=0.15, nf=4)),
+    "XM33": ("nfet", "D3 G3 S3 VSS", dict(w=24, l=0.15, nf=8)),
+    "XM34": ("nfet", "D4 G3 S3 VSS", dict(w=48, l=0.15, nf=16)),
+    "XR3": ("res_generic_po", "S3 VSS", dict(w=10.6, l=7.4)),
+    "XMSO": ("nfet", "X VSW DO VSS", dict(w=48, l=0.15, nf=24)),
+    "XMX0": ("nfet", "X B0 D0 VSS", dict(w=2, l=0.15, nf=1)),
+    "XMD0": ("nfet", "DM BB0 D0 VSS", dict(w=2, l=0.15, nf=1)),
+    "XMX1": ("nfet", "X B1 D1 VSS", dict(w=4, l=0.15, nf=2)),
+    "XMD1": ("nfet", "DM BB1 D1 VSS", dict(w=4, l=0.15, nf=2)),
+    "XMX2": ("nfet", "X B2 D2 VSS", dict(w=8, l=0.15, nf=4)),
+    "XMD2": ("nfet", "DM BB2 D2 VSS", dict(w=8, l=0.15, nf=4)),
+    "XMX3": ("nfet", "X B3 D3 VSS", dict(w=16, l=0.15, nf=8)),
+    "XMD3": ("nfet", "DM BB3 D3 VSS", dict(w=16, l=0.15, nf=8)),
+    "XMX4": ("nfet", "X B4 D4 VSS", dict(w=32, l=0.15, nf=16)),
+    "XMD4": ("nfet", "DM BB4 D4 VSS", dict(w=32, l=0.15, nf=16)),
+    "XRDD": ("res_generic_po", "VDD DMS", dict(w=8, l=7.4)),
+    "XMDD": ("pfet", "DM DM DMS VDD", dict(w=128, l=0.15, nf=16)),
+    "XRDF": ("res_high_po_0p35", "DM DMG VSS", dict(w=0.35, l=2)),
+    "XCDF": ("cap_mim_m3_1", "DMG VDD", dict(w=16, l=16)),
+    "XRDM": ("res_generic_po", "VDD DMMS", dict(w=1, l=7.4)),
+    "XMDM": ("pfet", "NDD DMG DMMS VDD", dict(w=16, l=0.15, nf=2)),
+    "XMDN": ("nfet", "NDD NDD NDS VSS", dict(w=8, l=0.15, nf=1)),
+    "XRDN": ("res_generic_po", "NDS VSS", dict(w=1, l=7.4)),
+    "XRNF": ("res_high_po_0p35", "NDD NDG VSS", dict(w=0.35, l=2)),
+    "XCNF": ("cap_mim_m3_1", "NDG VSS", dict(w=16, l=16)),
+    "XMDX": ("nfet", "DXD NDG DXS VSS", dict(w=72, l=0.15, nf=8)),
+    "XMDC": ("nfet", "X VSW DXD VSS", dict(w=48, l=0.15, nf=8)),
+    "XRDX": ("res_generic_po", "DXS VSS", dict(w=8, l=7.4)),
+    "XRPX": ("res_generic_po", "VDD PXS", dict(w=9, l=14.8)),
+    "XMPX": ("pfet", "X PXG PXS VDD", dict(w=180, l=0.15, nf=18)),
+    "XRXF": ("res_high_po_0p35", "X PXG VSS", dict(w=0.35, l=50)),
+    "XCXF": ("cap_mim_m3_1", "PXG VDD", dict(w=20, l=20)),
+    "XMXS": ("nfet", "PXG NG VSS VSS", dict(w=2, l=0.5, nf=1)),
+    "XCCF": ("cap_mim_m3_1", "X GF", dict(w=11, l=11)),
+    "XRGF": ("res_high_po_0p35", "VGF GF VSS", dict(w=0.35, l=37)),
+    "XMF": ("pfet", "VSS GF SF SF", dict(w=160, l=0.15, nf=16)),
+    "XRFS": ("res_generic_po", "VDD FSS", dict(w=16, l=9)),
+    "XMFS": ("pfet", "SF PF FSS VDD", dict(w=160, l=0.15, nf=16)),
+    "XRDEG": ("res_generic_po", "SF LOAD", dict(w=2, l=12.2)),
+    "XCC1": ("cap_mim_m3_1", "LOAD G1", dict(w=10, l=10)),
+    "XRG1": ("res_high_po_0p35", "VPAIR G1 VSS", dict(w=0.35, l=20)),
+    "XM1A": ("nfet", "VDD G1 SA VSS", dict(w=20, l=0.15, nf=2)),
+    "XM1B": ("nfet", "LOAD VPAIR SB VSS", dict(w=20, l=0.15, nf=2)),
+    "XRSA": ("res_generic_po", "SA TAIL", dict(w=2, l=1)),
+    "XRSB": ("res_generic_po", "SB TAIL", dict(w=2, l=1)),
+    "XRT": ("res_generic_po", "TAIL VSS", dict(w=2, l=14.3)),
+}
+
+PORTS = ("IN LOAD VG VCAS VPAIR VB3 VSW NS NG PF VGF B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0 "
+         "VDD VSS").split()
+
+# Matched groups drawn finger by finger in one diffusion row: each letter
+# is one finger of that device, and D is a dummy tied to the ring. The
+# slices mirror about the unit-1 pair and the single unit-0 finger.
+SLICE_HALF = "OO 44 OO 33 44 OO 22 OO 44 33 OO 44 OO"
+MATCHED = {
+    "pair": ({"A": "XM1A", "B": "XM1B"}, "D ABBA D"),
+    "slices": ({"O": "XM3O", "0": "XM30", "1": "XM31", "2": "XM32", "3": "XM33", "4": "XM34"},
+               f"D {SLICE_HALF} 11 0 {SLICE_HALF} D"),
+}
+
+# each slice's two switches share its drain in one row
+for bit in range(5):
+    fingers = DEVICES[f"XMX{bit}"][2]["nf"]
+    MATCHED[f"steer{bit}"] = ({"x": f"XMX{bit}", "d": f"XMD{bit}"},
+                              "xd" if fingers == 1 else "xddx" * (fingers // 2))
+
+# placement, left to right; the lower row's pins rise to the channel,
+# the upper row's fall to it
+UPPER_ROW = ["XRBL", "XMBL", "XRSINK", "XMSINK", "XMCG", "XMCAS", "XCC3", "XRG3", "slices",
+             "XMSO", "steer0", "steer1", "steer2", "steer3", "steer4", "XMDC", "XRXF", "XMPX", "XRPX",
+             "XMDN", "XRDN", "XRNF", "XCNF", "XMBN", "XMXS"]
+LOWER_ROW = ["XMBD", "XRBD", "XCPBD", "XRT", "XRSA", "XRSB", "pair", "XRG1", "XCC1", "XRDEG",
+             "XR3", "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XMDX", "XRDX", "XCXF",
+             "XMDD", "XRDD", "XRDF", "XCDF", "XMDM", "XRDM"]
+
+# tallest resistor segment before a resistor is split into series pieces
+MAX_SEGMENT = 18.0
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "met4_label": (71, 5), "met4_pin": (71, 16),
+    "capm": (89, 44),
+}
+
+GRID = 0.005
+
+# MOS row geometry, um
+SD = 0.33          # source or drain between gates
+BREAK = 0.40       # diffusion break between islands
+BAR_GAP = 0.35     # diffusion to gate bar
+BAR = 0.33         # gate bar height
+RING = 0.41        # guard ring tap width
+RING_GAP = 0.45    # device to guard ring
+MARGIN = 0.8       # guard ring to cell edge
+NWELL_OVER = 0.18  # n-well beyond the n-tap ring
+
+# routing
+PITCH = 0.8        # riser and track pitch
+WIRE = 0.4         # riser and track width
+POWER_WIRE = 1.0
+POWER = ("VDD", "VSS")
+# Nets of the tank and its gyrator keep a free riser place on each side and a
+# track of their own or on a channel edge, since much of their wiring
+# capacitance is to neighbouring wires.
+QUIET = ("LOAD", "X", "G3", "GF", "G1", "IN")
+# Nets whose track lies at one edge of the channel, next to the row that holds
+# most of their pins, with a free track between it and the rest. Nets on the
+# same edge share the track where their pins lie apart.
+EDGE = {"X": "top", "G3": "top", "IN": "top", "GF": "bottom", "G1": "bottom", "LOAD": "bottom"}
+# VSW's pins lie under X's, so its track goes low in the channel rather than
+# along X's.
+LOW = ("VSW",)
+# Rows that carry one of these nets leave met1 off their source and drain
+# strips. Opposite met1 strips 0.22 um apart couple about 94 aF per um of
+# finger, against 57 aF for the li strips alone.
+BARE = ("X", "LOAD", "IN", "DCG", "SF", "PXS", "SSINK", "DO", "DXD", "S3",
+        "D0", "D1", "D2", "D3", "D4", "DM", "SB", "SA", "FSS", "PBL")
+# These nets keep met1 on the strips of the devices whose source they are,
+# since their series resistance counts there. li runs at about 13 ohm per
+# square, so a bare strip down a 10 um finger adds some 50 ohm, against the
+# pair's 24 ohm and the slices' 34 ohm of degeneration and the input's 38 ohm.
+KEEP = ("SA", "SB", "S3", "IN")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.cell.shapes(self.index[layer]).insert(
+            db.Box(*(int(round(snap(v) * 1000)) for v in (x1, y1, x2, y2))))
+
+    def text(self, layer, string, x, y):
+        self.cell.shapes(self.index[layer]).insert(
+            db.Text(string, db.Trans(int(round(x * 1000)), int(round(y * 1000)))))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """Fill a box with as many square cuts as fit, centred."""
+        count_x = max(1, int((x2 - x1 - size) // (size + space)) + 1)
+        count_y = max(1, int((y2 - y1 - size) // (size + space)) + 1)
+        start_x = snap((x1 + x2) / 2 - (count_x * size + (count_x - 1) * space) / 2)
+        start_y = snap((y1 + y2) / 2 - (count_y * size + (count_y - 1) * space) / 2)
+        for i in range(count_x):
+            for j in range(count_y):
+                x = start_x + i * (size + space)
+                y = start_y + j * (size + space)
+                self.box(layer, x, y, x + size, y + size)
+
+
+class Pin:
+    """Where a net's riser may start, anywhere from x1 to x2: on a met2 strip
+    (via2 up), a met4 arm from a MIM top plate (via3 down) or a met3 bottom
+    plate. Strips and arms are drawn once the riser is placed, over their core
+    (x from core[0] to core[1], half height half) and on to the riser."""
+
+    def __init__(self, net, x1, x2, y, start="met2", core=None, half=0.0):
+        self.net, self.x1, self.x2, self.y, self.start = net, x1, x2, y, start
+        self.core, self.half = core, half
+        self.riser = None
+
+    def moved(self, dx, dy):
+        core = None if self.core is None else (self.core[0] + dx, self.core[1] + dx)
+        return Pin(self.net, self.x1 + dx, self.x2 + dx, self.y + dy, self.start, core, self.half)
+
+
+# MOS devices
+
+def terminals(name):
+    """(gate, source, drain) of a MOS device."""
+    drain, gate, source, _ = DEVICES[name][1].split()
+    return gate, source, drain
+
+
+def finger_count(name):
+    size = DEVICES[name][2]
+    return size["nf"] * size.get("m", 1)
+
+
+def finger_list(name):
+    """(gate, left, right) of each finger of a device, alternating to share diffusion."""
+    gate, source, drain = terminals(name)
+    return [(gate, source, drain) if i % 2 == 0 else (gate, drain, source)
+            for i in range(finger_count(name))]
+
+
+def finger_width(name):
+    size = DEVICES[name][2]
+    return size["w"] / size["nf"]
+
+
+def matched_fingers(group):
+    members, pattern = MATCHED[group]
+    used = {letter: 0 for letter in members}
+    fingers, previous = [], None
+    letters = pattern.replace(" ", "")
+    for position, letter in enumerate(letters):
+        if letter == "D":
+            fingers.append(None)
+            previous = None
+            continue
+        name = members[letter]
+        gate, source, drain = terminals(name)
+        used[letter] += 1
+        if previous == drain:
+            finger = (gate, drain, source)
+        elif previous == source:
+            finger = (gate, source, drain)
+        else:
+            # starting an island: face the next finger with a net it shares
+            following = letters[position + 1] if position + 1 < len(letters) else "D"
+            shared = set(terminals(members[following])[1:]) if following != "D" else set()
+            if drain in shared and source not in shared:
+                finger = (gate, source, drain)
+            elif source in shared and drain not in shared:
+                finger = (gate, drain, source)
+            else:
+                finger = (gate, source, drain) if used[letter] % 2 else (gate, drain, source)
+        fingers.append(finger)
+        previous = finger[2]
+    for letter, name in members.items():
+        expected = finger_count(name)
+        if used[letter] != expected:
+            sys.exit(f"{group}: {name} has {used[letter]} fingers in the pattern, not {expected}")
+    widths = {round(finger_width(name), 4) for name in members.values()}
+    lengths = {DEVICES[name][2]["l"] for name in members.values()}
+    if len(widths) != 1 or len(lengths) != 1:
+        sys.exit(f"{group}: members differ in finger width or length")
+    kind = DEVICES[next(iter(members.values()))][0]
+    return kind, widths.pop(), lengths.pop(), fingers
+
+
+def mos_row(canvas, kind, width, length, fingers, body, isolated=False, keep=()):
+    """One diffusion row of fingers inside its guard ring. Origin at the cell's lower left."""
+    pins = []
+    pitch = SD + length
+    nplus = kind == "nfet"
+    implant, ring_implant = ("nsdm", "psdm") if nplus else ("psdm", "nsdm")
+
+    gate_nets = []
+    for finger in fingers:
+        if finger and finger[0] not in gate_nets:
+            gate_nets.append(finger[0])
+    if len(gate_nets) > 2:
+        sys.exit("a row takes at most two gate nets")
+    bottom_bar = len(gate_nets) == 2
+
+    # horizontal: islands of shared diffusion
+    inset = MARGIN + (1.43 + 0.8 if isolated else 0) + (NWELL_OVER if not nplus else 0)
+    x = inset + RING + RING_GAP + 0.2
+    x_left = x
+    strips = []      # (x_centre, net) of every source or drain
+    gates = []       # (x_left, gate net) of every finger
+    islands = []
+    previous = "start"
+    for finger in fingers:
+        gate, left, right = finger if finger else ("dummy", "dummy", "dummy")
+        if previous != left or finger is None or previous == "dummy":
+            if previous != "start":
+                x += SD + BREAK
+            islands.append([x, None])
+            strips.append((x + SD / 2, left))
+        gates.append((x + SD, gate))
+        strips.append((x + pitch + SD / 2, right))
+        x += pitch
+        islands[-1][1] = x + SD
+        previous = right if finger else "dummy"
+    x_right = x + SD
+    ring_in_right = x_right + RING_GAP + 0.2
+
+    # Source and drain buses run over the diffusion where they fit, otherwise
+    # in a field below it, where the met1 strips reach down to them.
+    bus_nets = []
+    for _, net in strips:
+        if net != "dummy" and net not in bus_nets:
+            bus_nets.append(net)
+    # a tank or gyrator net takes the bus nearest the channel, which shortens its riser
+    bus_nets.sort(key=lambda net: net in QUIET)
+    count = len(bus_nets)
+    bare = any(net in BARE for net in bus_nets)
+    bus_height = min(0.8, (width - 0.2 - 0.3 * (count - 1)) / count)
+    field = bus_height < 0.28
+    if bare:
+        bus_height = min(bus_height, 0.3)
+    if field and bottom_bar:
+        sys.exit(f"fingers of {width} um with two gate nets are too narrow for {count} buses")
+    field_height = 0.6 * count if field else 0.0
+
+    # vertical stack: ring, bus field or bottom bar, diffusion, top bar, ring
+    ring_in_bottom = inset + RING
+    y_diff = ring_in_bottom + RING_GAP + (BAR_GAP + BAR if bottom_bar else 0.13) + field_height
+    y_diff_top = y_diff + width
+    y_top_bar = y_diff_top + BAR_GAP
+    ring_in_top = y_top_bar + BAR + RING_GAP
+    if field:
+        bus_height = 0.3
+        bus_y = {net: y_diff - 0.7 - 0.6 * i for i, net in enumerate(bus_nets)}
+    else:
+        # Spread over the fingers, which keeps opposite buses apart and every
+        # point of a bare li strip near its bus.
+        bus_y = {net: snap(y_diff + width * (i + 0.5) / count - bus_height / 2)
+                 for i, net in enumerate(bus_nets)}
+
+    for x1, x2 in islands:
+        canvas.box("diff", x1, y_diff, x2, y_diff_top)
+    canvas.box(implant, x_left - 0.125, y_diff - 0.125, x_right + 0.125, y_diff_top + 0.125)
+
+    # gates and their bars
+    top_gate = gate_nets[0] if gate_nets else None
+    for x_gate, gate in gates:
+        if gate == "dummy":
+            canvas.box("poly", x_gate, y_diff - 0.13, x_gate + length, y_top_bar + BAR)
+            pad = x_gate + length / 2
+            canvas.box("poly", pad - 0.165, y_top_bar, pad + 0.165, y_top_bar + BAR)
+            canvas.cuts("licon", pad - 0.085, y_top_bar + 0.08, pad + 0.085, y_top_bar + 0.25, 0.17, 0.17)
+            canvas.box("npc", pad - 0.185, y_top_bar - 0.02, pad + 0.185, y_top_bar + BAR + 0.02)
+        elif gate == top_gate:
+            canvas.box("poly", x_gate, y_diff - 0.13, x_gate + length, y_top_bar)
+        else:
+            canvas.box("poly", x_gate, y_diff - BAR_GAP, x_gate + length, y_diff_top + 0.13)
+
+    bars = [(top_gate, y_top_bar)]
+    if bottom_bar:
+        bars.append((gate_nets[1], y_diff - BAR_GAP - BAR))
+    for net, y_bar in bars:
+        if net is None:
+            continue
+        xs = [x_gate for x_gate, gate in gates if gate == net]
+        x1, x2 = min(xs), max(xs) + length
+        if x2 - x1 < 0.33:
+            x1, x2 = (x1 + x2) / 2 - 0.165, (x1 + x2) / 2 + 0.165
+        canvas.box("poly", x1, y_bar, x2, y_bar + BAR)
+        canvas.cuts("licon", x1 + 0.08, y_bar + 0.08, x2 - 0.08, y_bar + 0.25, 0.17, 0.17)
+        canvas.box("npc", x1 - 0.02, y_bar - 0.02, x2 + 0.02, y_bar + BAR + 0.02)
+        canvas.box("li", min(x1, (x1 + x2) / 2 - 0.25), y_bar + 0.08, max(x2, (x1 + x2) / 2 + 0.25), y_bar + 0.25)
+        canvas.cuts("mcon", x1 + 0.05, y_bar + 0.08, x2 - 0.05, y_bar + 0.25, 0.17, 0.19)
+        canvas.box("met1", x1, y_bar + 0.02, x2, y_bar + 0.31)
+        # met1 carries the gate along the bar, so met2 meets it only at the middle
+        middle = (x1 + x2) / 2
+        land = (max(x1, middle - 0.5), min(x2, middle + 0.5))
+        canvas.cuts("via", land[0] + 0.085, y_bar + 0.02, land[1] - 0.085, y_bar + 0.31, 0.15, 0.17)
+        pins.append((net, y_bar + 0.02, y_bar + 0.31, land))
+
+    # sources and drains: li strips, met1 strips unless the row is bare, met2 buses
+    for x_strip, net in strips:
+        canvas.cuts("licon", x_strip - 0.085, y_diff + 0.1, x_strip + 0.085, y_diff_top - 0.1, 0.17, 0.17)
+        if net == "dummy":
+            canvas.box("li", x_strip - 0.085, y_diff, x_strip + 0.085, y_top_bar + 0.25)
+            continue
+        y_bus = bus_y[net]
+        if bare and net not in keep:
+            # li alone down the finger, with met1 only where the via lands
+            canvas.box("li", x_strip - 0.085, min(y_diff, y_bus - 0.03), x_strip + 0.085, y_diff_top)
+            canvas.cuts("mcon", x_strip - 0.085, y_bus, x_strip + 0.085, y_bus + bus_height, 0.17, 0.19)
+            canvas.box("met1", x_strip - 0.13, y_bus - 0.03, x_strip + 0.13, y_bus + bus_height + 0.03)
+        else:
+            canvas.box("li", x_strip - 0.085, y_diff, x_strip + 0.085, y_diff_top)
+            canvas.cuts("mcon", x_strip - 0.085, y_diff + 0.06, x_strip + 0.085, y_diff_top - 0.06, 0.17, 0.19)
+            canvas.box("met1", x_strip - 0.13, min(y_diff, y_bus - 0.05), x_strip + 0.13, y_diff_top)
+        canvas.cuts("via", x_strip - 0.075, y_bus + 0.055, x_strip + 0.075, y_bus + bus_height - 0.055, 0.15, 0.17)
+    for net, y_bus in bus_y.items():
+        pins.append((net, y_bus, y_bus + bus_height, (x_left, x_right)))
+
+    # dummies: gate pad, both sides and the ring joined in li
+    for x_gate, gate in gates:
+        if gate != "dummy":
+            continue
+        left = max(s for s, _ in strips if s < x_gate)
+        right = min(s for s, _ in strips if s > x_gate)
+        outer_left = left < (x_left + x_right) / 2
+        x1 = inset + RING - 0.1 if outer_left else left - 0.085
+        x2 = right + 0.085 if outer_left else ring_in_right + 0.1
+        canvas.box("li", x1, y_top_bar + 0.08, x2, y_top_bar + 0.25)
+
+    # guard ring: the body tap
+    ring_out_right = ring_in_right + RING
+    ring_out_top = ring_in_top + RING
+    for x1, y1, x2, y2 in ((inset, inset, ring_out_right, ring_in_bottom),
+                           (inset, ring_in_top, ring_out_right, ring_out_top),
+                           (inset, ring_in_bottom, inset + RING, ring_in_top),
+                           (ring_in_right, ring_in_bottom, ring_out_right, ring_in_top)):
+        canvas.box("tap", x1, y1, x2, y2)
+        canvas.box("li", x1, y1, x2, y2)
+        vertical = y2 - y1 > x2 - x1
+        canvas.cuts("licon", x1 + 0.06, y1 + (0.2 if vertical else 0.06),
+                    x2 - 0.06, y2 - (0.2 if vertical else 0.06), 0.17, 0.17)
+    canvas.box(ring_implant, inset - 0.125, inset - 0.125, ring_out_right + 0.125, ring_in_bottom + 0.125)
+    canvas.box(ring_implant, inset - 0.125, ring_in_top - 0.125, ring_out_right + 0.125, ring_out_top + 0.125)
+    canvas.box(ring_implant, inset - 0.125, inset - 0.125, inset + RING + 0.125, ring_out_top + 0.125)
+    canvas.box(ring_implant, ring_in_right - 0.125, inset - 0.125, ring_out_right + 0.125, ring_out_top + 0.125)
+    canvas.cuts("mcon", inset + 0.1, inset + 0.12, ring_out_right - 0.1, ring_in_bottom - 0.12, 0.17, 0.19)
+    canvas.box("met1", inset, inset + 0.06, ring_out_right, ring_in_bottom - 0.06)
+    canvas.cuts("via", inset + 0.1, inset + 0.06, ring_out_right - 0.1, ring_in_bottom - 0.06, 0.15, 0.17)
+    pins.append((body, inset + 0.06, ring_in_bottom - 0.06, (inset, ring_out_right)))
+    if not nplus:
+        canvas.box("nwell", inset - NWELL_OVER, inset - NWELL_OVER,
+                   ring_out_right + NWELL_OVER, ring_out_top + NWELL_OVER)
+
+    # isolated p-well: deep n-well under an n-well ring to VDD
+    width_cell = ring_out_right + inset
+    height_cell = ring_out_top + inset
+    if isolated:
+        outer = MARGIN
+        x1, y1, x2, y2 = outer, outer, width_cell - outer, height_cell - outer
+        canvas.box("dnwell", x1 + 0.4, y1 + 0.4, x2 - 0.4, y2 - 0.4)
+        ring_w = 1.43
+        for box in ((x1, y1, x2, y1 + ring_w), (x1, y2 - ring_w, x2, y2),
+                    (x1, y1, x1 + ring_w, y2), (x2 - ring_w, y1, x2, y2)):
+            canvas.box("nwell", *box)
+        tap_in = 0.51
+        for bx1, by1, bx2, by2 in ((x1 + tap_in, y1 + tap_in, x2 - tap_in, y1 + tap_in + RING),
+                                   (x1 + tap_in, y2 - tap_in - RING, x2 - tap_in, y2 - tap_in),
+                                   (x1 + tap_in, y1 + tap_in + RING, x1 + tap_in + RING, y2 - tap_in - RING),
+                                   (x2 - tap_in - RING, y1 + tap_in + RING, x2 - tap_in, y2 - tap_in - RING)):
+            canvas.box("tap", bx1, by1, bx2, by2)
+            canvas.box("li", bx1, by1, bx2, by2)
+            vertical = by2 - by1 > bx2 - bx1
+            canvas.cuts("licon", bx1 + 0.06, by1 + (0.2 if vertical else 0.06),
+                        bx2 - 0.06, by2 - (0.2 if vertical else 0.06), 0.17, 0.17)
+            canvas.box("nsdm", bx1 - 0.125, by1 - 0.125, bx2 + 0.125, by2 + 0.125)
+        by1, by2 = y2 - tap_in - RING, y2 - tap_in
+        canvas.cuts("mcon", x1 + tap_in + 0.1, by1 + 0.12, x2 - tap_in - 0.1, by2 - 0.12, 0.17, 0.19)
+        canvas.box("met1", x1 + tap_in, by1 + 0.06, x2 - tap_in, by2 - 0.06)
+        canvas.cuts("via", x1 + tap_in + 0.1, by1 + 0.06, x2 - tap_in - 0.1, by2 - 0.06, 0.15, 0.17)
+        pins.append(("VDD", by1 + 0.06, by2 - 0.06, (x1 + tap_in, x2 - tap_in)))
+
+    quiet = sum(net in QUIET for net, _, _, _ in pins)
+    width_cell = max(width_cell, PITCH * (len(pins) + 2 * quiet + 1) + 1.2)
+    result = []
+    for net, y1, y2, core in pins:
+        result.append(Pin(net, 0.2, width_cell - 0.2, (y1 + y2) / 2, core=core, half=(y2 - y1) / 2))
+    return width_cell, height_cell, result
+
+
+# poly resistors
+
+def resistor(canvas, kind, width, length, nets):
+    """A poly resistor, split into series segments when long, with met2 pads at its ends."""
+    high = kind.startswith("res_high_po")
+    # an odd count puts the two terminals at opposite ends
+    segments = max(1, math.ceil(length / MAX_SEGMENT))
+    segments += 1 - segments % 2
+    bodies = [snap(length / segments)] * (segments - 1)
+    bodies.append(snap(length - sum(bodies)))
+    body = max(bodies)
+    head = 2.08 if high else 2.23      # contact end beyond the body
+    pitch_x = max(width + 1.0, 1.6)
+    x0 = MARGIN + 0.8
+    y_body = MARGIN + 0.8 + head
+    y_end = y_body + body
+    ends = []
+    for k in range(segments):
+        x1 = x0 + k * pitch_x
+        x2 = x1 + width
+        # shorter segments keep their far end on the common line
+        y_start = y_end - bodies[k] if k % 2 else y_body
+        y_stop = y_start + bodies[k]
+        canvas.box("poly", x1, y_start - head, x2, y_stop + head)
+        canvas.box("polyres", x1, y_start, x2, y_stop)
+        heads = ((y_start - head, y_start), (y_stop, y_stop + head))
+        for y1, y2 in heads:
+            low_end = y2 == y_start
+            if high:
+                # contact slots 0.19 by 2.0 from the body edge
+                count = max(1, int((width - 0.16 + 0.35) // 0.54))
+                span = count * 0.19 + (count - 1) * 0.35
+                slot_y1, slot_y2 = (y1 + 0.08, y2) if low_end else (y1, y2 - 0.08)
+                for s in range(count):
+                    sx = snap((x1 + x2) / 2 - span / 2 + s * 0.54)
+                    canvas.box("licon", sx, slot_y1, sx + 0.19, slot_y2)
+                li_y1, li_y2 = slot_y1 - 0.08, slot_y2 + 0.08
+            else:
+                # one row of contacts at the far end, as the kit's own resistor
+                row_y = y1 + 0.08 if low_end else y2 - 0.25
+                canvas.cuts("licon", x1 + 0.08, row_y, x2 - 0.08, row_y + 0.17, 0.17, 0.17)
+                canvas.box("npc", x1 - 0.02, row_y - 0.1, x2 + 0.02, row_y + 0.27)
+                li_y1, li_y2 = (y1 + 0.08, y2 - 0.085) if low_end else (y1 + 0.085, y2 - 0.08)
+            canvas.box("li", x1, li_y1, x2, li_y2)
+            mx1, mx2 = (x1 + x2) / 2 - max(width, 0.4) / 2, (x1 + x2) / 2 + max(width, 0.4) / 2
+            canvas.cuts("mcon", x1 + 0.03, li_y1 + 0.03, x2 - 0.03, li_y2 - 0.03, 0.17, 0.19)
+            canvas.box("met1", mx1, li_y1 - 0.03, mx2, li_y2 + 0.03)
+            ends.append((k, low_end, mx1, mx2, li_y1 - 0.03, li_y2 + 0.03))
+    right = x0 + (segments - 1) * pitch_x + width
+    if high:
+        canvas.box("rpm", x0 - 0.2 - 0.3, y_body - head - 0.2, right + 0.2 + 0.3, y_end + head + 0.2)
+        canvas.box("psdm", x0 - 0.11, y_body - head - 0.11, right + 0.11, y_end + head + 0.11)
+        canvas.box("npc", x0 - 0.095, y_body - head - 0.095, right + 0.095, y_end + head + 0.095)
+
+    # series bridges, then the two terminals
+    def end(k, low):
+        return next(e for e in ends if e[0] == k and e[1] == low)
+    for k in range(segments - 1):
+        low = k % 2 == 1
+        a, b = end(k, low), end(k + 1, low)
+        canvas.box("met1", a[2], a[4], b[3], a[5])
+    terminal_a = end(0, True)
+    terminal_b = end(segments - 1, segments % 2 == 0)
+    width_cell = max(right + MARGIN + 0.8, 2 * PITCH + 1.6)
+    height_cell = y_end + head + MARGIN + 0.8
+    pins = []
+    for net, terminal in zip(nets[:2], (terminal_a, terminal_b)):
+        _, _, mx1, mx2, my1, my2 = terminal
+        canvas.cuts("via", mx1 + 0.06, my1 + 0.06, mx2 - 0.06, my2 - 0.06, 0.15, 0.17)
+        pins.append(Pin(net, min(0.2, mx1), max(width_cell - 0.2, mx2), (my1 + my2) / 2,
+                        core=(mx1, mx2), half=(my2 - my1) / 2))
+    return width_cell, height_cell, pins
+
+
+# MIM capacitors
+
+def mim(canvas, width, length, nets):
+    """cap_mim_m3_1: top plate (capm, met4) on the first net, met3 bottom plate on the second."""
+    top, bottom = nets
+    x1 = 1.7
+    y1 = MARGIN + 0.8
+    x2, y2 = x1 + width, y1 + length
+    canvas.box("capm", x1, y1, x2, y2)
+    canvas.box("met3", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+    # The top plate is reached by one column of via3 along its edge on the
+    # riser's side, since Magic counts any met4 over the plate as met4 to met3
+    # wiring capacitance.
+    x_column, y_mid = x2 - 0.35, (y1 + y2) / 2
+    canvas.cuts("via3", x_column - 0.1, y1 + 0.25, x_column + 0.1, y2 - 0.25, 0.2, 0.2)
+    canvas.box("met4", x_column - 0.2, y1 + 0.15, x_column + 0.2, y2 - 0.15)
+    # the top plate's riser keeps 1.34 um from capm (capm.11), the bottom
+    # plate's may start anywhere over its own met3
+    reach = x2 + 3.4
+    # the top plate's arm leaves at the channel end of its column
+    y_arm = y2 - 0.35
+    pins = [Pin(top, x2 + 1.6 - WIRE, reach + WIRE, y_arm, "met4", core=(x_column, x_column), half=0.2),
+            Pin(bottom, x1 - 0.2, x2 + 0.2, y_mid, "met3", core=(x1, x2))]
+    return reach + 0.2 + MARGIN + 0.4, y2 + 0.2 + MARGIN + 0.6, pins
+
+
+# placement and wiring
+
+def draw_item(canvas, name):
+    if name in MATCHED:
+        kind, width, length, fingers = matched_fingers(name)
+        sources = {terminals(member)[1] for member in MATCHED[name][0].values()}
+        return mos_row(canvas, kind, width, length, fingers, "VSS" if kind == "nfet" else "VDD",
+                       keep=sources & set(KEEP))
+    kind, nets, size = DEVICES[name]
+    nets = nets.split()
+    if kind in ("nfet", "pfet"):
+        isolated = kind == "nfet" and nets[3] != "VSS"
+        keep = {terminals(name)[1]} & set(KEEP)
+        return mos_row(canvas, kind, finger_width(name), size["l"], finger_list(name), nets[3], isolated,
+                       keep)
+    if kind.startswith("res_"):
+        # a tank or gyrator net takes the end that faces the channel
+        if nets[0] in QUIET and nets[1] not in QUIET:
+            nets = [nets[1], nets[0]] + nets[2:]
+        return resistor(canvas, kind, size["w"], size["l"], nets)
+    if kind == "cap_mim_m3_1":
+        return mim(canvas, size["w"], size["l"], nets)
+    sys.exit(f"{name}: no drawing for {kind}")
+
+
+def place_row(canvas, names, y_edge, upward):
+    """Draw each item in a scratch cell, then copy it into the row. The upper
+    row is mirrored, so every gate bar faces the channel and gate risers stay short."""
+    x = 0.0
+    pins = []
+    for name in names:
+        scratch = Canvas(name)
+        width, height, item_pins = draw_item(scratch, name)
+        x = snap(x)
+        if upward:
+            dy = snap(y_edge - height)
+            trans = db.Trans(int(round(x * 1000)), int(round(dy * 1000)))
+            pins += [p.moved(x, dy) for p in item_pins]
+        else:
+            top = snap(y_edge + height)
+            trans = db.Trans(db.Trans.M0, int(round(x * 1000)), int(round(top * 1000)))
+            for pin in item_pins:
+                pin.y = -pin.y
+            pins += [p.moved(x, top) for p in item_pins]
+        for layer, index in scratch.index.items():
+            for shape in scratch.cell.shapes(index).each():
+                canvas.cell.shapes(canvas.index[layer]).insert(shape, trans)
+        x += snap(width)
+    return x, pins
+
+
+def assign_risers(pins, track_y, upper):
+    """Give every pin a riser x. Risers closer than a pitch may share an x only
+    when one rises from the lower row to a track below the other's, which falls
+    from the upper row."""
+    def clash(x, y_track, from_upper, net, other):
+        x_other, y_other, other_upper, other_net = other
+        quiet = net != other_net and (net in QUIET or other_net in QUIET)
+        apart = 2 * PITCH if quiet else PITCH
+        if abs(x - x_other) >= apart:
+            return False
+        if from_upper == other_upper:
+            return True
+        below, above = (y_other, y_track) if from_upper else (y_track, y_other)
+        return above - below < 2 * PITCH
+
+    # the middle of each net's pins, which keeps its track short
+    middles = {}
+    for pin in pins:
+        middles.setdefault(pin.net, []).append((pin.core[0] + pin.core[1]) / 2)
+    middles = {net: sum(xs) / len(xs) for net, xs in middles.items()}
+
+    # small pins first, each as near its own metal as a free place allows, a
+    # MIM bottom plate's then as near the middle of its net
+    used = []
+    for pin in sorted(pins, key=lambda p: p.core[1] - p.core[0]):
+        count = int((pin.x2 - pin.x1 - 2 * WIRE) / (GRID * 10)) + 1
+        places = [snap(pin.x1 + WIRE + i * GRID * 10) for i in range(count)]
+        toward = middles[pin.net] if pin.start == "met3" else pin.core[0]
+        places.sort(key=lambda x: (round(max(0.0, pin.core[0] - x, x - pin.core[1]), 3),
+                                   abs(x - toward)))
+        entry = lambda x: (x, track_y[pin.net], id(pin) in upper, pin.net)
+        free = next((x for x in places if not any(clash(*entry(x), u) for u in used)), None)
+        if free is None:
+            sys.exit(f"no room for a riser of {pin.net} between {pin.x1:.2f} and {pin.x2:.2f}")
+        pin.riser = free
+        used.append(entry(free))
+
+
+def pack_tracks(nets, lower, upper):
+    """Tracks from the bottom of the channel up. Nets used mostly by the lower
+    row come first, and a net shares a recent track where its pins do not
+    overlap those already on it along x."""
+    def lean(net):
+        ups = sum(p.net == net for p in upper)
+        downs = sum(p.net == net for p in lower)
+        edge = {"top": 2, "bottom": -2}.get(EDGE.get(net))
+        if net in LOW:
+            edge = -1
+        return (edge if edge else (ups - downs) / max(1, ups + downs), net)
+
+    spans, cores = {}, {}
+    for pin in lower + upper:
+        low, high = spans.get(pin.net, (pin.x1, pin.x2))
+        spans[pin.net] = (min(low, pin.x1), max(high, pin.x2))
+        low, high = cores.get(pin.net, pin.core)
+        cores[pin.net] = (min(low, pin.core[0]), max(high, pin.core[1]))
+    tracks = []
+    for net in sorted(nets, key=lean):
+        low, high = spans[net]
+        for track in reversed(tracks[-6:]):
+            if net in EDGE and all(EDGE.get(other) == EDGE[net] for other in track):
+                if all(cores[net][1] + 2.0 < cores[other][0] or cores[net][0] > cores[other][1] + 2.0
+                       for other in track):
+                    track.append(net)
+                    break
+                continue
+            if net in POWER + QUIET or track[0] in POWER + QUIET:
+                continue
+            if all(high + 1.0 < spans[other][0] or low > spans[other][1] + 1.0 for other in track):
+                track.append(net)
+                break
+        else:
+            tracks.append([net])
+    return tracks
+
+
+def main(path):
+    nets = sorted({p for _, terminals, _ in DEVICES.values() for p in terminals.split()})
+    track_width = {net: POWER_WIRE if net in POWER else WIRE for net in nets}
+
+    # a first placement gives the pins along x, which do not depend on the channel
+    _, lower = place_row(Canvas("scratch"), LOWER_ROW, 0.0, True)
+    _, upper = place_row(Canvas("scratch"), UPPER_ROW, 0.0, False)
+    track_y, y = {}, 0.5
+    for track in pack_tracks(nets, lower, upper):
+        width = max(track_width[net] for net in track)
+        space = PITCH - WIRE
+        if any(EDGE.get(net) == "top" for net in track):
+            y += PITCH
+        for net in track:
+            track_y[net] = snap(y + width / 2)
+        y += width + space
+        if any(EDGE.get(net) == "bottom" for net in track):
+            y += PITCH
+    channel_bottom, channel_top = 0.0, snap(y + 0.5)
+
+    canvas = Canvas("prelna_core")
+    _, lower = place_row(canvas, LOWER_ROW, channel_bottom, True)
+    _, upper = place_row(canvas, UPPER_ROW, channel_top, False)
+    pins = lower + upper
+    assign_risers(pins, track_y, {id(p) for p in upper})
+
+    spans = {}
+    for pin in pins:
+        x, y_track = pin.riser, snap(track_y[pin.net])
+        pin.y = snap(pin.y)
+        if pin.start == "met2":
+            canvas.box("via2", x - 0.1, pin.y - 0.1, x + 0.1, pin.y + 0.1)
+        if pin.start == "met4":
+            canvas.box("via3", x - 0.1, pin.y - 0.1, x + 0.1, pin.y + 0.1)
+        if pin.start in ("met2", "met4"):
+            canvas.box(pin.start, min(pin.core[0], x - 0.2), pin.y - pin.half,
+                       max(pin.core[1], x + 0.2), pin.y + pin.half)
+        y_far = y_track + (track_width[pin.net] / 2 if pin.y < y_track else -track_width[pin.net] / 2)
+        y_near = pin.y - 0.2 if pin.y < y_track else pin.y + 0.2
+        canvas.box("met3", x - WIRE / 2, y_near, x + WIRE / 2, y_far)
+        canvas.box("via3", x - 0.1, y_track - 0.1, x + 0.1, y_track + 0.1)
+        low, high = spans.get(pin.net, (x, x))
+        spans[pin.net] = (min(low, x), max(high, x))
+    for net, (x1, x2) in spans.items():
+        half = track_width[net] / 2
+        canvas.box("met4", x1 - 0.3, track_y[net] - half, x2 + 0.3, track_y[net] + half)
+        if net in PORTS:
+            canvas.box("met4_pin", x1 - 0.3, track_y[net] - half, x2 + 0.3, track_y[net] + half)
+            canvas.text("met4_label", net, x1, track_y[net])
+    for net, (x1, x2) in spans.items():
+        for other, (low, high) in spans.items():
+            if other != net and track_y[other] == track_y[net] and low <= x2 + 1.0 and high >= x1 - 1.0:
+                sys.exit(f"{net} and {other} meet on their shared track")
+    missing = [net for net in PORTS if net not in spans]
+    if missing:
+        sys.exit(f"ports with no pin: {' '.join(missing)}")
+
+    canvas.layout.write(path)
+    bbox = canvas.cell.dbbox()
+    print(f"prelna_core: {bbox.width():.1f} x {bbox.height():.1f} um, {len(pins)} risers")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/prelna_core.gds")
