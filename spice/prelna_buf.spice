@@ -1,24 +1,47 @@
-* prelna_buf: AC-coupled source follower from LOAD to RFOUT
+* prelna_buf: AC-coupled follower with a shunt-feedback sink, LOAD to RFOUT
 .subckt prelna_buf LOAD RFOUT NB VDD VSS
 
-* coupling, about 150 fF, top plate on LOAD
-* Kept small on purpose: in series with the follower's gate it sets most of the
-* capacitance that LOAD sees, and the 40 fF budget matters more than the gain.
-XCC LOAD GATE sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5
+* sink bias
+* NB mirror turned by a PMOS pair into a local diode with the sink's own 2 um
+* fingers at L=0.15, about 76 uA, so the sink is a 64x copy
+XMBM PBS NB VSS VSS sky130_fd_pr__nfet_01v8 W=3.8 L=0.5 nf=1 ad=1.1 as=1.1 pd=8.38 ps=8.38
+XMBP PBS PBS VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBQ NBS PBS VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMBD NBS NBS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCNBS NBS VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
-* gate bias from VDD, about 50 kohm, far above the gate's reactance
-XRB VDD GATE VSS sky130_fd_pr__res_high_po_0p35 L=54
+* follower
+* about 270 fF against about 45 fF at GF: LOAD sees about 43 fF
+XCCF LOAD GF sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+* GF sits at 0.9 VDD, which splits the room between the follower and the sink
+XRDT VDD BF VSS sky130_fd_pr__res_high_po_0p35 L=7
+XRDB BF VSS VSS sky130_fd_pr__res_high_po_0p35 L=65
+XRBF BF GF VSS sky130_fd_pr__res_high_po_0p35 L=54
+* isolated p-well with the body on RFOUT, deep n-well and n-well ring on VDD
+XMF X GF RFOUT RFOUT sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=6 ad=6.96 as=9.28 pd=54.9 ps=73.2
+* p-well to deep n-well junction, about 100 um2, kept reverse-biased by the
+* follower's Vgs; a supply ramp at fast_cold finishes with the kit's model
+XDPWF RFOUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=42
+* about 140 ohm: the follower's drain current sets X, and X drives the sink
+XRX VDD X sky130_fd_pr__res_generic_po w=5 l=13
 
-* follower, width set by the input capacitance budget rather than by gain
-XMF VDD GATE RFOUT VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=10 ad=6.96 as=5.8 pd=51.48 ps=42.9
-
-* sink, NB mirror at about 5.8 mA at tt, drains shared between finger pairs
-XMS RFOUT NB VSS VSS sky130_fd_pr__nfet_01v8 W=460 L=0.5 nf=46 ad=66.7 as=69.6 pd=473.3 ps=493.9
+* sink
+* Its gate follows X through 2.45 pF, so the sink pulls harder as RFOUT rises.
+* The loop lowers the output impedance about four times at 2.44 GHz, which a
+* plain follower could only buy with four times its current.
+XCCS X GS sky130_fd_pr__cap_mim_m3_1 W=35 L=35
+XRBS NBS GS VSS sky130_fd_pr__res_high_po_0p35 L=10
+* 2 um fingers at L=0.15 keep its drain near 80 fF at 4.7 mA
+XMS RFOUT GS VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=64 ad=18.56 as=19.14 pd=146.6 ps=151.2
 
 * wire loads
-* GATE also carries the MIM bottom plate, which the kit's model leaves out
+* GF and GS also carry the MIM bottom plates, which the kit's model leaves out
 CWLOAD LOAD VSS 5f
-CWGATE GATE VSS 5f
+CWGF GF VSS 7f
+CWX X VSS 20f
+CWGS GS VSS 40f
 CWRFOUT RFOUT VSS 20f
 CWNB NB VSS 10f
+CWPBS PBS VSS 5f
+CWBF BF VSS 5f
 .ends prelna_buf

@@ -1,5 +1,5 @@
 buf_ac: prelna_buf gain, input capacitance and compression at 2.44 GHz
-* leaves: prelna_bias prelna_buf
+* leaves: prelna_bias prelna_buf prelna_det
 
 VDD VDD 0 {vdd}
 IREF VDD IREF 10u
@@ -15,9 +15,11 @@ RSRC SOURCE DRIVE 900
 VSENSE DRIVE LOAD 0
 XBUF LOAD RFOUT NB VDDBUF 0 prelna_buf
 
-* pad, detector input, and the bench capacitor into 50 ohm
+* pad, the detector, and the bench capacitor into 50 ohm
 CPAD RFOUT 0 200f
-CDET RFOUT 0 30f
+XDET RFOUT DET_OUT NB VDD 0 prelna_det
+CDET DET_OUT 0 1p
+RDET DET_OUT 0 1meg
 CBENCH RFOUT BENCH 100p
 RBENCH BENCH 0 50
 
@@ -31,6 +33,8 @@ op
 let idd = -i(vddbuf)*1e3
 let rfout_dc = v(rfout)
 let vdsat = @m.xbuf.xms.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_cd = 1e15*(@m.xbuf.xms.msky130_fd_pr__nfet_01v8[capbd] + @m.xbuf.xms.msky130_fd_pr__nfet_01v8[cgdo])
+set sink_cd = "$&sink_cd"
 set idd = "$&idd"
 set rfout_dc = "$&rfout_dc"
 set vdsat = "$&vdsat"
@@ -89,6 +93,7 @@ echo "load_pk_mv = $load_mv_250"
 echo "idd_ma = $idd"
 echo "rfout_dc_v = $rfout_dc"
 echo "sink_vdsat_v = $vdsat"
+echo "sink_cd_ff = $sink_cd"
 echo "sink_margin_mv = $&margin"
 .endc
 .end
