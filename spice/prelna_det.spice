@@ -2,8 +2,8 @@
 .subckt prelna_det RFOUT DET_OUT NB VDD VSS
 
 * load bias for stages 1 and 2
-* about 47 uA, so each W=8 load at 4x carries about 180 uA
-XMLR PL NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 50 uA, so each W=8 load at 4x carries about 220 uA
+XMLR PL NB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * L=0.15, since at L=0.5 the 1.3 V Vsg leaves XMLR in triode at ss, -40 C
 XMLD PL PL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.8 pF keeps stage 2's swing off stage 1's load gate
@@ -14,9 +14,10 @@ XCPL PL VDD sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 XC1 RFOUT G1 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 * 31 kohm sets the gate to the drain's DC without loading G1 at 2.44 GHz
 XRF1 D1 G1 VSS sky130_fd_pr__res_high_po_0p35 L=30
-* moderate inversion at 18 uA/um, gm about 2 mS
+* 22 uA/um, gm about 2.5 mS
 XM1 D1 G1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2
-* 4x the PL diode, about 180 uA
+* 4x the PL diode, about 220 uA. Less current costs more than its share of
+* gain, since the chain works above its poles and gains as gm/(w C).
 XMP1 D1 PL VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * stage 2, as stage 1
@@ -32,18 +33,21 @@ XM2 D2 G2 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.
 XMP2 D2 PL VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * stage 3, resistor load
-* DC-coupled from D2, so it mirrors XM2 at 0.8x plus DIBL, about 180 uA
-XM3 D3 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-* 3.1 kohm puts D3 near VDD - 0.55 V, which leaves the hold node 0.35 V or more
-XRL3 VDD D3 VSS sky130_fd_pr__res_high_po_0p35 L=2.2
+* DC-coupled from D2, so it mirrors XM2 at 1.6x plus DIBL, about 390 uA
+XM3 PK D2 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.8
+* 1.6 kohm with twice the current of the first cut keeps PK's drop at 0.6 V
+* and moves its pole above 2.44 GHz
+XRL3 VDD PK VSS sky130_fd_pr__res_high_po_0p35 L=1.1
 
 * peak detector
-* weak inversion at 4 uA/um for the most rectification per volt of swing
-XMX VDD D3 HOLD VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
-* 400 fF with 33 uA: 80 mV/ns of droop, 0.4 ns final time constant
-XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
-* about 33 uA discharge
-XMD HOLD NB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 2.5 uA/um. A wider device rectifies more per volt but its gate loads PK,
+* which costs more gain than it returns.
+XMX VDD PK HOLD VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* about 140 fF plus the output follower's gate, discharged by 20 uA: 115 mV/ns
+* of slew and a final time constant near 0.35 ns
+XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+* about 20 uA discharge, low enough to keep XMX near weak inversion
+XMD HOLD NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output follower
 * 10 uA reference
@@ -62,7 +66,7 @@ CWG1 G1 VSS 5f
 CWD1 D1 VSS 5f
 CWG2 G2 VSS 5f
 CWD2 D2 VSS 5f
-CWD3 D3 VSS 5f
+CWD3 PK VSS 5f
 CWHOLD HOLD VSS 10f
 CWPL PL VSS 10f
 CWPB PB VSS 5f

@@ -1,9 +1,10 @@
-* det_step: prelna_det levels, amplitude steps and supply current
+det_step: prelna_det gain, levels, 2% sensitivity, settling and supply current
 * leaves: prelna_bias prelna_det
 
-* The output follower is a 0.7 V source behind 50 ohm. Its tone is scaled by
-* 2.012 because the 50 ohm load halves it and the pad takes a little more.
-.param kin=2.012
+* RFOUT is driven behind 50 ohm into the pad and the tester's 50 ohm, so the
+* source carries about twice the wanted amplitude. The actual amplitude at
+* RFOUT is fitted from the trace in every window.
+.param kin=2.03
 .param fin=2.44e9
 
 VDD VDD 0 {vdd}
@@ -12,9 +13,13 @@ IREF VDD IREF 10u
 RIREF VDD IREF 10meg
 XB IREF NB VGB VCAS VPAIR VDD 0 prelna_bias
 
-* amplitude envelope at RFOUT, volts peak
-VENV ENV 0 pwl(0 0 20n 0 20.1n 10m 40n 10m 40.1n 5m 60n 5m 60.1n 10m 80n 10m 80.1n 0
-+ 100n 0 100.1n 10.1m 120n 10.1m 120.1n 20m 140n 20m 140.1n 30m 160n 30m 160.1n 40m 180n 40m)
+* envelope at RFOUT, volts peak, in 20 ns windows
+* for each of 4, 10 and 20 mV: off, A, 1.02 A, 0.3 A, A; then off and 5 mV
+VENV ENV 0 pwl(0 0
++ 20n 0 20.1n 4m 40n 4m 40.1n 4.08m 60n 4.08m 60.1n 1.2m 80n 1.2m 80.1n 4m 100n 4m 100.1n 0
++ 120n 0 120.1n 10m 140n 10m 140.1n 10.2m 160n 10.2m 160.1n 3m 180n 3m 180.1n 10m 200n 10m 200.1n 0
++ 220n 0 220.1n 20m 240n 20m 240.1n 20.4m 260n 20.4m 260.1n 6m 280n 6m 280.1n 20m 300n 20m 300.1n 0
++ 320n 0 320.1n 5m 340n 5m)
 BTONE TONE FOLLOW V={kin*v(ENV)*sin(2*pi*fin*time)}
 VFOLLOW FOLLOW 0 dc 0.7 ac 1
 RFOLLOW TONE RFOUT 50
@@ -33,40 +38,29 @@ RDET DET_OUT 0 1meg
 
 .control
 set num_threads=1
-option reltol=1e-4
+option reltol=1e-5
 
-* input capacitance of the detector alone
+* input capacitance and small-signal gain to the peak detector's input
 ac lin 1 2.44g 2.44g
 let cin_ff = 1e15*imag(i(vsense)/v(rfoutdet))/(2*pi*2.44e9)
-print cin_ff
+let chain_gain_db = db(v(xdet.pk)/v(rfoutdet))
+echo "cin_ff = $&cin_ff"
+echo "chain_gain_db = $&chain_gain_db"
+destroy all
 
 * amplitude steps
-save v(det_out) v(rfout) i(vdddet)
-tran 5p 180n 0 5p
-
-* each level is the mean over the last four RF periods of its plateau
-meas tran det_off avg v(det_out) from=18.361n to=20n
-meas tran det_10mv avg v(det_out) from=38.361n to=40n
-meas tran det_5mv avg v(det_out) from=58.361n to=60n
-meas tran det_10mv_again avg v(det_out) from=78.361n to=80n
-meas tran det_off_again avg v(det_out) from=98.361n to=100n
-meas tran det_10mv1 avg v(det_out) from=118.361n to=120n
-meas tran det_20mv avg v(det_out) from=138.361n to=140n
-meas tran det_30mv avg v(det_out) from=158.361n to=160n
-meas tran det_40mv avg v(det_out) from=178.361n to=180n
-meas tran rfout_pp pp v(rfout) from=38.361n to=40n
+save v(det_out) v(rfout) v(xdet.pk) i(vdddet)
+tran 5p 341n 0 5p
 meas tran idd_off avg i(vdddet) from=10n to=20n
-meas tran idd_40mv avg i(vdddet) from=170n to=180n
-
-let rfout_mv = 500*rfout_pp
-let det_5mv_rise_mv = 1000*(det_5mv - det_off)
-let det_1pct_mv = 1000*(det_10mv1 - det_10mv)
+meas tran idd_20mv avg i(vdddet) from=230n to=240n
 let idd_off_ua = -1e6*idd_off
-let idd_40mv_ua = -1e6*idd_40mv
-print rfout_mv det_5mv_rise_mv det_1pct_mv idd_off_ua idd_40mv_ua
+let idd_20mv_ua = -1e6*idd_20mv
+echo "idd_off_ua = $&idd_off_ua"
+echo "idd_20mv_ua = $&idd_20mv_ua"
 
-* settling and ripple after a 1.64 ns boxcar
-wrdata det_out.txt v(det_out)
-shell python3 ../../../benches/blocks/det_settle.py det_out.txt
+set wr_singlescale
+set wr_vecnames
+wrdata det_step.txt v(det_out) v(rfout) v(xdet.pk)
+shell python3 ../../../benches/blocks/det_settle.py det_step.txt
 .endc
 .end
