@@ -63,6 +63,8 @@ def main():
         print(f"det_2pct_{millivolts}mv_mv = {sensitivity * 1e3:.4f}")
         print(f"settle_up_{millivolts}mv_ns = {max(rise, back) * 1e9:.3f}")
         print(f"settle_down_{millivolts}mv_ns = {max(fall, off_again) * 1e9:.3f}")
+        # the same amplitude reached from off and from 30% must give the same level
+        print(f"det_repeat_{millivolts}mv_mv = {abs(level(first + 3) - working) * 1e3:.4f}")
     print(f"settle_worst_ns = {worst * 1e9:.3f}")
     print(f"det_off_v = {level(0):.5f}")
 
