@@ -11,7 +11,7 @@ XMBD NBS NBS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=
 XCNBS NBS VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * follower
-* about 270 fF against about 45 fF at GF: LOAD sees about 43 fF
+* about 530 fF against about 40 fF at GF: LOAD sees about 41 fF
 XCCF LOAD GF sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 * GF sits at 0.9 VDD, which splits the room between the follower and the sink
 XRDT VDD BF VSS sky130_fd_pr__res_high_po_0p35 L=7
@@ -22,16 +22,16 @@ XMF X GF RFOUT RFOUT sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=6 ad=6.96 as=9.28 pd
 * p-well to deep n-well junction, about 100 um2, kept reverse-biased by the
 * follower's Vgs; a supply ramp at fast_cold finishes with the kit's model
 XDPWF RFOUT VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=42
-* about 140 ohm: the follower's drain current sets X, and X drives the sink
+* about 130 ohm: the follower's drain current sets X, and X drives the sink
 XRX VDD X sky130_fd_pr__res_generic_po w=5 l=13
 
 * sink
-* Its gate follows X through 2.45 pF, so the sink pulls harder as RFOUT rises.
-* The loop lowers the output impedance about four times at 2.44 GHz, which a
-* plain follower could only buy with four times its current.
+* Its gate follows X through about 2.5 pF, so the sink pulls harder as RFOUT
+* rises. At 2.44 GHz it carries about three times the follower's signal
+* current, so the output impedance is about a quarter of the follower's own.
 XCCS X GS sky130_fd_pr__cap_mim_m3_1 W=35 L=35
 XRBS NBS GS VSS sky130_fd_pr__res_high_po_0p35 L=10
-* 2 um fingers at L=0.15 keep its drain near 80 fF at 4.7 mA
+* 2 um fingers at L=0.15 keep its drain near 80 fF at 4.6 mA
 XMS RFOUT GS VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=64 ad=18.56 as=19.14 pd=146.6 ps=151.2
 
 * wire loads
