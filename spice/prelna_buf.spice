@@ -30,7 +30,7 @@ XRX VDD X sky130_fd_pr__res_generic_po w=5 l=13
 * rises. At 2.44 GHz it carries about three times the follower's signal
 * current, so the output impedance is about a quarter of the follower's own.
 XCCS X GS sky130_fd_pr__cap_mim_m3_1 W=35 L=35
-XRBS NBS GS VSS sky130_fd_pr__res_high_po_0p35 L=10
+XRBS NBS GS VSS sky130_fd_pr__res_high_po_0p35 L=3
 * 2 um fingers at L=0.15 keep its drain near 80 fF at 4.6 mA
 XMS RFOUT GS VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=64 ad=18.56 as=19.14 pd=146.6 ps=151.2
 

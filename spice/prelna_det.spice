@@ -35,8 +35,8 @@ XMP2 D2 PL VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16
 * stage 3, resistor load
 * DC-coupled from D2, so it mirrors XM2 at 1.6x plus DIBL, about 390 uA
 XM3 PK D2 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.8
-* 1.6 kohm with twice the current of the first cut keeps PK's drop at 0.6 V
-* and moves its pole above 2.44 GHz
+* about 2 kohm at twice the first cut's current: PK's pole moves up, and PK
+* stays near VDD - 0.8 V
 XRL3 VDD PK VSS sky130_fd_pr__res_high_po_0p35 L=1.1
 
 * peak detector
@@ -66,7 +66,7 @@ CWG1 G1 VSS 5f
 CWD1 D1 VSS 5f
 CWG2 G2 VSS 5f
 CWD2 D2 VSS 5f
-CWD3 PK VSS 5f
+CWPK PK VSS 5f
 CWHOLD HOLD VSS 10f
 CWPL PL VSS 10f
 CWPB PB VSS 5f
