@@ -1,4 +1,4 @@
-buf_ac: prelna_buf gain, input capacitance and compression at 2.44 GHz
+buf_ac: prelna_buf gain, input admittance and compression at 2.44 GHz
 * leaves: prelna_bias prelna_buf prelna_det
 
 VDD VDD 0 {vdd}
@@ -44,6 +44,8 @@ ac lin 1 2.44g 2.44g
 let gain = abs(v(rfout)/v(load))
 let gain_db = 20*log10(gain)
 let cin = imag(i(vsense)/v(load))/(2*pi*f0)*1e15
+let gin = real(i(vsense)/v(load))*1e6
+set gin = "$&gin"
 let reach = abs(v(load))
 set gain = "$&gain"
 set gain_db = "$&gain_db"
@@ -86,6 +88,7 @@ let margin = ($low_250 - $vdsat)*1e3
 echo "gain = $gain"
 echo "gain_db = $gain_db"
 echo "cin_ff = $cin"
+echo "gin_us = $gin"
 echo "comp_db = $&comp_db"
 echo "gain_tran_10mv = $ratio_10"
 echo "gain_tran_250mv = $ratio_250"
