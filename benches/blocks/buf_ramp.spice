@@ -1,4 +1,4 @@
-buf_ramp: prelna_buf through a 1 us supply ramp, with the follower's p-well junction model
+buf_ramp: prelna_buf through a 1 us supply ramp, and whether the follower's p-well junction stays reverse-biased
 * leaves: prelna_bias prelna_buf prelna_det
 
 VDD VDD 0 pwl(0 0 1u {vdd})
