@@ -14,9 +14,9 @@ XCNBS NBS VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 * about 530 fF against about 40 fF at GF: LOAD sees about 41 fF
 XCCF LOAD GC sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 * The follower's lagging output gives it a negative input conductance, about
-* -55 uS at LOAD, which would lift the tank's Q. About 200 ohm in series with
-* the gate cancels it.
-XRG GC GF sky130_fd_pr__res_generic_po w=1 l=4
+* -55 uS at LOAD, which would lift the tank's Q. About 150 ohm in series with
+* the gate leaves -20 uS at tt. More would cancel it but cost noise.
+XRG GC GF sky130_fd_pr__res_generic_po w=1 l=3
 * GF sits at 0.9 VDD, which splits the room between the follower and the sink
 XRDT VDD BF VSS sky130_fd_pr__res_high_po_0p35 L=7
 XRDB BF VSS VSS sky130_fd_pr__res_high_po_0p35 L=65
