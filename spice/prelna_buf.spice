@@ -25,7 +25,8 @@ XRBF BF GF VSS sky130_fd_pr__res_high_po_0p35 L=54
 XMF X GF RFOUT RFOUT sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=6 ad=6.96 as=9.28 pd=54.9 ps=73.2
 * p-well to deep n-well junction, 100 um2 and 42 um, stood in by its 40 fF at
 * the 1.2 V of reverse bias it keeps in operation. With the kit's pw2dn model
-* the whole chip's operating point at slow_cold needs true gmin stepping.
+* the whole chip's operating point at slow_cold needs true gmin stepping, and
+* the kicked transient at fast_cold stops on a too-small timestep.
 CDPWF RFOUT VDD 40f
 * about 130 ohm: the follower's drain current sets X, and X drives the sink
 XRX VDD X sky130_fd_pr__res_generic_po w=5 l=13
