@@ -10,9 +10,11 @@ from prelna.table import MeasurementError
 STEP = 20e-9
 HOLD = 100e-9
 TONE_OFF = 40e-9
-# V peak behind 50 ohm at TEST_IN: through the 18.6 fF injection capacitor it
-# drives IN like an RF input near -49 dBm, about 20 dB below the input P1dB
-TONE = 0.08
+# V peak behind 50 ohm at TEST_IN. Through the 18.6 fF injection capacitor it
+# drives IN like an RF input near -47 dBm, about 18 dB under the input P1dB.
+# A tone 20 dB under leaves slow_hot below the detector's 1 mV per 2% of
+# amplitude, so the last 2 dB are given up to the detector.
+TONE = 0.1
 SMOOTH = 4 / F0
 MAX_STEP = 1 / (F0 * 32)
 PROBES = ["v(det_out)"] + [f"v({pin.lower()})" for pin in CODE_PINS]
