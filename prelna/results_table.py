@@ -1,0 +1,88 @@
+"""Prints the README's results table from a schematic run and an extracted run of signoff.
+
+Each cell is the worst figure of a row at one corner (samples and source
+resistances folded in), schematic first, then extracted. A row or corner that a
+run does not hold prints as a dash.
+"""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
+
+
+def limits(path):
+    specs = tomllib.loads(Path(path).read_text())["spec"]
+    return {spec["name"]: spec for spec in specs}
+
+
+def corner_of(where):
+    for corner in sorted(CORNERS, key=len, reverse=True):
+        if where == corner or where.startswith(corner + "_") or where.startswith(corner + "/"):
+            return corner
+    raise ValueError(f"no corner in '{where}'")
+
+
+def worst_by_corner(path, specs):
+    found = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            spec = specs.get(record["row"])
+            if spec is None:
+                continue
+            key = (record["row"], corner_of(record["where"]))
+            value = float(record["value"])
+            found[key] = worse(spec, found[key], value) if key in found else value
+    return found
+
+
+def margin(spec, value):
+    """How far inside its limits a figure lies; the smaller, the worse."""
+    sides = []
+    if "min" in spec:
+        sides.append(value - spec["min"])
+    if "max" in spec:
+        sides.append(spec["max"] - value)
+    return min(sides)
+
+
+def worse(spec, first, second):
+    return first if margin(spec, first) <= margin(spec, second) else second
+
+
+def cell(value):
+    return "-" if value is None else f"{value:.4g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("schematic", help="values.csv of the schematic run")
+    parser.add_argument("extracted", help="values.csv of the run on the extracted core")
+    parser.add_argument("--limits", default="signoff/prelna.limits.toml")
+    args = parser.parse_args(argv)
+
+    specs = limits(args.limits)
+    try:
+        runs = [worst_by_corner(path, specs) for path in (args.schematic, args.extracted)]
+    except (OSError, KeyError, ValueError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+
+    print("| Row | Limit | " + " | ".join(CORNERS) + " |")
+    print("|---|---|" + "---|" * len(CORNERS))
+    for name, spec in specs.items():
+        bound = (f"at least {spec['min']:g}" if "min" in spec else "") + \
+                (" and " if "min" in spec and "max" in spec else "") + \
+                (f"at most {spec['max']:g}" if "max" in spec else "")
+        unit = spec.get("unit", "")
+        cells = [f"{cell(runs[0].get((name, corner)))} / {cell(runs[1].get((name, corner)))}"
+                 for corner in CORNERS]
+        print(f"| {name} | {bound} {unit} | " + " | ".join(cells) + " |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
