@@ -1,99 +1,116 @@
 * prelna_core: common-gate input stage and the Q-enhanced cascode active inductor
-.subckt prelna_core IN LOAD VG VCAS VPAIR ITUNE NB VDD VSS
+.subckt prelna_core IN LOAD VG VCAS VPAIR VB3 VSW NS NG PF VGF B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0 VDD VSS
 
 * common-gate input
-* Junction areas of the CG and the sink are those of shared diffusion between
-* fingers, since their capacitance on IN is what sets S11.
-* 1.1 mA in W=96 gives gm + gmb near 16 mS with the drain on the cascode
-XMCG DCG VG IN VSS sky130_fd_pr__nfet_01v8 W=96 L=0.15 nf=16 ad=13.92 as=15.66 pd=99.48 ps=112.44
-* sink: 20 fingers at the IREF density, L=0.5 for output resistance at IN
-XMSINK IN NB VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=20 ad=14.5 as=15.95 pd=102.9 ps=113.19
-* W=32 at about 0.4 mA: gm large against DCG, drain capacitance small on LOAD
-XMCAS LOAD VCAS DCG VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* 100 times the W/L of the reference's XMR1 at its density, so gm + gmb stays near 26 mS
+XMCG DCG VG IN VSS sky130_fd_pr__nfet_01v8 W=150 L=0.15 nf=15 ad=23.2 as=23.2 pd=84.64 ps=84.64
+* short sink over about 155 ohm of poly, which carries most of its headroom
+* and most of its noise
+XMSINK IN NS SSINK VSS sky130_fd_pr__nfet_01v8 W=150 L=0.15 nf=15 ad=23.2 as=23.2 pd=84.64 ps=84.64
+XRSINK SSINK VSS sky130_fd_pr__res_generic_po w=4 l=12.5
+* cascode keeps LOAD's resistance out of the input match
+* wide for a low Vgs, since VCAS must stay under 1.62 V less the feed's drop
+XMCAS LOAD VCAS DCG VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=34.32 ps=42.9
 
 * bleed into DCG
-* The bleed returns most of the CG current below the cascode, so the follower's
-* degeneration carries only about 0.5 mA and LOAD stays near 0.79 V.
-XMBN PBD NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* about 0.22 V of degeneration, kept low so the diode still fits at 1.62 V and -40 C
-XRBD VDD PBS sky130_fd_pr__res_generic_po w=0.36 l=30
-XMBD PBD PBD PBS VDD sky130_fd_pr__pfet_01v8 W=4.25 L=0.15 nf=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
-* 13 times the diode, with the same degeneration scaled, for about 0.7 mA
-XRBL VDD PBL sky130_fd_pr__res_generic_po w=4.74 l=30
+* Returns about 1.5 mA of the CG current below the cascode, so the
+* follower's degeneration carries little DC and LOAD keeps its room at 1.62 V.
+* About 0.4 V on its resistors holds its noise near that of 300 ohm.
+XMBN PBD NG VSS VSS sky130_fd_pr__nfet_01v8 W=6.6 L=0.5 nf=1 ad=1.914 as=1.914 pd=7.18 ps=7.18
+XRBD VDD PBS sky130_fd_pr__res_generic_po w=0.36 l=50
+XMBD PBD PBD PBS VDD sky130_fd_pr__pfet_01v8 W=8.5 L=0.15 nf=1 ad=2.465 as=2.465 pd=9.08 ps=9.08
 * bypass so the mirror's own noise stays off the bleed
 XCPBD PBD VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XMBL DCG PBD PBL VDD sky130_fd_pr__pfet_01v8 W=56 L=0.15 nf=4 ad=16.24 as=16.24 pd=114.32 ps=114.32
-
-* tuning current from the DAC
-* ITUNE diode at about VDD - 1 V sits inside the DAC's compliance
-XMPD ITUNE ITUNE VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* bypass, so the diode's and the DAC's noise do not reach X through the mirrors
-XCITUNE ITUNE VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XMPM NR ITUNE VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* replica at 1/4 of the width of M3, so M3 runs at 4 times the DAC current
-XMNR NR NR VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* pull-up supplies 3.5 times the DAC current, so RX carries only 0.5 and X holds near 1.2 V
-XMPX X ITUNE VDD VDD sky130_fd_pr__pfet_01v8 W=35 L=0.15 nf=2 ad=10.15 as=10.15 pd=71.16 ps=71.16
+* 25 times the diode, with its degeneration scaled
+XRBL VDD PBL sky130_fd_pr__res_generic_po w=4 l=22.2
+XMBL DCG PBD PBL VDD sky130_fd_pr__pfet_01v8 W=212 L=0.15 nf=16 ad=30.74 as=34.58 pd=110.6 ps=124.5
 
 * gyrator transconductor LOAD to X
-XRG3 NR G3 VSS sky130_fd_pr__res_high_po_0p35 l=20
-* top plate on LOAD
-* Kept at about 100 fF: the series gate capacitance it passes to LOAD costs
-* gain and Q more than the lost share of gm3 costs in noise.
-XCC3 LOAD G3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* 4 times the DAC current, since the noise of M3 at LOAD falls as 1/gm3
-XM3 D3 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
-XM3C X VCAS D3 VSS sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
-* RX defines the DC level of X
-XRX VDD X VSS sky130_fd_pr__res_high_po w=2 l=16
-* trim capacitor of X, places 2.44 GHz near code 15 with the buffer on LOAD
-* X is mostly the follower's gate and the M3C drain, so this cap stays small.
-XCX X VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* 55 slices of one unit share the gate, the source and XR3, so each carries the
+* same current and gm in either switch state. Offset 24 units, then 1 to 16.
+XCC3 LOAD G3 sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
+XRG3 VB3 G3 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XM3O DO G3 S3 VSS sky130_fd_pr__nfet_01v8 W=72 L=0.15 nf=24 ad=10.44 as=11.31 pd=42.96 ps=46.54
+XM30 D0 G3 S3 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XM31 D1 G3 S3 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16
+XM32 D2 G3 S3 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74
+XM33 D3 G3 S3 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=14.32 ps=17.9
+XM34 D4 G3 S3 VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=16 ad=6.96 as=7.83 pd=28.64 ps=32.22
+* common degeneration, about 34 ohm, for the load node's swing
+XR3 S3 VSS sky130_fd_pr__res_generic_po w=10.6 l=7.4
+
+* steering switches
+* Every switch's on gate sits at VSW, so each slice's drain stays at one level
+* whether its current goes to X or to the dump DM.
+XMSO X VSW DO VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=24 ad=6.96 as=7.54 pd=30.96 ps=33.54
+XMX0 X B0 D0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XMD0 DM BB0 D0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XMX1 X B1 D1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+XMD1 DM BB1 D1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
+XMX2 X B2 D2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
+XMD2 DM BB2 D2 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
+XMX3 X B3 D3 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=8 ad=2.32 as=2.9 pd=10.32 ps=12.9
+XMD3 DM BB3 D3 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=8 ad=2.32 as=2.9 pd=10.32 ps=12.9
+XMX4 X B4 D4 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=16 ad=4.64 as=5.22 pd=20.64 ps=23.22
+XMD4 DM BB4 D4 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=16 ad=4.64 as=5.22 pd=20.64 ps=23.22
+
+* dump current returned at X
+* The dumped current is mirrored twice and sunk from X again, so X always
+* carries the slices' whole current and its DC level does not move with the
+* code. Each mirror gate has an RC of about 1 ns, which passes a code change
+* and keeps the dumped slices' signal and the mirrors' own noise off X.
+XRDD VDD DMS sky130_fd_pr__res_generic_po w=8 l=7.4
+XMDD DM DM DMS VDD sky130_fd_pr__pfet_01v8 W=128 L=0.15 nf=16 ad=18.56 as=20.88 pd=68.64 ps=77.22
+XRDF DM DMG VSS sky130_fd_pr__res_high_po_0p35 l=2
+XCDF DMG VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XRDM VDD DMMS sky130_fd_pr__res_generic_po w=1 l=7.4
+XMDM NDD DMG DMMS VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
+XMDN NDD NDD NDS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+XRDN NDS VSS sky130_fd_pr__res_generic_po w=1 l=7.4
+XRNF NDD NDG VSS sky130_fd_pr__res_high_po_0p35 l=2
+XCNF NDG VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XMDX DXD NDG DXS VSS sky130_fd_pr__nfet_01v8 W=72 L=0.15 nf=8 ad=10.44 as=13.05 pd=38.32 ps=47.9
+* cascode on the switch rail keeps the sink's output conductance off X
+XMDC X VSW DXD VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=26.32 ps=32.9
+XRDX DXS VSS sky130_fd_pr__res_generic_po w=8 l=7.4
+
+* X pull-up
+* A diode for DC through XRXF and a current source at RF. XMXS pulls about
+* 15 uA through XRXF, which shifts the gate down and lifts X by about 0.5 V
+* over one Vsg under VDD. Its current, all 55 slices', does not move with
+* the code.
+* about 100 ohm of degeneration triples its output resistance
+XRPX VDD PXS sky130_fd_pr__res_generic_po w=9 l=14.8
+XMPX X PXG PXS VDD sky130_fd_pr__pfet_01v8 W=180 L=0.15 nf=18 ad=26.1 as=29 pd=95.22 ps=105.8
+XRXF X PXG VSS sky130_fd_pr__res_high_po_0p35 l=50
+XCXF PXG VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XMXS PXG NG VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * gyrator follower X to LOAD
-XCCF X GF sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* about 9 kohm: with CCF it settles the gate in 7 ns after a code change
-XRGF VDD GF VSS sky130_fd_pr__res_high_po_0p35 l=8
-* Isolated p-well with the body on the source: without body effect the follower
-* fits under VDD with LOAD at 0.79 V.
-* W=160 keeps it near weak inversion, so SF sits high and gmF is far above Gm2.
-XMF VDD GF SF SF sky130_fd_pr__nfet_01v8 W=160 L=0.15 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-* p-well to deep n-well junction of the follower, 240 um2, stood in by its
-* 88 fF. The kit's pw2dn model stalls ngspice once forward-biased during the
-* supply ramp at fast_cold, and its pw2nd diode slows every transient 14
-* times; the junction stays reverse-biased in operation.
-CDPW SF VDD 88f
-* own sink, a mirror of NB: 0.63 mA of the follower's 1.13 mA at every code,
-* so its floor does not hang on the load node's balance
-XMSF SF NB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* degeneration sets the loss Gm2 near 1.6 mS, so little cancellation is needed
-XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=23
+XCCF X GF sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* about 40 kohm, light on X, since X's level does not move with the code
+XRGF VGF GF VSS sky130_fd_pr__res_high_po_0p35 l=37
+* PMOS follower in its own n-well with the body on the source. Its gate bias
+* puts its source about 0.42 V under VDD, so LOAD is high enough for the
+* cascode's swing at 1.62 V, where an NMOS follower from VDD left LOAD near
+* 0.6 V.
+XMF VSS GF SF SF sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
+* source current, 40 times the bias's XMFD, so the follower's floor holds at every code
+XRFS VDD FSS sky130_fd_pr__res_generic_po w=16 l=9
+XMFS SF PF FSS VDD sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
+* degeneration sets the loss Gm2
+XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=12.2
 
 * loss-cancelling pair
-* M1A senses LOAD, M1B returns its current to LOAD: negative conductance -gm/2.
-* The tail is a mirror of NB like the follower's sink, so the cancelled share m
-* tracks the loss across codes. It lifts Q_L from about 1.4 to 2.6 at tt
-* (m = 1.85 in the tank bench); XM1A, XM1B and the tail cost 0.82 of F - 1
-* (design notes, Noise).
+* M1A senses LOAD, M1B returns its current to LOAD: negative conductance.
+* A poly tail makes a quarter of the noise of a MOS tail at the same drop.
+* VPAIR comes from a replica on 20 times the tail, so the pair's current
+* follows the constant-gm reference and m tracks the loss.
 XCC1 LOAD G1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRG1 VPAIR G1 VSS sky130_fd_pr__res_high_po_0p35 l=20
-XM1A VDD G1 SA VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XM1B LOAD VPAIR SB VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XM1A VDD G1 SA VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
+XM1B LOAD VPAIR SB VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 XRSA SA TAIL sky130_fd_pr__res_generic_po w=2 l=1
 XRSB SB TAIL sky130_fd_pr__res_generic_po w=2 l=1
-* 0.3 mA, sized for the Q target rather than for full cancellation
-XMT TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* wire loads
-CWIN IN VSS 15f
-CWLOAD LOAD VSS 25f
-CWDCG DCG VSS 10f
-CWX X VSS 15f
-CWG3 G3 VSS 5f
-CWG1 G1 VSS 5f
-CWGF GF VSS 5f
-CWSF SF VSS 10f
-CWTAIL TAIL VSS 5f
-CWNR NR VSS 5f
-CWITUNE ITUNE VSS 10f
+XRT TAIL VSS sky130_fd_pr__res_generic_po w=2 l=14.3
 .ends prelna_core
