@@ -2,15 +2,16 @@
 .subckt prelna_bias IREF NB NG NS VGB VCAS VPAIR VB3 VSW PF VGF VDD VSS
 
 * IREF diode, 10 uA per um of width at L=0.5, for the buffer and detector
-XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 * the 1 Mohm-class filter keeps pin noise off NB
 XRF IREF NB VSS sky130_fd_pr__res_high_po_0p35 l=50
 XCF NB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * constant-gm reference
-* XMR1 has the CG device's W/L over 100, so the CG's gm is a fixed multiple
-* of 1/XRR and does not follow the mobility over temperature. L=0.5 keeps
-* DIBL from moving the ratio of 4 with XMR2's drain voltage and VDD.
+* XMR1 has the CG device's W/L over 80 at 1/75 of its current, so the CG's gm
+* is a fixed multiple of 1/XRR and does not follow the mobility over
+* temperature. L=0.5 keeps DIBL from moving the ratio of 4 with XMR2's drain
+* voltage and VDD.
 XMR1 NA NA VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XMR2 PG NA SR VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 XRR SR VSS VSS sky130_fd_pr__res_high_po_0p35 l=3
@@ -21,67 +22,67 @@ XMPB PG PG VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=4.5
 * XMS1 trickles a fraction of a uA into SU; XMS3 then pulls PG down into NA
 * until the reference runs and XMS2 grounds SU. XMS3 is long, so it cannot
 * hold PG and NA together in a second, stalled state at ss and -40 C.
-XMS1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
 XMS2 SU NA VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
-XMS3 PG SU NA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS3 PG SU NA VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1
 
 * mirror bias NG at 10 uA per um of width at L=0.5
 XMPG NGD PG VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XMNG NGD NGD VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMNG NGD NGD VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XRNG NGD NG VSS sky130_fd_pr__res_high_po_0p35 l=20
 XCNG NG VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* sink gate, a 1/100 replica of the sink and its resistor
-XMPS NSD PG VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-XMSR NSD NSD SSR VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRSR SSR VSS sky130_fd_pr__res_generic_po w=0.5 l=142
+* sink gate, a 1/50 replica of the sink and its resistor at 1.5 times the reference
+XMPS NSD PG VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+XMSR NSD NSD SSR VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=2.08 ps=2.08
+XRSR SSR VSS sky130_fd_pr__res_generic_po w=0.5 l=56
 XRNS NSD NS VSS sky130_fd_pr__res_high_po_0p35 l=20
 XCNS NS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * CG gate and cascode stack
-* A 1/100 replica of the CG device sits on XRINR, so IN lands near 0.5 V at tt and
+* A replica of the CG device at 1/100 of its current sits on XRINR, so IN lands near 0.4 V and
 * the CG's Vds follows its own threshold.
 XMPC VCAS PG VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
 XRCAS VCAS VGB VSS sky130_fd_pr__res_high_po_0p35 l=10
-XMCGR VGB VGB INR VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRINR INR VSS sky130_fd_pr__res_generic_po w=0.5 l=272
+XMCGR VGB VGB INR VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=2.08 ps=2.08
+XRINR INR VSS sky130_fd_pr__res_generic_po w=0.5 l=246
 
-* transconductor gate, one slice replica on 55 times the slices' resistor
-XMP3 B3D PG VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=2 ad=4.64 as=9.28 pd=16.58 ps=33.16
-XM3R B3D B3D S3R VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XR3R S3R VSS sky130_fd_pr__res_generic_po w=0.5 l=19.2
+* transconductor gate, one slice replica on 43 times the slices' resistor
+XMP3 B3D PG VDD VDD sky130_fd_pr__pfet_01v8 W=54 L=0.5 nf=4 ad=7.83 as=11.74 pd=28.16 ps=42.24
+XM3R B3D B3D S3R VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XR3R S3R VSS sky130_fd_pr__res_generic_po w=0.5 l=6.5
 XRB3 B3D VB3 VSS sky130_fd_pr__res_high_po_0p35 l=10
 XCB3 VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* steering rail, a switch replica on about 0.45 V
+* steering rail, a switch replica on about 0.55 V
 XMPW VSW PG VDD VDD sky130_fd_pr__pfet_01v8 W=19.2 L=0.5 nf=2 ad=2.784 as=5.568 pd=10.18 ps=20.36
-XMSWR VSW VSW SWR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSWR SWR VSS VSS sky130_fd_pr__res_high_po_0p35 l=8.5
+XMSWR VSW VSW SWR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XRSWR SWR VSS VSS sky130_fd_pr__res_high_po_0p35 l=11
 * about 3 pF, so the switch gates' charge on a code change moves VSW by
 * a few millivolts only
 XCVSW VSW VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * follower source bias, 1/40 of the core's XMFS and its resistor
-XMFN PFD NG VSS VSS sky130_fd_pr__nfet_01v8 W=11 L=0.5 nf=1 ad=3.19 as=3.19 pd=11.58 ps=11.58
+XMFN PFD NG VSS VSS sky130_fd_pr__nfet_01v8 W=12.5 L=0.5 nf=1 ad=3.625 as=3.625 pd=13.08 ps=13.08
 XMFD PFD PFD FDS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XRFD VDD FDS sky130_fd_pr__res_generic_po w=0.5 l=11
 XRPF PFD PF VSS sky130_fd_pr__res_high_po_0p35 l=20
 XCPF PF VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * follower gate level
-* A 1/50 replica of the follower hangs from about 0.42 V under VDD, so the
+* A 1/40 replica of the follower hangs from about 0.42 V under VDD, so the
 * follower's source sits there at every corner and supply. That holds the
 * source current's Vsd, which sets how well it mirrors, and lifts LOAD
 * with VDD for the cascode's room.
-XRVR VDD VRS VSS sky130_fd_pr__res_high_po_0p35 l=22
+XRVR VDD VRS VSS sky130_fd_pr__res_high_po_0p35 l=27
 XMFR VGF VGF VRS VRS sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XMVN VGF NG VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XCVGF VGF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * pair gate bias
 * A 1/10 replica of one pair device over 20 times the core's tail resistor
-XMPP VPAIR PG VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=2 ad=3.48 as=6.96 pd=12.58 ps=25.16
-XMPR VPAIR VPAIR TR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPP VPAIR PG VDD VDD sky130_fd_pr__pfet_01v8 W=19 L=0.5 nf=2 ad=2.755 as=5.51 pd=10.08 ps=20.16
+XMPR VPAIR VPAIR TR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XRTR TR VSS sky130_fd_pr__res_generic_po w=0.5 l=71.5
 
 * bypass

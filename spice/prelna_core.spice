@@ -2,47 +2,48 @@
 .subckt prelna_core IN LOAD VG VCAS VPAIR VB3 VSW NS NG PF VGF B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0 VDD VSS
 
 * common-gate input
-* 100 times the W/L of the reference's XMR1 at its density, so gm + gmb stays near 26 mS
-XMCG DCG VG IN VSS sky130_fd_pr__nfet_01v8 W=150 L=0.15 nf=15 ad=23.2 as=23.2 pd=84.64 ps=84.64
-* short sink over about 155 ohm of poly, which carries most of its headroom
+* 80 times the W/L of the reference's XMR1 at 75 times its current, so
+* gm + gmb holds near 20 mS
+XMCG DCG VG IN VSS sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=12 ad=17.4 as=20.3 pd=63.48 ps=74.06
+* short sink over about 120 ohm of poly, which carries most of its headroom
 * and most of its noise
-XMSINK IN NS SSINK VSS sky130_fd_pr__nfet_01v8 W=150 L=0.15 nf=15 ad=23.2 as=23.2 pd=84.64 ps=84.64
-XRSINK SSINK VSS sky130_fd_pr__res_generic_po w=4 l=12.5
+XMSINK IN NS SSINK VSS sky130_fd_pr__nfet_01v8 W=75 L=0.15 nf=8 ad=10.88 as=13.59 pd=39.82 ps=49.77
+XRSINK SSINK VSS sky130_fd_pr__res_generic_po w=4 l=9.7
 * cascode keeps LOAD's resistance out of the input match
 * wide for a low Vgs, since VCAS must stay under 1.62 V less the feed's drop
 XMCAS LOAD VCAS DCG VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=34.32 ps=42.9
 
 * bleed into DCG
-* Returns about 1.5 mA of the CG current below the cascode, so the
+* Returns about 0.7 mA of the CG current below the cascode, so the
 * follower's degeneration carries little DC and LOAD keeps its room at 1.62 V.
 * About 0.4 V on its resistors holds its noise near that of 300 ohm.
-XMBN PBD NG VSS VSS sky130_fd_pr__nfet_01v8 W=6.6 L=0.5 nf=1 ad=1.914 as=1.914 pd=7.18 ps=7.18
+XMBN PBD NG VSS VSS sky130_fd_pr__nfet_01v8 W=3.8 L=0.5 nf=1 ad=1.102 as=1.102 pd=4.38 ps=4.38
 XRBD VDD PBS sky130_fd_pr__res_generic_po w=0.36 l=50
-XMBD PBD PBD PBS VDD sky130_fd_pr__pfet_01v8 W=8.5 L=0.15 nf=1 ad=2.465 as=2.465 pd=9.08 ps=9.08
+XMBD PBD PBD PBS VDD sky130_fd_pr__pfet_01v8 W=4.25 L=0.15 nf=1 ad=1.232 as=1.232 pd=4.83 ps=4.83
 * bypass so the mirror's own noise stays off the bleed
 XCPBD PBD VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 25 times the diode, with its degeneration scaled
 XRBL VDD PBL sky130_fd_pr__res_generic_po w=4 l=22.2
-XMBL DCG PBD PBL VDD sky130_fd_pr__pfet_01v8 W=212 L=0.15 nf=16 ad=30.74 as=34.58 pd=110.6 ps=124.5
+XMBL DCG PBD PBL VDD sky130_fd_pr__pfet_01v8 W=106 L=0.15 nf=8 ad=15.37 as=19.21 pd=55.32 ps=69.15
 
 * gyrator transconductor LOAD to X
-* 55 slices of one unit share the gate, the source and XR3, so each carries the
-* same current and gm in either switch state. Offset 24 units, then 1 to 16.
-XCC3 LOAD G3 sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
+* 43 slices of one unit share the gate, the source and XR3, so each carries the
+* same current and gm in either switch state. Offset 12 units, then 1 to 16.
+XCC3 LOAD G3 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRG3 VB3 G3 VSS sky130_fd_pr__res_high_po_0p35 l=40
-XM3O DO G3 S3 VSS sky130_fd_pr__nfet_01v8 W=72 L=0.15 nf=24 ad=10.44 as=11.31 pd=42.96 ps=46.54
+XM3O DO G3 S3 VSS sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=12 ad=5.22 as=6.09 pd=21.48 ps=25.06
 XM30 D0 G3 S3 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XM31 D1 G3 S3 VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=3.58 ps=7.16
 XM32 D2 G3 S3 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74
 XM33 D3 G3 S3 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=14.32 ps=17.9
 XM34 D4 G3 S3 VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=16 ad=6.96 as=7.83 pd=28.64 ps=32.22
-* common degeneration, about 34 ohm, for the load node's swing
-XR3 S3 VSS sky130_fd_pr__res_generic_po w=10.6 l=7.4
+* common degeneration, about 16 ohm, for the load node's swing
+XR3 S3 VSS sky130_fd_pr__res_generic_po w=16.5 l=7.4
 
 * steering switches
 * Every switch's on gate sits at VSW, so each slice's drain stays at one level
 * whether its current goes to X or to the dump DM.
-XMSO X VSW DO VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=24 ad=6.96 as=7.54 pd=30.96 ps=33.54
+XMSO X VSW DO VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=12 ad=3.48 as=4.06 pd=15.48 ps=18.06
 XMX0 X B0 D0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XMD0 DM BB0 D0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XMX1 X B1 D1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=2.58 ps=5.16
@@ -77,17 +78,17 @@ XRDX DXS VSS sky130_fd_pr__res_generic_po w=8 l=7.4
 * X pull-up
 * A diode for DC through XRXF and a current source at RF. XMXS pulls about
 * 15 uA through XRXF, which shifts the gate down and lifts X by about 0.5 V
-* over one Vsg under VDD. Its current, all 55 slices', does not move with
+* over one Vsg under VDD. Its current, all 43 slices', does not move with
 * the code.
-* about 100 ohm of degeneration triples its output resistance
-XRPX VDD PXS sky130_fd_pr__res_generic_po w=9 l=14.8
-XMPX X PXG PXS VDD sky130_fd_pr__pfet_01v8 W=180 L=0.15 nf=18 ad=26.1 as=29 pd=95.22 ps=105.8
+XRPX VDD PXS sky130_fd_pr__res_generic_po w=15 l=14.8
+* L=0.3 cuts its output conductance, the largest loss at X, about threefold
+XMPX X PXG PXS VDD sky130_fd_pr__pfet_01v8 W=300 L=0.3 nf=20 ad=43.5 as=47.85 pd=155.8 ps=171.4
 XRXF X PXG VSS sky130_fd_pr__res_high_po_0p35 l=50
 XCXF PXG VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMXS PXG NG VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * gyrator follower X to LOAD
-XCCF X GF sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCCF X GF sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * about 40 kohm, light on X, since X's level does not move with the code
 XRGF VGF GF VSS sky130_fd_pr__res_high_po_0p35 l=37
 * PMOS follower in its own n-well with the body on the source. Its gate bias
@@ -99,7 +100,7 @@ XMF VSS GF SF SF sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=8
 XRFS VDD FSS sky130_fd_pr__res_generic_po w=16 l=9
 XMFS SF PF FSS VDD sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
 * degeneration sets the loss Gm2
-XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=12.2
+XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=8.9
 
 * loss-cancelling pair
 * M1A senses LOAD, M1B returns its current to LOAD: negative conductance.
