@@ -8,7 +8,7 @@ XRF IREF NB VSS sky130_fd_pr__res_high_po_0p35 l=50
 XCF NB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * constant-gm reference
-* XMR1 has the CG device's W/L over 80 at 1/75 of its current, so the CG's gm
+* XMR1 has the CG device's W/L over 80 at 1/100 of its current, so the CG's gm
 * is a fixed multiple of 1/XRR and does not follow the mobility over
 * temperature. L=0.5 keeps DIBL from moving the ratio of 4 with XMR2's drain
 * voltage and VDD.
@@ -32,8 +32,8 @@ XMNG NGD NGD VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=5
 XRNG NGD NG VSS sky130_fd_pr__res_high_po_0p35 l=20
 XCNG NG VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* sink gate, a 1/50 replica of the sink and its resistor at 1.5 times the reference
-XMPS NSD PG VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=6.58 ps=13.16
+* sink gate, a 1/50 replica of the sink and its resistor at twice the reference
+XMPS NSD PG VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
 XMSR NSD NSD SSR VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=2.08 ps=2.08
 XRSR SSR VSS sky130_fd_pr__res_generic_po w=0.5 l=56
 XRNS NSD NS VSS sky130_fd_pr__res_high_po_0p35 l=20
@@ -48,7 +48,7 @@ XMCGR VGB VGB INR VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.43
 XRINR INR VSS sky130_fd_pr__res_generic_po w=0.5 l=246
 
 * transconductor gate, one slice replica on 43 times the slices' resistor
-XMP3 B3D PG VDD VDD sky130_fd_pr__pfet_01v8 W=54 L=0.5 nf=4 ad=7.83 as=11.74 pd=28.16 ps=42.24
+XMP3 B3D PG VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=4 ad=7.25 as=10.88 pd=26.16 ps=39.24
 XM3R B3D B3D S3R VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XR3R S3R VSS sky130_fd_pr__res_generic_po w=0.5 l=6.5
 XRB3 B3D VB3 VSS sky130_fd_pr__res_high_po_0p35 l=10
@@ -62,10 +62,10 @@ XRSWR SWR VSS VSS sky130_fd_pr__res_high_po_0p35 l=11
 * a few millivolts only
 XCVSW VSW VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
-* follower source bias, 1/40 of the core's XMFS and its resistor
-XMFN PFD NG VSS VSS sky130_fd_pr__nfet_01v8 W=12.5 L=0.5 nf=1 ad=3.625 as=3.625 pd=13.08 ps=13.08
-XMFD PFD PFD FDS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-XRFD VDD FDS sky130_fd_pr__res_generic_po w=0.5 l=11
+* follower source bias, 1/80 of the core's XMFS and its resistor
+XMFN PFD NG VSS VSS sky130_fd_pr__nfet_01v8 W=6.25 L=0.5 nf=1 ad=1.812 as=1.812 pd=6.83 ps=6.83
+XMFD PFD PFD FDS VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XRFD VDD FDS sky130_fd_pr__res_generic_po w=0.5 l=22
 XRPF PFD PF VSS sky130_fd_pr__res_high_po_0p35 l=20
 XCPF PF VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

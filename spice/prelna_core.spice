@@ -2,8 +2,8 @@
 .subckt prelna_core IN LOAD VG VCAS VPAIR VB3 VSW NS NG PF VGF B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0 VDD VSS
 
 * common-gate input
-* 80 times the W/L of the reference's XMR1 at 75 times its current, so
-* gm + gmb holds near 20 mS
+* 80 times the W/L of the reference's XMR1 at 100 times its current,
+* so gm + gmb holds near 22 mS
 XMCG DCG VG IN VSS sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=12 ad=17.4 as=20.3 pd=63.48 ps=74.06
 * short sink over about 120 ohm of poly, which carries most of its headroom
 * and most of its noise
@@ -14,10 +14,10 @@ XRSINK SSINK VSS sky130_fd_pr__res_generic_po w=4 l=9.7
 XMCAS LOAD VCAS DCG VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=34.32 ps=42.9
 
 * bleed into DCG
-* Returns about 0.7 mA of the CG current below the cascode, so the
+* Returns about 0.9 mA of the CG current below the cascode, so the
 * follower's degeneration carries little DC and LOAD keeps its room at 1.62 V.
 * About 0.4 V on its resistors holds its noise near that of 300 ohm.
-XMBN PBD NG VSS VSS sky130_fd_pr__nfet_01v8 W=3.8 L=0.5 nf=1 ad=1.102 as=1.102 pd=4.38 ps=4.38
+XMBN PBD NG VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
 XRBD VDD PBS sky130_fd_pr__res_generic_po w=0.36 l=50
 XMBD PBD PBD PBS VDD sky130_fd_pr__pfet_01v8 W=4.25 L=0.15 nf=1 ad=1.232 as=1.232 pd=4.83 ps=4.83
 * bypass so the mirror's own noise stays off the bleed
@@ -96,7 +96,7 @@ XRGF VGF GF VSS sky130_fd_pr__res_high_po_0p35 l=37
 * cascode's swing at 1.62 V, where an NMOS follower from VDD left LOAD near
 * 0.6 V.
 XMF VSS GF SF SF sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
-* source current, 40 times the bias's XMFD, so the follower's floor holds at every code
+* source current, 80 times the bias's XMFD, so the follower's floor holds at every code
 XRFS VDD FSS sky130_fd_pr__res_generic_po w=16 l=9
 XMFS SF PF FSS VDD sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
 * degeneration sets the loss Gm2
