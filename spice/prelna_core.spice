@@ -96,7 +96,8 @@ XRGF VGF GF VSS sky130_fd_pr__res_high_po_0p35 l=37
 * cascode's swing at 1.62 V, where an NMOS follower from VDD left LOAD near
 * 0.6 V.
 XMF VSS GF SF SF sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
-* source current, 80 times the bias's XMFD, so the follower's floor holds at every code
+* source current, 80 times the bias's XMFD, a mirror of IREF, so the
+* follower's floor holds at every code and corner
 XRFS VDD FSS sky130_fd_pr__res_generic_po w=16 l=9
 XMFS SF PF FSS VDD sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
 * degeneration sets the loss Gm2
