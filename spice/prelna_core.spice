@@ -70,10 +70,10 @@ XMDN NDD NDD NDS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=
 XRDN NDS VSS sky130_fd_pr__res_generic_po w=1 l=7.4
 XRNF NDD NDG VSS sky130_fd_pr__res_high_po_0p35 l=2
 XCNF NDG VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XMDX DXD NDG DXS VSS sky130_fd_pr__nfet_01v8 W=72 L=0.15 nf=8 ad=10.44 as=13.05 pd=38.32 ps=47.9
+XMDX DXD NDG DXS VSS sky130_fd_pr__nfet_01v8 W=91 L=0.15 nf=8 ad=13.19 as=16.49 pd=47.82 ps=59.77
 * cascode on the switch rail keeps the sink's output conductance off X
-XMDC X VSW DXD VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=26.32 ps=32.9
-XRDX DXS VSS sky130_fd_pr__res_generic_po w=8 l=7.4
+XMDC X VSW DXD VSS sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=8 ad=8.7 as=10.88 pd=32.32 ps=40.4
+XRDX DXS VSS sky130_fd_pr__res_generic_po w=10.1 l=7.4
 
 * X pull-up
 * A diode for DC through XRXF and a current source at RF. XMXS pulls about
