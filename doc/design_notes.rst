@@ -13,9 +13,9 @@ How the core works
 ------------------
 
 The common-gate device XMCG (W=120, L=0.15) matches RFIN through the 11 pF
-coupling capacitor. Its current is set by the sink on IN, a short device XMSINK over
-about 120 ohm of poly (XRSINK) that carries most of the sink's headroom, so
-the sink's noise is close to that of the resistor. The cascode XMCAS keeps
+coupling capacitor. Its current is set by the sink on IN, a short device
+XMSINK over about 120 ohm of poly (XRSINK) that carries most of the sink's
+headroom, so the sink's noise is close to that of the resistor. The cascode XMCAS keeps
 the load node's resistance out of the input match, and a degenerated PMOS
 mirror, the bleed XMBL, returns most of the CG current into the cascode's
 source, so that only a few hundred microamps of DC reach LOAD.
@@ -25,8 +25,9 @@ reference (XMR1, XMR2 and XRR, a ratio of 4 at L=0.5) with a start-up
 branch. XMCG has 80 times the W/L of XMR1 and runs at 100 times its
 current, so its gm follows 1/XRR rather than the mobility. The sink's gate
 NS comes from a 1/50 replica of the sink and its resistor, and the CG gate VG
-from a 1/100 replica of the CG stacked on a resistor, which puts IN near
-0.4 V. The IREF pin still feeds NB, which the buffer and the detector use.
+from a replica of the CG at 1/80 of its width and 1/100 of its current,
+stacked on a resistor, which puts IN near 0.4 V. The IREF pin still feeds
+NB, which the buffer, the detector and the follower's source current use.
 
 The load is a gyrator. Its transconductor is 43 slices of one unit (W=3, L=0.15) that share their gate G3, their
 source S3 and one degeneration resistor XR3. G3 is AC-coupled from LOAD by
@@ -86,9 +87,10 @@ Margin over saturation, |Vds| - |Vdsat| in mV:
 
 The stack at slow_cold closes with IN at 0.34 V, the CG 74 mV and the sink
 99 mV above saturation, and the cascode 630 mV above, which covers the load
-node's 250 mV swing. The follower's source XMFS is 93 mV inside triode at
-slow_cold and 53 mV at slow_hot, because its gate bias puts SF a fixed 0.5 V
-under VDD while it carries the whole 2.3 to 3.0 mA of the IREF mirror; the
+node's 250 mV swing. Every device there is at least 50 mV above saturation
+at codes 0 and 31 except the follower's source XMFS, which is 93 mV inside
+triode at slow_cold and 53 mV at slow_hot, because its gate bias puts SF a
+fixed 0.5 V under VDD while it carries 2.1 to 3.1 mA of the IREF mirror; the
 rf bench still shows P1dB at -25.9 and -25.5 dBm there. XMD4 sits at the edge
 (-4 mV) at slow_hot, code 0. XMDD and XMDC carry no current at code 31, so
 their margins there mean nothing.
@@ -264,9 +266,8 @@ given code do not depend on the code except through the dump path.
 Input match
 -----------
 
-The CG's gm + gmb from ``core_dc`` and S11 from the rf bench
-(``signoff sim signoff/prelna.toml rf --corner CORNER``, schematic, commit
-a9006b5):
+The CG's gm + gmb from ``core_dc`` and S11 from the rf bench (Results at
+the corners):
 
 .. list-table::
    :header-rows: 1
@@ -278,19 +279,19 @@ a9006b5):
    * - tt
      - 20.7
      - 1.04
-     - -10.5
+     - -10.6
    * - slow_cold
      - 19.6
      - 0.98
-     - -10.5
+     - -10.6
    * - slow_hot
      - 18.6
      - 0.93
-     - -9.8
+     - -9.7
    * - fast_cold
      - 25.9
      - 1.30
-     - -10.5
+     - -10.6
 
 gm_t Rs sits at 0.93 to 1.30, below the 1.1 to 1.6 aimed at. A larger CG
 lowered S11 (150 um gave -9.6 dB at tt against -10.2 dB at 120 um), because
@@ -355,9 +356,8 @@ that spread. m stays between 1.62 and 1.97. The spread that is left comes
 mostly from the poly corner, since every gm follows 1/XRR: the slow corners
 have high resistors and high capacitors together.
 
-The trim chose code 9 at tt, 19 at slow_cold, 23 at slow_hot and 4 at
-fast_cold (rf bench, commit a9006b5), and code 10 at tt on the final
-netlist (trim bench). One code moves the centre by about 2.3% at code 10.
+The trim chose code 10 at tt, 23 at slow_cold and slow_hot and 5 at
+fast_cold (Results at the corners). One code moves the centre by about 2.3% at code 10.
 S21 at 2.44 GHz peaks where the tank's own f0 is near 2.5 GHz, above 2.44
 GHz, because Rp grows with the code and the input network tilts the
 response.
@@ -552,6 +552,61 @@ Detector with too little gain.
   tones, so the detector has three gain stages (29 dB at tt) ahead of it, with
   PMOS loads at L=0.15 so that they keep their current at ss, -40 C.
 
+Results at the corners
+----------------------
+
+From ``signoff sim signoff/prelna.toml BENCH --corner CORNER`` on the
+schematic of commit 280ca96. The rf bench trims with the test mode first and
+measures at the code it chose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - trimmed code (rf bench)
+     - 10
+     - 23
+     - 23
+     - 5
+   * - S11 max, 2.40 to 2.48 GHz (dB)
+     - -10.6
+     - -10.6
+     - -9.7
+     - -10.6
+   * - S21 at 2.44 GHz (dB)
+     - 7.8
+     - 9.1
+     - 8.9
+     - 8.8
+   * - noise figure (dB)
+     - 10.7
+     - 8.5
+     - 10.5
+     - 9.9
+   * - input P1dB (dBm)
+     - -20.9
+     - -25.7
+     - -26.0
+     - -24.1
+   * - gain of the -40 dBm transient (dB)
+     - 7.8
+     - 9.0
+     - 8.9
+     - 8.7
+
+The trim bench at tt chose code 10 with a code error of 0, and over ten
+mismatch samples codes 7 to 15 with a code error of at most 1. The
+detector's settling is 99.9 ns at tt (missed). The kicked decay over 25, 50
+and 100 ohm is at most 13.3 ns at tt, 9.2 ns at slow_cold and 14.2 ns at
+fast_cold, and 14.3, 9.6 and 14.9 ns over the mismatch samples. The worst
+case is the jump to code 16, where every bit of the slice switches flips.
+Start-up settles in 651 ns at tt and 540 ns at fast_cold (commit a9006b5),
+and the power at tt, code 31 is 24.8 mW.
+
 Rows still missed, and the attempts on them
 --------------------------------------------
 
@@ -559,7 +614,7 @@ Each attempt names what changed and the figure before and after at the
 worst corner, from ``signoff sim signoff/prelna.toml rf --corner CORNER``
 on the schematic.
 
-S21 and the -40 dBm gain at tt (at least 10 dB), best 10.9 dB, now 7.95 dB.
+S21 and the -40 dBm gain at tt (at least 10 dB), best 10.9 dB, now 7.8 dB.
   1. Pair current up 17%: 7.9 to 8.9 dB at tt, but P1dB at slow_hot fell
      from -30.2 to -31.8 dBm.
   2. Offset from 24 to 12 units with 30% more current a unit, which moved
@@ -572,12 +627,15 @@ S21 and the -40 dBm gain at tt (at least 10 dB), best 10.9 dB, now 7.95 dB.
   that passes the cascode. The buffer passes 0.31 into 50 ohm (about
   -10 dB), and DCG keeps a third of the signal, since the CG's output
   conductance (2.3 mS at its low Vds) and about 140 fF stand against the
-  cascode's 6 to 8 mS. Q_L is about 2 at tt but higher at the slow corners,
-  where the loss falls, so every step that raised the gain at tt broke P1dB
-  at slow_hot first. The buffer at its planned gain of 0.6 adds 5.7 dB at
-  every corner without moving the core's compression.
+  cascode's 6 to 8 mS. Q_L was about 2 at tt but 3 to 4 at the slow corners
+  while the follower was starved there, so every step that raised the gain
+  at tt broke P1dB at slow_hot first. With the follower's current raised,
+  Q_L is 1.7 to 1.95 at code 13 at every corner and the gain is 7.8 to
+  9.1 dB. The buffer at its planned gain of 0.6 adds 5.7 dB at every corner
+  without moving the core's compression, which the rf bench shows 5 to 9 dB
+  above the limit.
 
-S11 at slow_hot (at most -10 dB), best and now -9.8 dB.
+S11 at slow_hot (at most -10 dB), best -9.8 dB, now -9.7 dB.
   1. CG from 150 to 120 um with more cascode current: -9.6 to -10.2 dB at
      tt, -8.7 to -9.1 dB at slow_hot.
   2. Coupling capacitor from 74 to 90 um square: -9.6 to -9.7 dB at tt
@@ -588,7 +646,7 @@ S11 at slow_hot (at most -10 dB), best and now -9.8 dB.
   The match is held by shunt capacitance (Input match), and gm_t Rs falls
   to 0.93 at slow_hot, where the poly is high.
 
-Noise figure (at most 7 dB), best 8.5 dB at slow_cold, now 10.6 dB at tt.
+Noise figure (at most 7 dB), best 8.5 dB at slow_cold, now 10.7 dB at tt.
   1. The dump mirror's NMOS gate filtered as well as its PMOS gate, the
      pair's tail made a poly resistor and the reference moved to L=0.5: 12.1
      to 9.4 dB at tt.
@@ -608,9 +666,7 @@ Detector settling (at most 15 ns), 99.9 ns at tt.
 Not run yet
 -----------
 
-The rf bench was last run on commit a9006b5 (every corner); the final
-commit 280ca96 sizes the dump mirror only, and on it the trim bench and the
-stability bench ran at tt. Stability at slow_cold and slow_hot, start-up at
-tt and slow_cold, the trim bench at corners other than tt, the rf bench at
+Stability at slow_hot, start-up at slow_cold and slow_hot, the trim bench at corners
+other than tt (the rf bench trims at each corner itself), the rf bench at
 the crossings, and the trims with RFOUT open, RFIN open and the tone 6 dB
 lower have not been run on the reworked core.

@@ -64,7 +64,7 @@ XCVSW VSW VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * follower source bias, 1/80 of the core's XMFS and its resistor
 * A mirror of IREF rather than of the constant-gm reference, whose current
-* falls about 20% with the poly at slow_cold; the follower's floor must hold
+* falls about 20% with the poly at slow_cold. The follower's floor must hold
 * there, and its gm is only a third of the path that sets Gm2.
 XMFN PFD NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XMFD PFD PFD FDS VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
@@ -73,7 +73,7 @@ XRPF PFD PF VSS sky130_fd_pr__res_high_po_0p35 l=20
 XCPF PF VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * follower gate level
-* A 1/40 replica of the follower hangs from about 0.42 V under VDD, so the
+* A 1/40 replica of the follower hangs from about 0.5 V under VDD, so the
 * follower's source sits there at every corner and supply. That holds the
 * source current's Vsd, which sets how well it mirrors, and lifts LOAD
 * with VDD for the cascode's room.

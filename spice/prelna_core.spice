@@ -92,7 +92,7 @@ XCCF X GF sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * about 40 kohm, light on X, since X's level does not move with the code
 XRGF VGF GF VSS sky130_fd_pr__res_high_po_0p35 l=37
 * PMOS follower in its own n-well with the body on the source. Its gate bias
-* puts its source about 0.42 V under VDD, so LOAD is high enough for the
+* puts its source about 0.5 V under VDD, so LOAD is high enough for the
 * cascode's swing at 1.62 V, where an NMOS follower from VDD left LOAD near
 * 0.6 V.
 XMF VSS GF SF SF sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
