@@ -601,11 +601,12 @@ measures at the code it chose.
 The trim bench at tt chose code 10 with a code error of 0, and over ten
 mismatch samples codes 7 to 15 with a code error of at most 1. The
 detector's settling is 99.9 ns at tt (missed). The kicked decay over 25, 50
-and 100 ohm is at most 13.3 ns at tt, 9.2 ns at slow_cold and 14.2 ns at
-fast_cold, and 14.3, 9.6 and 14.9 ns over the mismatch samples. The worst
-case is the jump to code 16, where every bit of the slice switches flips.
-Start-up settles in 651 ns at tt and 540 ns at fast_cold (commit a9006b5),
-and the power at tt, code 31 is 24.8 mW.
+and 100 ohm is at most 13.3 ns at tt, 9.2 ns at slow_cold, 10.0 ns at
+slow_hot and 14.2 ns at fast_cold, and 14.3, 9.6, 13.2 and 14.9 ns over the
+mismatch samples. The worst case is the jump to code 16, where every bit of
+the slice switches flips. Start-up settles in 651 ns at tt, 949 ns at
+slow_cold and 540 ns at fast_cold (commit a9006b5), and the power at tt,
+code 31 is 24.8 mW.
 
 Rows still missed, and the attempts on them
 --------------------------------------------
@@ -666,7 +667,7 @@ Detector settling (at most 15 ns), 99.9 ns at tt.
 Not run yet
 -----------
 
-Stability at slow_hot, start-up at slow_cold and slow_hot, the trim bench at corners
-other than tt (the rf bench trims at each corner itself), the rf bench at
-the crossings, and the trims with RFOUT open, RFIN open and the tone 6 dB
-lower have not been run on the reworked core.
+Start-up at slow_hot, the trim bench at corners other than tt (the rf bench
+trims at each corner itself), the rf bench at the crossings, and the trims
+with RFOUT open, RFIN open and the tone 6 dB lower have not been run on the
+reworked core.

@@ -21,7 +21,7 @@ XI4P BIT4B CODE4 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29
 
 * slice switch drives on the VSW rail
 * Their high level is VSW, so a slice's drain sits at one level in both states.
-* The drives of bit 4 switch 64 um of switch gates.
+* The drives of bit 4 each switch 32 um of switch gates.
 XB0N B0 BIT0B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
 XB0P B0 BIT0B VSW VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 XBB0N BB0 CODE0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.08 ps=1.08
