@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan was reviewed by reading and hand calculation before any transistor was
-sized, and a second review added five cases later. Each finding below is kept
-with the case that showed it, what was done, and the run or test that covers it
-now. "tt now" means the row runs at every corner in CI, but only the typical
-corner is closed so far; the other corners are listed in ``signoff/pending``
-until they are.
+sized, and a second review added five cases later. After the first cut the
+budgets were revised and reviewed again (DR11 to DR15), and the circuit that
+was built on them, which departs from the revised plan in several places, got
+one more review by a reviewer who had only the specification and the changed
+plan (DR16 to DR24). Each finding below is kept with the case that showed it,
+what was done, and the run or test that covers it now. The first two tables
+describe the first cut, and their fixes have since been overtaken where the
+later tables say so.
 
 First review
 ------------
@@ -150,3 +153,86 @@ Second review
        0 and 31 and back, 100 ns each. Settled means within half the level
        difference between the chosen code and a code two away.
      - detector_settle row; ``settle_time`` tests.
+
+Revised budgets
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - Scaling the whole gyrator with the DAC (14 + code units) carries 2.65
+       times the floor currents at code 31, 31 to 33 mW at tt.
+     - blocks power
+     - Only the transconductor tunes. It is built of unit slices at one
+       density and one gate bias, and the code steers each group's current
+       between X and a dump. The follower and the pair are fixed mirrors, so
+       their current, m and LOAD's level do not move with the code.
+     - power row (tt, code 31); DC table at codes 0 and 31 and m per corner in
+       the design notes.
+   * - DR12
+     - A sink degenerated for a 0.15 share needs 0.5 V, which 1.62 V does not
+       leave.
+     - blocks NF and S11 at slow_cold
+     - The sink is a short device over about 120 ohm of poly (XRSINK),
+       budgeted at 0.3 of F - 1, with IN near 0.4 V.
+     - nf row at every corner; the ``.noise`` shares at tt and slow_hot in the
+       design notes. The row is still missed (listed).
+   * - DR13
+     - With a 14 unit offset and the square-root law, codes 3 to 28 span only
+       1.57, less than the 1.58 spread at a fixed code.
+     - blocks trim_code at slow_hot
+     - Slices make gm follow the number of units, so the centre goes as its
+       square root. The span is measured: codes 1 to 30 span 1.69 to 1.72 at
+       every corner on the schematic, against a spread of 1.36 at a fixed code.
+     - trim_code rows at every corner and across mismatch; the band row of
+       the core's own configuration (tank at codes 3 and 28, extracted);
+       ``make crossings``.
+   * - DR14
+     - LOAD has no DC room at slow_cold once the follower's whole current
+       crosses its degeneration.
+     - blocks P1dB and S21 at slow_cold
+     - The follower is a PMOS in its own n-well held about 0.5 V under VDD
+       by a replica, with its own source current, so its degeneration carries
+       only LOAD's small balance current. The DC table at slow_cold names each
+       device's margin; the follower's current source is the one device that
+       misses the 50 mV rule there (DR16).
+     - DC table at the four corners and three crossings; p1db and s21 rows at
+       slow_cold.
+   * - DR15
+     - The detector cannot rank codes two apart at slow_hot.
+     - blocks code_error at slow_hot and in mismatch
+     - About 31 dB of gain after RFOUT ahead of the peak detector, each code's
+       level the mean of the last 5 ns of its step, and the trim deck at
+       reltol 1e-5. The test tone is 0.1 V at TEST_IN, about 18 dB under
+       P1dB rather than 20, because 20 dB leaves slow_hot under the
+       detector's 1 mV per 2% of amplitude.
+     - code_error rows at every corner and in mismatch; det_swing_mv printed
+       by the trim bench; ``tests/test_trim.py`` (last 5 ns); the trim with
+       the tone 6 dB lower in ``make crossings``.
+
+The circuit as built
+--------------------
+
+The built circuit departs from the revised plan in its follower (a PMOS in
+its own n-well), its transconductor (steered slices with a dump current
+returned to X), its X pull-up, its constant-gm bias and its output buffer
+(shunt feedback). These cases were found by a reviewer who had only the
+specification and a description of the changed plan, worked by hand and
+with small runs of single devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
