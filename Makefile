@@ -25,22 +25,21 @@ layout-png: layout
 signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# block testbenches at the four corners, outside CI
-blocks:
-	@for deck in $(BLOCK_BENCHES); do \
-	  for corner in $(CORNERS); do \
+# every block testbench at each corner given, "process temp vdd [passives]"
+run_blocks = for deck in $(BLOCK_BENCHES); do \
+	  for corner in $(1); do \
 	    echo "== $$deck $$corner"; benches/blocks/run $$deck $$corner || exit 1; \
 	  done; \
 	done
 
+# block testbenches at the four corners, outside CI
+blocks:
+	@$(call run_blocks,$(CORNERS))
+
 # the crossings of the supply, temperature and passive ranges, and the careless
 # tester's trims, once before the corners close; outside CI
-crossings:
-	@for deck in $(BLOCK_BENCHES); do \
-	  for corner in $(CROSSINGS); do \
-	    echo "== $$deck $$corner"; benches/blocks/run $$deck $$corner || exit 1; \
-	  done; \
-	done
+crossings: layout
+	@$(call run_blocks,$(CROSSINGS))
 	signoff sim benches/crossings.toml trim rf --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/sim
 	signoff sim benches/crossings.toml trim_cases --corner tt --samples 0 --out build/crossings/cases
 
