@@ -93,7 +93,7 @@ for bit in range(5):
 UPPER_ROW = ["XRBL", "XMBL", "XRSINK", "XMSINK", "XMCG", "XMCAS", "XCC3", "XRG3", "slices",
              "XMSO", "steer0", "steer1", "steer2", "steer3", "steer4", "XMDC", "XRXF", "XMPX", "XRPX",
              "XMDN", "XRDN", "XRNF", "XCNF", "XMBN", "XMXS"]
-LOWER_ROW = ["XMBD", "XRBD", "XCPBD", "XRT", "XRSA", "XRSB", "pair", "XRG1", "XCC1", "XRDEG",
+LOWER_ROW = ["XMBD", "XRBD", "XCPBD", "XRT", "XRSA", "XRSB", "XRG1", "pair", "XCC1", "XRDEG",
              "XR3", "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XMDX", "XRDX", "XCXF",
              "XMDD", "XRDD", "XRDF", "XCDF", "XMDM", "XRDM"]
 
