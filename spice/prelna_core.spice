@@ -29,7 +29,7 @@ XMBL DCG PBD PBL VDD sky130_fd_pr__pfet_01v8 W=106 L=0.15 nf=8 ad=15.37 as=19.21
 * gyrator transconductor LOAD to X
 * 43 slices of one unit share the gate, the source and XR3, so each carries the
 * same current and gm in either switch state. Offset 12 units, then 1 to 16.
-XCC3 LOAD G3 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCC3 LOAD G3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRG3 VB3 G3 VSS sky130_fd_pr__res_high_po_0p35 l=40
 XM3O DO G3 S3 VSS sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=12 ad=5.22 as=6.09 pd=21.48 ps=25.06
 XM30 D0 G3 S3 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
@@ -88,7 +88,7 @@ XCXF PXG VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMXS PXG NG VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * gyrator follower X to LOAD
-XCCF X GF sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCCF X GF sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * about 40 kohm, light on X, since X's level does not move with the code
 XRGF VGF GF VSS sky130_fd_pr__res_high_po_0p35 l=37
 * PMOS follower in its own n-well with the body on the source. Its gate bias
@@ -101,7 +101,7 @@ XMF VSS GF SF SF sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=8
 XRFS VDD FSS sky130_fd_pr__res_generic_po w=16 l=9
 XMFS SF PF FSS VDD sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
 * degeneration sets the loss Gm2
-XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=8.9
+XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=5
 
 * loss-cancelling pair
 * M1A senses LOAD, M1B returns its current to LOAD: negative conductance.
