@@ -54,10 +54,13 @@ XR3R S3R VSS sky130_fd_pr__res_generic_po w=0.5 l=6.5
 XRB3 B3D VB3 VSS sky130_fd_pr__res_high_po_0p35 l=10
 XCB3 VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* steering rail, a switch replica on about 0.55 V
-XMPW VSW PG VDD VDD sky130_fd_pr__pfet_01v8 W=19.2 L=0.5 nf=2 ad=2.784 as=5.568 pd=10.18 ps=20.36
+* steering rail
+* A switch replica at the switches' own current density stands on about
+* 0.45 V, which is S3, a slice's Vdsat, 50 mV and G3's swing at slow_hot,
+* so the slices stay saturated on the switch rail.
+XMPW VSW PG VDD VDD sky130_fd_pr__pfet_01v8 W=38.4 L=0.5 nf=2 ad=5.568 as=11.136 pd=19.78 ps=39.56
 XMSWR VSW VSW SWR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XRSWR SWR VSS VSS sky130_fd_pr__res_high_po_0p35 l=11
+XRSWR SWR VSS VSS sky130_fd_pr__res_high_po_0p35 l=6
 * about 3 pF, so the switch gates' charge on a code change moves VSW by
 * a few millivolts only
 XCVSW VSW VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
@@ -77,7 +80,9 @@ XCPF PF VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * follower's source sits there at every corner and supply. That holds the
 * source current's Vsd, which sets how well it mirrors, and lifts LOAD
 * with VDD for the cascode's room.
-XRVR VDD VRS VSS sky130_fd_pr__res_high_po_0p35 l=27
+* XRVR puts SF about 0.5 V under VDD at tt and 0.49 V at slow_hot, which
+* keeps XMFS just saturated at slow_hot
+XRVR VDD VRS VSS sky130_fd_pr__res_high_po_0p35 l=36
 XMFR VGF VGF VRS VRS sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XMVN VGF NG VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XCVGF VGF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -67,23 +67,24 @@ XCDF DMG VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRDM VDD DMMS sky130_fd_pr__res_generic_po w=1 l=7.4
 XMDM NDD DMG DMMS VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
 XMDN NDD NDD NDS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XRDN NDS VSS sky130_fd_pr__res_generic_po w=1 l=7.4
+XRDN NDS VSS sky130_fd_pr__res_generic_po w=1 l=14.8
 XRNF NDD NDG VSS sky130_fd_pr__res_high_po_0p35 l=2
 XCNF NDG VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* about 0.2 V of degeneration at code 0 holds its channel noise on X down
 XMDX DXD NDG DXS VSS sky130_fd_pr__nfet_01v8 W=91 L=0.15 nf=8 ad=13.19 as=16.49 pd=47.82 ps=59.77
 * cascode on the switch rail keeps the sink's output conductance off X
 XMDC X VSW DXD VSS sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=8 ad=8.7 as=10.88 pd=32.32 ps=40.4
-XRDX DXS VSS sky130_fd_pr__res_generic_po w=10.1 l=7.4
+XRDX DXS VSS sky130_fd_pr__res_generic_po w=10.1 l=14.8
 
 * X pull-up
 * A diode for DC through XRXF and a current source at RF. XMXS pulls about
-* 15 uA through XRXF, which shifts the gate down and lifts X by about 0.5 V
+* 15 uA through XRXF, which shifts the gate down and lifts X by about 0.6 V
 * over one Vsg under VDD. Its current, all 43 slices', does not move with
 * the code.
 XRPX VDD PXS sky130_fd_pr__res_generic_po w=15 l=14.8
 * L=0.3 cuts its output conductance, the largest loss at X, about threefold
 XMPX X PXG PXS VDD sky130_fd_pr__pfet_01v8 W=300 L=0.3 nf=20 ad=43.5 as=47.85 pd=155.8 ps=171.4
-XRXF X PXG VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRXF X PXG VSS sky130_fd_pr__res_high_po_0p35 l=57
 XCXF PXG VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMXS PXG NG VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
@@ -101,7 +102,7 @@ XMF VSS GF SF SF sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=8
 XRFS VDD FSS sky130_fd_pr__res_generic_po w=16 l=9
 XMFS SF PF FSS VDD sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
 * degeneration sets the loss Gm2
-XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=5
+XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=5.3
 
 * loss-cancelling pair
 * M1A senses LOAD, M1B returns its current to LOAD: negative conductance.
