@@ -10,7 +10,7 @@ DEVICES = {
     "XMSINK": ("nfet", "IN NS SSINK VSS", dict(w=75, l=0.15, nf=8)),
     "XRSINK": ("res_generic_po", "SSINK VSS", dict(w=4, l=9.7)),
     "XMCAS": ("nfet", "LOAD VCAS DCG VSS", dict(w=64, l=0.15, nf=8)),
-    "XMBN": ("nfet", "PBD NG VSS VSS", dict(w=5, l=0.5, nf=1)),
+    "XMBN": ("nfet", "PBD NG VSS VSS", dict(w=4.5, l=0.5, nf=1)),
     "XRBD": ("res_generic_po", "VDD PBS", dict(w=0.36, l=50)),
     "XMBD": ("pfet", "PBD PBD PBS VDD", dict(w=4.25, l=0.15, nf=1)),
     "XCPBD": ("cap_mim_m3_1", "PBD VDD", dict(w=20, l=20)),

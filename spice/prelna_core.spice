@@ -14,10 +14,12 @@ XRSINK SSINK VSS sky130_fd_pr__res_generic_po w=4 l=9.7
 XMCAS LOAD VCAS DCG VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=34.32 ps=42.9
 
 * bleed into DCG
-* Returns about 0.9 mA of the CG current below the cascode, so the
+* Returns about 0.8 mA of the CG current below the cascode, so the
 * follower's degeneration carries little DC and LOAD keeps its room at 1.62 V.
+* The cascode keeps at least 0.46 mA (0.49 mA at fast_cold), which is 1.45
+* times the CG's signal peak at -27 dBm.
 * About 0.4 V on its resistors holds its noise near that of 300 ohm.
-XMBN PBD NG VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XMBN PBD NG VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.5 nf=1 ad=1.305 as=1.305 pd=5.08 ps=5.08
 XRBD VDD PBS sky130_fd_pr__res_generic_po w=0.36 l=50
 XMBD PBD PBD PBS VDD sky130_fd_pr__pfet_01v8 W=4.25 L=0.15 nf=1 ad=1.232 as=1.232 pd=4.83 ps=4.83
 * bypass so the mirror's own noise stays off the bleed
