@@ -1,10 +1,15 @@
 Design notes
 ============
 
-These notes explain prelna as it stands after the core, bias and tuning
-rework. Every figure here comes from the schematic (kit devices only in the
-core, estimated wire loads in the other leaves, no layout), and each table
-names the run that made it. The block testbenches in ``benches/blocks/`` are
+These notes explain prelna as it stands after the core was closed on its
+drawn layout. Every row of the amplifier now simulates prelna_core from the
+capacitance-only extraction of ``layout/prelna_core.py`` and the other leaves
+from their schematics with estimated wire loads. Each figure says whether it
+comes from the extracted core or from the schematic, and each table names the
+run that made it. The tables of DC margins, branch currents, the tank by code
+and the noise shares are from the schematic of commit 280ca96, before the
+core was closed; the section Closing on the extracted core gives the figures
+that replace them where they moved. The block testbenches in ``benches/blocks/`` are
 run with ``benches/blocks/run DECK CORNER TEMP VDD PASSIVES`` (for example
 ``benches/blocks/run benches/blocks/core_dc.spice ss -40 1.62 high``) and
 are not part of CI.
@@ -31,15 +36,17 @@ NB, which the buffer, the detector and the follower's source current use.
 
 The load is a gyrator. Its transconductor is 43 slices of one unit (W=3, L=0.15) that share their gate G3, their
 source S3 and one degeneration resistor XR3. G3 is AC-coupled from LOAD by
-XCC3 and biased from VB3, a one-slice replica in prelna_bias, so every
+XCC3 (30 um square, about 1.8 pF, so G3 sees 0.89 to 0.92 of LOAD) and biased from VB3, a one-slice replica in prelna_bias, so every
 slice carries the same current at every code. Each slice's drain goes
 through a switch to X or to the dump node DM. Twelve slices always go to X;
 the code steers the other 31 in binary groups (1, 2, 4, 8 and 16). The gm
 that reaches X is therefore (12 + code) units, while the slices' current,
 their gate capacitance on LOAD and the level of their drains do not change
-with the code. The switch gates swing between VSS and VSW, a rail about
-0.55 V above a switch's Vgs, which holds each slice's drain at one level in
-both states.
+with the code. The switch gates swing between VSS and VSW. VSW comes from a
+switch replica in prelna_bias that runs at the switches' own current density
+and stands on about 0.45 V of poly, so each slice's drain sits near 0.4 V in
+both states, which keeps the slices saturated with G3's swing on top at
+slow_hot.
 
 X's DC balance must not depend on the code, since the follower's gate is
 AC-coupled from X. The current dumped into DM is mirrored twice (XMDD, XMDM,
@@ -48,12 +55,16 @@ all 43 slices' current. The pull-up XMPX is a diode for DC through XRXF and a
 current source at RF; its gate is shifted down by XMXS to lift X. Both
 mirror gates in the dump path have an RC of about 1 ns, which passes a code
 change and keeps the dumped slices' signal and the mirrors' noise off X.
+The sink at X, XMDX, carries about 0.2 V of degeneration at code 0, as much
+as the room under the switch rail allows.
 
 The follower XMF is a PMOS in its own n-well with its body on its source
-SF. It senses X through XCCF and drives LOAD through the degeneration XRDEG.
+SF. It senses X through XCCF (30 um square) and drives LOAD through the
+degeneration XRDEG (about 130 ohm), which sets the loss Gm2 and with it the
+tank's centre.
 Its source current comes from XMFS, a degenerated PMOS mirror of IREF, and
 its gate bias VGF comes from a 1/40 replica of the follower hung about 0.5 V
-under VDD, so SF sits at that drop at every corner and
+under VDD (XRVR), so SF sits at that drop at every corner and
 LOAD rises with VDD. LOAD therefore sees an inductance C_X/(gm3 Gm2) in
 parallel with the follower's loss Gm2.
 
@@ -67,9 +78,11 @@ The DAC leaf now holds only the code inverters and the drives of the slice
 switches, B0 to B4 and BB0 to BB4, on the VSW rail.
 
 The core holds kit devices only (34 MOS, poly resistors and MIM capacitors).
-Its wiring capacitance comes with the extracted layout; the schematic runs
-leave it out, so about 20 to 30 fF on LOAD and 10 to 20 fF on X are still to
-come and will lower the centre frequency by a few percent.
+The drawn core adds about 63 fF of wiring on X, 25 fF on LOAD, 25 fF on G3,
+17 fF on GF and 23 fF on IN (Magic's extraction at tt). Much of X's share lies
+between the interleaved drain and source strips of the pull-up XMPX (16 fF to
+PXS) and over the ring (13 fF to VSS), so it goes with the device rather than
+the routing.
 
 DC operating point
 ------------------
@@ -423,6 +436,191 @@ X node's capacitance is small (about 125 fF) and its noise reaches LOAD
 multiplied by Gm2/(w C_X), near 0.8. The CG costs 1.6 to 2.1 at gm_t Rs of
 about 1. The row misses by about 3.5 dB.
 
+Closing on the extracted core
+-----------------------------
+
+The drawn core first resonated 20 to 28% below the schematic (Design failures,
+Tank low on the drawn core). We moved it back with the gyrator's coupling and
+its loss rather than with current, because the X column has no room for more
+slice current at slow_hot (a 25% larger slice current dropped f(28) at
+slow_hot from 2.11 to 1.93 GHz on the extracted core, as the slices and the
+pull-up left saturation):
+
+- XCC3 and XCCF from 16 to 30 um square. The coupling from LOAD to G3 rises
+  from about 0.65 to 0.89 to 0.92, and from X to GF to 0.93 to 0.96 (extracted
+  core, code 15, 2.44 GHz). At tt this alone raised f(28) by 9% and the tank's
+  Q at code 28 from 2.85 to 4.06, since the slices' own gate capacitance then
+  carries more of LOAD's swing for the same share of C_L.
+- XRDEG from 8.9 to 5.3 um (about 214 to 130 ohm). Gm2 rises by about
+  a third, which lifts the centre as sqrt(Gm2) and spends the Q that the
+  coupling gained.
+- The switch rail and the follower's level moved for the review findings
+  DR16 and DR18 (below). With the slices saturated at the slow corners the
+  spread at a fixed code fell from 1.33 to 1.27 (fast_cold over slow_hot at
+  code 3, extracted).
+
+Load node's resonance at codes 3 and 28, in GHz, from
+``signoff run signoff/prelna_core.toml`` (extracted) and ``signoff sim
+signoff/prelna_core.toml band --corner ... --schematic`` (schematic), at the
+closing commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f(3), extracted
+     - f(28), extracted
+     - margin, extracted
+     - f(3), schematic
+     - f(28), schematic
+     - before closing, extracted
+   * - tt
+     - 2.03
+     - 3.20
+     - 1.20
+     - 2.64
+     - 4.10
+     - 1.59 / 2.52
+   * - slow_cold
+     - 1.85
+     - 2.87
+     - 1.18
+     - 2.39
+     - 3.66
+     - 1.35 / 2.12
+   * - slow_hot
+     - 1.76
+     - 2.73
+     - 1.12
+     - 2.25
+     - 3.47
+     - 1.32 / 2.08
+   * - fast_cold
+     - 2.23
+     - 3.56
+     - 1.09
+     - 2.91
+     - 4.57
+     - 1.75 / 2.80
+
+The margin is the smaller of 2.44 GHz over f(3) and f(28) over 2.44 GHz
+(the band row, at least 1). The last column is the drawn core with the values
+of commit c4f7ee1 and the layout's riser fix only. The whole chip trims about
+two codes above the tank's own crossing, because S21 at 2.44 GHz peaks where
+the tank's f0 is a few percent above it, so the extracted tank is set a little
+high: the trim then lands on codes 7 to 23 over the corners (Results at the
+corners), with tt at 13 between fast_cold's 7 and slow_hot's 23. The
+schematic alone now resonates 30% high and misses the band row at tt and
+fast_cold; only the extracted core is centred.
+
+DC changes at slow_hot (``benches/blocks/core_dc.spice``, schematic, ss,
+85 C, 1.62 V, high passives, code 0), before and after the closing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin over saturation (mV)
+     - before
+     - after
+   * - XM34, slices
+     - 93
+     - 140
+   * - XMSO, offset switch
+     - 237
+     - 216
+   * - XMPX, X pull-up
+     - 356
+     - 286
+   * - XMDX, dump sink at X
+     - 127
+     - 116
+   * - XMFS, follower source
+     - -52
+     - 40
+   * - XMCAS, cascode
+     - 344
+     - 249
+   * - XMCG, CG
+     - 45
+     - 43
+
+XMD4 and XMD0, the dump switches, sit 78 mV inside triode at code 0 at
+slow_hot, because DM is one PMOS Vsg under 1.62 V and the slice drains rose.
+They still pass the dumped current, and the slices behind them stay 140 mV
+above saturation. The cascode keeps 0.49 mA at fast_cold, 0.58 mA at
+slow_cold, 0.69 mA at tt and 0.79 mA at slow_hot. At slow_cold XMFS is still
+32 mV inside triode (93 mV before), since its IREF mirror carries 2.6 mA
+there.
+
+Review findings
+---------------
+
+The third design review's findings on the built core and what became of each.
+Figures are from the extracted core unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - No.
+     - Finding
+     - Outcome
+   * - DR20
+     - The dump-return sink XMDX puts its channel noise on X at low codes.
+     - Fixed in part. XRDX and XRDN doubled (7.4 to 14.8 um), so XMDX carries
+       0.15 V (tt) to 0.19 V (slow_hot) of degeneration at code 0 instead of
+       0.07 to 0.09 V, and gm R goes from about 0.8 to 1.6, which cuts its
+       noise conductance at X by about a third by hand. The 0.3 V that the
+       finding asks for does not fit: DXD sits one XMDC Vgs under VSW, and
+       XMDX keeps 116 mV over saturation at slow_hot with 0.19 V (schematic).
+       Its share of F - 1 was not rerun by device.
+   * - DR18
+     - VSW puts the slices in triode at slow_hot.
+     - Fixed. The switch replica XMSWR now runs at the switches' density
+       (XMPW 19.2 to 38.4 um) on 0.45 V of poly (XRSWR 11 to 6 um), so the
+       slices keep 140 to 250 mV over saturation at every corner (93 mV
+       before at slow_hot). A full stack replica was not needed, since the
+       switch's Vgs at its own density is what moved the drains.
+   * - DR16
+     - The follower's current source XMFS has no room for SF's swing.
+     - Fixed at DC at slow_hot, open at slow_cold. XRVR 27 to 36 um puts SF
+       0.49 V under VDD at slow_hot, which gives XMFS 40 mV over saturation
+       (-52 before) and still leaves the cascode 249 mV. At slow_cold XMFS is
+       32 mV inside triode. The lower XRDEG also cuts SF's swing above LOAD.
+       P1dB holds at -21.4 to -22.0 dBm at the slow corners.
+   * - DR17
+     - The X pull-up leaves saturation, and the X column does not fit 1.62 V.
+     - Fixed at DC. XRXF 50 to 57 um lifts X by about 0.1 V, which shares the
+       room between XMPX (286 mV over saturation at slow_hot) and the switches
+       (XMSO 216 mV, XMDC 197 mV) after the switch rail rose for DR18. With
+       Gm2 a third larger X swings less for the same LOAD swing.
+   * - DR19
+     - The coupling to G3 passes only 0.62 to 0.67 of LOAD.
+     - Fixed. XCC3 at 30 um square gives 0.89 to 0.92 on the extracted core
+       (tt, slow_hot, fast_cold at code 15).
+   * - DR22
+     - No floor on the cascode's current after the bleed.
+     - Fixed. XMBN 5 to 4.5 um trims the bleed by a tenth, so the cascode
+       keeps at least 0.49 mA (fast_cold), over the floor of 0.46 mA
+       (schematic, core_dc).
+   * - DR21
+     - The start-up device may keep drawing current.
+     - XMS2 grounds SU once NA rises. In the operating point after
+       start-up SU sits at 1.7 to 3.4 mV and XMS3 carries under 1e-19 A
+       against a reference of 12.7 to 17.8 uA at the four corners, at codes 0
+       and 31 (schematic bias, a DC run in the manner of core_dc).
+   * - DR23
+     - The slices' current no longer follows IREF.
+     - Kept. The slices follow the constant-gm reference so that gm1, and
+       with it the centre, does not follow the mobility. The departure goes
+       into the design review.
+   * - DR24
+     - The pair is not cross-coupled.
+     - Kept. The source-coupled cell with XM1A sensing LOAD through XCC1 is
+       what fits the headroom at 1.62 V. The layout matches XM1A and XM1B in
+       one ABBA row for their Vgs, and the departure goes into the design
+       review.
+
 Design failures and their fixes
 -------------------------------
 
@@ -552,12 +750,30 @@ Detector with too little gain.
   tones, so the detector has three gain stages (29 dB at tt) ahead of it, with
   PMOS loads at L=0.15 so that they keep their current at ss, -40 C.
 
+Tank low on the drawn core.
+  With the values of commit c4f7ee1 the drawn core resonated at 1.59 and
+  2.52 GHz at codes 3 and 28 at tt, and the band row missed at slow_hot with
+  a margin of 0.85 (extracted). Adding 20 fF at a node of the extracted core
+  shows C_X near 330 fF and C_L near 290 fF at tt, of which 63 and 25 fF are
+  wiring. The rest is devices, and the X column cannot shed them: halving
+  the pull-up or the switches, or adding slice current, put that column out
+  of saturation at slow_hot. The fix was the gyrator's own coupling and
+  loss, 30 um coupling capacitors and a 130 ohm degeneration (Closing on the
+  extracted core).
+
+No room for LOAD's riser.
+  With the core's new sizes ``make layout`` stopped with "no room for a
+  riser of LOAD between 54.26 and 64.66": the pair's LOAD bus fell under
+  the cascode's and XCC3's LOAD risers in the upper row, and tank nets keep
+  two pitches from every other net's riser. XRG1 now comes before the pair
+  in the lower row, which moves the pair's risers 6.75 um to the right.
+
 Results at the corners
 ----------------------
 
-From ``signoff sim signoff/prelna.toml BENCH --corner CORNER`` on the
-schematic of commit 280ca96. The rf bench trims with the test mode first and
-measures at the code it chose.
+From ``signoff sim signoff/prelna.toml BENCH --corner CORNER --samples 0``
+with the extracted core (the default), at the closing commit. The rf bench
+trims with the test mode first and measures at the code it chose.
 
 .. list-table::
    :header-rows: 1
@@ -568,106 +784,91 @@ measures at the code it chose.
      - slow_hot
      - fast_cold
    * - trimmed code (rf bench)
-     - 10
+     - 13
+     - 19
      - 23
-     - 23
-     - 5
+     - 7
    * - S11 max, 2.40 to 2.48 GHz (dB)
+     - -10.7
      - -10.6
-     - -10.6
-     - -9.7
-     - -10.6
+     - -9.8
+     - -10.8
    * - S21 at 2.44 GHz (dB)
-     - 7.8
-     - 9.1
-     - 8.9
-     - 8.8
-   * - noise figure (dB)
+     - 11.1
+     - 13.1
+     - 13.4
      - 10.7
-     - 8.5
-     - 10.5
-     - 9.9
+   * - noise figure (dB)
+     - 11.3
+     - 9.7
+     - 11.5
+     - 10.3
    * - input P1dB (dBm)
-     - -20.9
-     - -25.7
-     - -26.0
-     - -24.1
+     - -16.5
+     - -21.4
+     - -22.0
+     - -19.7
    * - gain of the -40 dBm transient (dB)
-     - 7.8
-     - 9.0
-     - 8.9
-     - 8.7
+     - 11.1
+     - 13.1
+     - 13.4
+     - 10.7
 
-The trim bench at tt chose code 10 with a code error of 0, and over ten
-mismatch samples codes 7 to 15 with a code error of at most 1. The
-detector's settling is 99.9 ns at tt (missed). The kicked decay over 25, 50
-and 100 ohm is at most 13.3 ns at tt, 9.2 ns at slow_cold, 10.0 ns at
-slow_hot and 14.2 ns at fast_cold, and 14.3, 9.6, 13.2 and 14.9 ns over the
-mismatch samples. The worst case is the jump to code 16, where every bit of
-the slice switches flips. Start-up settles in 651 ns at tt, 949 ns at
-slow_cold and 540 ns at fast_cold (commit a9006b5), and the power at tt,
-code 31 is 24.8 mW.
+The power at tt and code 31 is 23.8 mW (power bench, tt, extracted), and
+start-up settles in 630 ns at fast_cold (startup bench). STABILITY_LINE
+TRIM_LINE
+
+S21 now meets 10 dB at every corner with the reworked buffer (0.65 to 0.71
+into 50 ohm), but only by 0.7 to 1.1 dB at tt and fast_cold, where the tank's
+Q at the trimmed code is lowest. The spread of S21 follows the trimmed code:
+Q rises with the code, since gm1 does and C_X does not.
 
 Rows still missed, and the attempts on them
 --------------------------------------------
 
 Each attempt names what changed and the figure before and after at the
-worst corner, from ``signoff sim signoff/prelna.toml rf --corner CORNER``
-on the schematic.
+worst corner, from ``signoff sim signoff/prelna.toml rf --corner CORNER
+--samples 0`` on the extracted core unless it says schematic.
 
-S21 and the -40 dBm gain at tt (at least 10 dB), best 10.9 dB, now 7.8 dB.
-  1. Pair current up 17%: 7.9 to 8.9 dB at tt, but P1dB at slow_hot fell
-     from -30.2 to -31.8 dBm.
-  2. Offset from 24 to 12 units with 30% more current a unit, which moved
-     the tt trim to code 15: 10.9 dB at tt, but slow_hot ran out of codes
-     (31) at a P1dB of -32.2 dBm.
-  3. Follower source current up 14%, pair down 14%, XRDEG from 270 to 240
-     ohm, to hold P1dB: 8.0 dB at tt, P1dB at slow_hot -27.2 dBm.
+S11 at slow_hot (at most -10 dB), best -10.08 dB, now -9.84 dB.
+  1. Tank centred on the extracted core (XCC3, XCCF, XRDEG): -10.08 dB at
+     slow_hot, trimmed to code 27.
+  2. Switch rail, SF level, X level and the dump sink's degeneration
+     (DR16 to DR18, DR20): -9.92 dB, trimmed to code 23.
+  3. Bleed trimmed by a tenth for the cascode's floor (DR22): -9.84 dB.
+  S11_ATTEMPT
 
-  S21 is 2 Abuf Rp a/(Rs + Rin), where a is the share of the CG's signal
-  that passes the cascode. The buffer passes 0.31 into 50 ohm (about
-  -10 dB), and DCG keeps a third of the signal, since the CG's output
-  conductance (2.3 mS at its low Vds) and about 140 fF stand against the
-  cascode's 6 to 8 mS. Q_L was about 2 at tt but 3 to 4 at the slow corners
-  while the follower was starved there, so every step that raised the gain
-  at tt broke P1dB at slow_hot first. With the follower's current raised,
-  Q_L is 1.7 to 1.95 at code 13 at every corner and the gain is 7.8 to
-  9.1 dB. The buffer at its planned gain of 0.6 adds 5.7 dB at every corner
-  without moving the core's compression, which the rf bench shows 5 to 9 dB
-  above the limit.
+  At slow_hot the input at RFIN looks like 66 ohm in parallel with about
+  0.69 pF, so the match is held by the shunt capacitance of the pad, the
+  coupling capacitor's bottom plate and IN, and by gm_t Rs near 0.93 where
+  the poly is high. A CG conductance near 22 mS would bring S11 to about
+  -12 dB with that capacitance, but the CG stack has only 43 mV over
+  saturation at slow_hot, so neither more CG current nor a higher VCAS fits
+  without first moving IN.
 
-S11 at slow_hot (at most -10 dB), best -9.8 dB, now -9.7 dB.
-  1. CG from 150 to 120 um with more cascode current: -9.6 to -10.2 dB at
-     tt, -8.7 to -9.1 dB at slow_hot.
-  2. Coupling capacitor from 74 to 90 um square: -9.6 to -9.7 dB at tt
-     (worse), since its bottom plate adds to RFIN's shunt capacitance.
-  3. Sink from 75 to 50 um: -9.6 to -9.0 dB at tt (worse), the sink near
-     triode.
+Noise figure (at most 7 dB), best 9.7 dB at slow_cold, now 11.5 dB at
+slow_hot.
+  The schematic's attempts (before the closing) stand: 12.1 to 9.4 dB with
+  the dump mirror's gate filters, the pair's poly tail and the reference at
+  L=0.5; 10.1 to 9.8 dB with the X pull-up at L=0.3; 10.6 to 11.2 dB with
+  the CG and sink at 75 times the reference, taken back. On the extracted
+  core the X node's wiring (63 fF) adds to C_X and the lower Rp makes every
+  source behind LOAD count more: 10.7 to 11.3 dB at tt. The row needs C_X
+  to grow with gm1 (Noise), which the power row does not allow, and a CG
+  with a larger gm_t Rs, which the headroom at slow_hot does not allow.
 
-  The match is held by shunt capacitance (Input match), and gm_t Rs falls
-  to 0.93 at slow_hot, where the poly is high.
-
-Noise figure (at most 7 dB), best 8.5 dB at slow_cold, now 10.7 dB at tt.
-  1. The dump mirror's NMOS gate filtered as well as its PMOS gate, the
-     pair's tail made a poly resistor and the reference moved to L=0.5: 12.1
-     to 9.4 dB at tt.
-  2. X pull-up at L=0.3 with the slices' offset and current retuned: 10.1
-     to 9.8 dB at tt.
-  3. CG and sink at 75 rather than 100 times the reference, for power: 10.6
-     to 11.2 dB at tt, taken back (10.5 dB).
-
-  The X node costs about 4 of F - 1 (Noise). Its capacitance must grow with
-  the slices' gm to bring that down, which the power row does not allow
-  with the buffer's 5.8 mA.
-
-Detector settling (at most 15 ns), 99.9 ns at tt.
+Detector settling (at most 15 ns), 99.9 ns at tt (schematic, before the
+closing).
   No attempt on the core's side changed it once X held its level (Design
-  failures, Slow detector after a code change).
+  failures, Slow detector after a code change). The trim bench was not rerun
+  at other corners.
 
 Not run yet
 -----------
 
-Start-up at slow_hot, the trim bench at corners other than tt (the rf bench
-trims at each corner itself), the rf bench at the crossings, and the trims
-with RFOUT open, RFIN open and the tone 6 dB lower have not been run on the
-reworked core.
+On the extracted core: the stability bench at tt, slow_cold and slow_hot,
+start-up at tt and the slow corners, the trim bench at corners other than
+tt, every mismatch sample, the crossings, and the trims with RFOUT open,
+RFIN open and the tone 6 dB lower. The noise table by device and the DC
+tables other than the slow_hot margins above were not rerun after the
+closing.
