@@ -43,7 +43,9 @@ XCNS NS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * A replica of the CG device at 1/100 of its current sits on XRINR, so IN lands near 0.4 V and
 * the CG's Vds follows its own threshold.
 XMPC VCAS PG VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-XRCAS VCAS VGB VSS sky130_fd_pr__res_high_po_0p35 l=10
+* XRCAS splits the stack's room at slow_hot between the CG (50 mV over
+* saturation) and the sink (47 mV); XMPC is then a little inside triode
+XRCAS VCAS VGB VSS sky130_fd_pr__res_high_po_0p35 l=11.5
 XMCGR VGB VGB INR VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=2.08 ps=2.08
 XRINR INR VSS sky130_fd_pr__res_generic_po w=0.5 l=246
 
