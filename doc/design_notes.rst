@@ -536,21 +536,27 @@ DC changes at slow_hot (``benches/blocks/core_dc.spice``, schematic, ss,
      - 116
    * - XMFS, follower source
      - -52
-     - 40
+     - 45
    * - XMCAS, cascode
      - 344
-     - 249
+     - 221
    * - XMCG, CG
      - 45
-     - 43
+     - 50
+   * - XMSINK, sink
+     - 57
+     - 47
 
 XMD4 and XMD0, the dump switches, sit 78 mV inside triode at code 0 at
 slow_hot, because DM is one PMOS Vsg under 1.62 V and the slice drains rose.
 They still pass the dumped current, and the slices behind them stay 140 mV
 above saturation. The cascode keeps 0.49 mA at fast_cold, 0.58 mA at
-slow_cold, 0.69 mA at tt and 0.79 mA at slow_hot. At slow_cold XMFS is still
-32 mV inside triode (93 mV before), since its IREF mirror carries 2.6 mA
-there.
+slow_cold, 0.69 mA at tt and 0.79 mA at slow_hot. Its larger current lowers
+DCG, so XRCAS went from 10 to 11.5 um to raise VCAS: the CG and the sink then
+share the stack's room at slow_hot with 50 and 47 mV, and VCAS's feed XMPC
+sits about 50 mV inside triode there, as it did before (45 mV). At
+slow_cold XMFS is still 29 mV inside triode (93 mV before), since its IREF
+mirror carries 2.6 mA there.
 
 Review findings
 ---------------
@@ -584,9 +590,9 @@ Figures are from the extracted core unless marked schematic.
    * - DR16
      - The follower's current source XMFS has no room for SF's swing.
      - Fixed at DC at slow_hot, open at slow_cold. XRVR 27 to 36 um puts SF
-       0.49 V under VDD at slow_hot, which gives XMFS 40 mV over saturation
-       (-52 before) and still leaves the cascode 249 mV. At slow_cold XMFS is
-       32 mV inside triode. The lower XRDEG also cuts SF's swing above LOAD.
+       0.49 V under VDD at slow_hot, which gives XMFS 45 mV over saturation
+       (-52 before) and still leaves the cascode 221 mV. At slow_cold XMFS is
+       29 mV inside triode. The lower XRDEG also cuts SF's swing above LOAD.
        P1dB holds at -21.4 to -22.0 dBm at the slow corners.
    * - DR17
      - The X pull-up leaves saturation, and the X column does not fit 1.62 V.
@@ -602,7 +608,8 @@ Figures are from the extracted core unless marked schematic.
      - No floor on the cascode's current after the bleed.
      - Fixed. XMBN 5 to 4.5 um trims the bleed by a tenth, so the cascode
        keeps at least 0.49 mA (fast_cold), over the floor of 0.46 mA
-       (schematic, core_dc).
+       (schematic, core_dc). XRCAS 10 to 11.5 um gives the CG back the Vds
+       that the larger cascode current took.
    * - DR21
      - The start-up device may keep drawing current.
      - XMS2 grounds SU once NA rises. In the operating point after

@@ -150,3 +150,39 @@ Second review
        0 and 31 and back, 100 ns each. Settled means within half the level
        difference between the chosen code and a code two away.
      - detector_settle row; ``settle_time`` tests.
+
+Third review
+------------
+
+The third review read the built core, bias and DAC after their rework. Its
+findings DR16 to DR24 are answered in the design notes (Review findings),
+with the figures of each. Two of them are departures from the
+specification's wording that we keep:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR23
+     - The slices are the DAC and take their current from the constant-gm
+       reference, not from the bench reference current at IREF.
+     - departs from the block list
+     - Kept. A tuning current from IREF would make gm1, and with it the
+       tank's centre, follow the mobility and the poly, which is the spread
+       the code range can least afford. IREF still feeds the follower's
+       source current, the buffer and the detector.
+     - band row of the core's configuration, trim_code rows.
+   * - DR24
+     - The loss-cancelling pair is source-coupled, with XM1A sensing LOAD
+       through XCC1 and XM1B returning the current, not cross-coupled.
+     - departs from the core's description
+     - Kept. A cross-coupled pair on one load node has no second node to
+       couple to, and this cell fits 1.62 V with LOAD near 1 V. The layout
+       draws XM1A and XM1B as one ABBA row with dummies, which matches their
+       Vgs, and the fault on SA checks the drawn connection.
+     - stability row, LVS and its fault.

@@ -59,14 +59,14 @@ DEVICES = {
     "XMF": ("pfet", "VSS GF SF SF", dict(w=160, l=0.15, nf=16)),
     "XRFS": ("res_generic_po", "VDD FSS", dict(w=16, l=9)),
     "XMFS": ("pfet", "SF PF FSS VDD", dict(w=160, l=0.15, nf=16)),
-    "XRDEG": ("res_generic_po", "SF LOAD", dict(w=2, l=5.3)),
-    "XCC1": ("cap_mim_m3_1", "LOAD G1", dict(w=10, l=10)),
+    "XRDEG": ("res_generic_po", "SF LOAD", dict(w=2, l=5.1)),
+    "XCC1": ("cap_mim_m3_1", "LOAD G1", dict(w=20, l=20)),
     "XRG1": ("res_high_po_0p35", "VPAIR G1 VSS", dict(w=0.35, l=20)),
     "XM1A": ("nfet", "VDD G1 SA VSS", dict(w=20, l=0.15, nf=2)),
     "XM1B": ("nfet", "LOAD VPAIR SB VSS", dict(w=20, l=0.15, nf=2)),
     "XRSA": ("res_generic_po", "SA TAIL", dict(w=2, l=1)),
     "XRSB": ("res_generic_po", "SB TAIL", dict(w=2, l=1)),
-    "XRT": ("res_generic_po", "TAIL VSS", dict(w=2, l=14.3)),
+    "XRT": ("res_generic_po", "TAIL VSS", dict(w=2, l=11)),
 }
 
 PORTS = ("IN LOAD VG VCAS VPAIR VB3 VSW NS NG PF VGF B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0 "

@@ -91,9 +91,9 @@ XCVGF VGF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * pair gate bias
 * A 1/10 replica of one pair device over 20 times the core's tail resistor
-XMPP VPAIR PG VDD VDD sky130_fd_pr__pfet_01v8 W=19 L=0.5 nf=2 ad=2.755 as=5.51 pd=10.08 ps=20.16
+XMPP VPAIR PG VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=0.5 nf=2 ad=3.625 as=7.25 pd=13.08 ps=26.16
 XMPR VPAIR VPAIR TR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XRTR TR VSS sky130_fd_pr__res_generic_po w=0.5 l=71.5
+XRTR TR VSS sky130_fd_pr__res_generic_po w=0.5 l=55
 
 * bypass
 XCVCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20

@@ -104,18 +104,18 @@ XMF VSS GF SF SF sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=8
 XRFS VDD FSS sky130_fd_pr__res_generic_po w=16 l=9
 XMFS SF PF FSS VDD sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
 * degeneration sets the loss Gm2
-XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=5.3
+XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=5.1
 
 * loss-cancelling pair
 * M1A senses LOAD, M1B returns its current to LOAD: negative conductance.
 * A poly tail makes a quarter of the noise of a MOS tail at the same drop.
 * VPAIR comes from a replica on 20 times the tail, so the pair's current
 * follows the constant-gm reference and m tracks the loss.
-XCC1 LOAD G1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCC1 LOAD G1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XRG1 VPAIR G1 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XM1A VDD G1 SA VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 XM1B LOAD VPAIR SB VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 XRSA SA TAIL sky130_fd_pr__res_generic_po w=2 l=1
 XRSB SB TAIL sky130_fd_pr__res_generic_po w=2 l=1
-XRT TAIL VSS sky130_fd_pr__res_generic_po w=2 l=14.3
+XRT TAIL VSS sky130_fd_pr__res_generic_po w=2 l=11
 .ends prelna_core
