@@ -60,7 +60,7 @@ as the room under the switch rail allows.
 
 The follower XMF is a PMOS in its own n-well with its body on its source
 SF. It senses X through XCCF (30 um square) and drives LOAD through the
-degeneration XRDEG (about 130 ohm), which sets the loss Gm2 and with it the
+degeneration XRDEG (about 125 ohm), which sets the loss Gm2 and with it the
 tank's centre.
 Its source current comes from XMFS, a degenerated PMOS mirror of IREF, and
 its gate bias VGF comes from a 1/40 replica of the follower hung about 0.5 V
@@ -451,9 +451,14 @@ pull-up left saturation):
   core, code 15, 2.44 GHz). At tt this alone raised f(28) by 9% and the tank's
   Q at code 28 from 2.85 to 4.06, since the slices' own gate capacitance then
   carries more of LOAD's swing for the same share of C_L.
-- XRDEG from 8.9 to 5.3 um (about 214 to 130 ohm). Gm2 rises by about
+- XRDEG from 8.9 to 5.1 um (about 214 to 125 ohm). Gm2 rises by about
   a third, which lifts the centre as sqrt(Gm2) and spends the Q that the
   coupling gained.
+- The pair's current up by a third (XRT 14.3 to 11 um, with its replica's
+  XMPP and XRTR scaled) and XCC1 from 10 to 20 um square. This buys back
+  part of that Q: S21 at tt rose from 11.1 to 11.6 dB and the trim's code
+  error there fell from 2 to 0, because S21 over the codes near the peak had
+  been flat within 0.05 dB.
 - The switch rail and the follower's level moved for the review findings
   DR16 and DR18 (below). With the slices saturated at the slow corners the
   spread at a fixed code fell from 1.33 to 1.27 (fast_cold over slow_hot at
@@ -475,32 +480,32 @@ closing commit:
      - f(28), schematic
      - before closing, extracted
    * - tt
-     - 2.03
-     - 3.20
-     - 1.20
-     - 2.64
+     - 2.00
+     - 3.16
+     - 1.22
+     - 2.63
      - 4.10
      - 1.59 / 2.52
    * - slow_cold
-     - 1.85
-     - 2.87
-     - 1.18
-     - 2.39
-     - 3.66
+     - 1.84
+     - 2.86
+     - 1.17
+     - 2.40
+     - 3.68
      - 1.35 / 2.12
    * - slow_hot
-     - 1.76
-     - 2.73
-     - 1.12
-     - 2.25
-     - 3.47
+     - 1.74
+     - 2.71
+     - 1.11
+     - 2.26
+     - 3.48
      - 1.32 / 2.08
    * - fast_cold
-     - 2.23
-     - 3.56
-     - 1.09
-     - 2.91
-     - 4.57
+     - 2.19
+     - 3.50
+     - 1.11
+     - 2.88
+     - 4.54
      - 1.75 / 2.80
 
 The margin is the smaller of 2.44 GHz over f(3) and f(28) over 2.44 GHz
@@ -765,7 +770,7 @@ Tank low on the drawn core.
   wiring. The rest is devices, and the X column cannot shed them: halving
   the pull-up or the switches, or adding slice current, put that column out
   of saturation at slow_hot. The fix was the gyrator's own coupling and
-  loss, 30 um coupling capacitors and a 130 ohm degeneration (Closing on the
+  loss, 30 um coupling capacitors and a 125 ohm degeneration (Closing on the
   extracted core).
 
 No room for LOAD's riser.
@@ -796,39 +801,43 @@ trims with the test mode first and measures at the code it chose.
      - 23
      - 7
    * - S11 max, 2.40 to 2.48 GHz (dB)
+     - -10.8
      - -10.7
-     - -10.6
-     - -9.8
+     - -10.1
      - -10.8
    * - S21 at 2.44 GHz (dB)
-     - 11.1
-     - 13.1
-     - 13.4
-     - 10.7
+     - 11.6
+     - 13.6
+     - 14.0
+     - 11.5
    * - noise figure (dB)
      - 11.3
      - 9.7
      - 11.5
-     - 10.3
+     - 10.4
    * - input P1dB (dBm)
-     - -16.5
-     - -21.4
-     - -22.0
-     - -19.7
+     - -17.1
+     - -22.1
+     - -22.9
+     - -20.3
    * - gain of the -40 dBm transient (dB)
-     - 11.1
-     - 13.1
-     - 13.4
-     - 10.7
+     - 11.6
+     - 13.6
+     - 14.0
+     - 11.5
 
-The power at tt and code 31 is 23.8 mW (power bench, tt, extracted), and
-start-up settles in 630 ns at fast_cold (startup bench). STABILITY_LINE
-TRIM_LINE
+The power at tt and code 31 is 24.0 mW (power bench). Start-up settles in
+632 ns at fast_cold and 1113 ns at slow_cold (startup bench). The kicked
+decay over 25, 50 and 100 ohm is at most 10.7 ns at fast_cold and STAB_SH at
+slow_hot (stability bench). The trim bench at tt chose code 13 with a code
+error of 0. The detector's settling is 51 ns at tt (missed, 99.9 ns before).
 
-S21 now meets 10 dB at every corner with the reworked buffer (0.65 to 0.71
-into 50 ohm), but only by 0.7 to 1.1 dB at tt and fast_cold, where the tank's
-Q at the trimmed code is lowest. The spread of S21 follows the trimmed code:
-Q rises with the code, since gm1 does and C_X does not.
+S21 meets 10 dB at every corner with the reworked buffer (0.65 to 0.71 into
+50 ohm), by 1.5 dB at fast_cold and tt, where the trimmed code and with it
+the tank's Q are lowest: Q rises with the code, since gm1 does and C_X does
+not. S21 over the codes is not quite monotonic near the peak at the binary
+carries (code 8 below code 7 and code 12 below code 11 by 0.01 to 0.02 dB at
+tt, trim bench), which matters only because the peak is flat.
 
 Rows still missed, and the attempts on them
 --------------------------------------------
@@ -837,21 +846,25 @@ Each attempt names what changed and the figure before and after at the
 worst corner, from ``signoff sim signoff/prelna.toml rf --corner CORNER
 --samples 0`` on the extracted core unless it says schematic.
 
-S11 at slow_hot (at most -10 dB), best -10.08 dB, now -9.84 dB.
+S11 at slow_hot (at most -10 dB), met at -10.08 dB with 0.08 dB to spare.
+  Three changes for other rows moved it first:
+
   1. Tank centred on the extracted core (XCC3, XCCF, XRDEG): -10.08 dB at
      slow_hot, trimmed to code 27.
   2. Switch rail, SF level, X level and the dump sink's degeneration
      (DR16 to DR18, DR20): -9.92 dB, trimmed to code 23.
   3. Bleed trimmed by a tenth for the cascode's floor (DR22): -9.84 dB.
-  S11_ATTEMPT
 
-  At slow_hot the input at RFIN looks like 66 ohm in parallel with about
-  0.69 pF, so the match is held by the shunt capacitance of the pad, the
-  coupling capacitor's bottom plate and IN, and by gm_t Rs near 0.93 where
-  the poly is high. A CG conductance near 22 mS would bring S11 to about
-  -12 dB with that capacitance, but the CG stack has only 43 mV over
-  saturation at slow_hot, so neither more CG current nor a higher VCAS fits
-  without first moving IN.
+  The larger cascode current had lowered DCG and left the CG 34 mV over
+  saturation at slow_hot. XRCAS from 10 to 11.5 um raises VCAS and gives it
+  back: -10.15 dB, and -10.08 dB after the pair's change. Before that fix
+  the input at RFIN looked like 66 ohm in parallel with about 0.69 pF, so the
+  match is held by the shunt capacitance of the pad, the coupling
+  capacitor's bottom plate and IN, and by gm_t Rs near 0.93 where the poly
+  is high. A CG conductance near 22 mS would give about -12 dB with that
+  capacitance, but the CG and the sink share only about 100 mV of room over
+  saturation at slow_hot, so more CG current does not fit without first
+  moving IN.
 
 Noise figure (at most 7 dB), best 9.7 dB at slow_cold, now 11.5 dB at
 slow_hot.
@@ -864,18 +877,23 @@ slow_hot.
   to grow with gm1 (Noise), which the power row does not allow, and a CG
   with a larger gm_t Rs, which the headroom at slow_hot does not allow.
 
-Detector settling (at most 15 ns), 99.9 ns at tt (schematic, before the
-closing).
-  No attempt on the core's side changed it once X held its level (Design
-  failures, Slow detector after a code change). The trim bench was not rerun
-  at other corners.
+Detector settling (at most 15 ns), best and now 51 ns at tt.
+  1. The tank centred on the extracted core: 79.6 ns at tt (99.9 ns on the
+     schematic before the closing).
+  2. The pair's current up by a third and XCC1 at 20 um: 51.0 ns.
+
+  The band is half the level difference between the chosen code and a code
+  two away, and that difference grows only with the tank's Q at the
+  trimmed code, which the X node holds near 2 (Design failures, Slow
+  detector after a code change). The trim bench was not run at other
+  corners.
 
 Not run yet
 -----------
 
-On the extracted core: the stability bench at tt, slow_cold and slow_hot,
-start-up at tt and the slow corners, the trim bench at corners other than
+On the extracted core at the closing commit: the stability bench at tt and
+slow_cold, start-up at tt and slow_hot, the trim bench at corners other than
 tt, every mismatch sample, the crossings, and the trims with RFOUT open,
 RFIN open and the tone 6 dB lower. The noise table by device and the DC
-tables other than the slow_hot margins above were not rerun after the
-closing.
+tables other than the slow_hot margins in Closing on the extracted core were
+not rerun after the closing.

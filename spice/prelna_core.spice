@@ -31,6 +31,7 @@ XMBL DCG PBD PBL VDD sky130_fd_pr__pfet_01v8 W=106 L=0.15 nf=8 ad=15.37 as=19.21
 * gyrator transconductor LOAD to X
 * 43 slices of one unit share the gate, the source and XR3, so each carries the
 * same current and gm in either switch state. Offset 12 units, then 1 to 16.
+* about 1.8 pF, so G3 sees about 0.9 of LOAD over the slices' gates
 XCC3 LOAD G3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRG3 VB3 G3 VSS sky130_fd_pr__res_high_po_0p35 l=40
 XM3O DO G3 S3 VSS sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=12 ad=5.22 as=6.09 pd=21.48 ps=25.06
@@ -103,7 +104,8 @@ XMF VSS GF SF SF sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=8
 * follower's floor holds at every code and corner
 XRFS VDD FSS sky130_fd_pr__res_generic_po w=16 l=9
 XMFS SF PF FSS VDD sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
-* degeneration sets the loss Gm2
+* degeneration sets the loss Gm2, and with it the tank's centre on the
+* drawn core
 XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=5.1
 
 * loss-cancelling pair
