@@ -439,18 +439,21 @@ about 1. The row misses by about 3.5 dB.
 Closing on the extracted core
 -----------------------------
 
-The drawn core first resonated 20 to 28% below the schematic (Design failures,
-Tank low on the drawn core). We moved it back with the gyrator's coupling and
-its loss rather than with current, because the X column has no room for more
-slice current at slow_hot (a 25% larger slice current dropped f(28) at
-slow_hot from 2.11 to 1.93 GHz on the extracted core, as the slices and the
-pull-up left saturation):
+The drawn core resonates 23 to 24% below its own schematic (table below), so
+the values that centred the schematic left the band row at 0.85 on the
+extracted core (Design failures, Tank low on the drawn core). We moved the
+tank up with the gyrator's coupling and its loss rather than with current,
+because the X column has no room for more slice current at slow_hot: a 25%
+larger slice current dropped f(28) at slow_hot from 2.11 to 1.93 GHz, as the
+slices and the pull-up left saturation. The sensitivities quoted here come
+from the extracted netlist of the core with one value edited at a time, with
+the band bench's codes 3 and 28:
 
 - XCC3 and XCCF from 16 to 30 um square. The coupling from LOAD to G3 rises
   from about 0.65 to 0.89 to 0.92, and from X to GF to 0.93 to 0.96 (extracted
   core, code 15, 2.44 GHz). At tt this alone raised f(28) by 9% and the tank's
-  Q at code 28 from 2.85 to 4.06, since the slices' own gate capacitance then
-  carries more of LOAD's swing for the same share of C_L.
+  Q at code 28 from 2.85 to 4.06, since more of LOAD's swing reaches the
+  slices and more of X's reaches the follower.
 - XRDEG from 8.9 to 5.1 um (about 214 to 125 ohm). Gm2 rises by about
   a third, which lifts the centre as sqrt(Gm2) and spends the Q that the
   coupling gained.
@@ -510,11 +513,12 @@ closing commit:
 
 The margin is the smaller of 2.44 GHz over f(3) and f(28) over 2.44 GHz
 (the band row, at least 1). The last column is the drawn core with the values
-of commit c4f7ee1 and the layout's riser fix only. The whole chip trims about
-two codes above the tank's own crossing, because S21 at 2.44 GHz peaks where
-the tank's f0 is a few percent above it, so the extracted tank is set a little
-high: the trim then lands on codes 7 to 23 over the corners (Results at the
-corners), with tt at 13 between fast_cold's 7 and slow_hot's 23. The
+of commit c4f7ee1 and the layout's riser fix only. The whole chip trims above
+the tank's own crossing of 2.44 GHz, by under a code at fast_cold and about
+six at slow_hot, because S21 at 2.44 GHz peaks where the tank's f0 is a few
+percent above it and Rp grows with the code. The trim lands on codes 7 to 23
+over the corners (Results at the corners), with tt at 13 between fast_cold's
+7 and slow_hot's 23, which leaves four and five codes inside 3 to 28. The
 schematic alone now resonates 30% high and misses the band row at tt and
 fast_cold; only the extracted core is centred.
 
@@ -827,9 +831,10 @@ trims with the test mode first and measures at the code it chose.
      - 11.5
 
 The power at tt and code 31 is 24.0 mW (power bench). Start-up settles in
-632 ns at fast_cold and 1113 ns at slow_cold (startup bench). The kicked
-decay over 25, 50 and 100 ohm is at most 10.7 ns at fast_cold and STAB_SH at
-slow_hot (stability bench). The trim bench at tt chose code 13 with a code
+632 ns at fast_cold, 1113 ns at slow_cold and 1378 ns at slow_hot (startup
+bench). The kicked
+decay over 25, 50 and 100 ohm is at most 10.3 ns at tt, 7.4 ns at slow_cold,
+9.0 ns at slow_hot and 10.7 ns at fast_cold (stability bench). The trim bench at tt chose code 13 with a code
 error of 0. The detector's settling is 51 ns at tt (missed, 99.9 ns before).
 
 S21 meets 10 dB at every corner with the reworked buffer (0.65 to 0.71 into
@@ -891,8 +896,7 @@ Detector settling (at most 15 ns), best and now 51 ns at tt.
 Not run yet
 -----------
 
-On the extracted core at the closing commit: the stability bench at tt and
-slow_cold, start-up at tt and slow_hot, the trim bench at corners other than
+On the extracted core at the closing commit: start-up at tt, the trim bench at corners other than
 tt, every mismatch sample, the crossings, and the trims with RFOUT open,
 RFIN open and the tone 6 dB lower. The noise table by device and the DC
 tables other than the slow_hot margins in Closing on the extracted core were
