@@ -831,8 +831,11 @@ trims with the test mode first and measures at the code it chose.
      - 11.5
 
 The power at tt and code 31 is 24.0 mW (power bench). Start-up settles in
-632 ns at fast_cold, 1113 ns at slow_cold and 1378 ns at slow_hot (startup
-bench). The kicked
+1015 ns at tt, 1113 ns at slow_cold, 1378 ns at slow_hot and 632 ns at
+fast_cold (startup bench). That is slower than the schematic before the closing
+(540 to 949 ns). G3 and GF now charge about 1.8 pF each through their bias
+resistors of roughly 230 and 210 kohm, time constants near 0.4 us, which is
+the likely cause. The kicked
 decay over 25, 50 and 100 ohm is at most 10.3 ns at tt, 7.4 ns at slow_cold,
 9.0 ns at slow_hot and 10.7 ns at fast_cold (stability bench). The trim bench at tt chose code 13 with a code
 error of 0. The detector's settling is 51 ns at tt (missed, 99.9 ns before).
@@ -896,8 +899,8 @@ Detector settling (at most 15 ns), best and now 51 ns at tt.
 Not run yet
 -----------
 
-On the extracted core at the closing commit: start-up at tt, the trim bench at corners other than
-tt, every mismatch sample, the crossings, and the trims with RFOUT open,
-RFIN open and the tone 6 dB lower. The noise table by device and the DC
-tables other than the slow_hot margins in Closing on the extracted core were
-not rerun after the closing.
+On the extracted core at the closing commit: the trim bench at slow_cold,
+every mismatch sample, the crossings, and the trims with RFOUT open, RFIN
+open and the tone 6 dB lower. The noise table by device and the DC tables
+other than the slow_hot margins in Closing on the extracted core were not
+rerun after the closing.
