@@ -895,8 +895,7 @@ Detector settling (at most 15 ns), 51 ns at tt, 30 ns at slow_hot and
   The band is half the level difference between the chosen code and a code
   two away, and that difference grows only with the tank's Q at the
   trimmed code, which the X node holds near 2 (Design failures, Slow
-  detector after a code change). It settles fastest at fast_cold, where the
-  band is widest.
+  detector after a code change).
 
 Not run yet
 -----------
