@@ -598,17 +598,20 @@ Figures are from the extracted core unless marked schematic.
        switch's Vgs at its own density is what moved the drains.
    * - DR16
      - The follower's current source XMFS has no room for SF's swing.
-     - Fixed at DC at slow_hot, open at slow_cold. XRVR 27 to 36 um puts SF
-       0.49 V under VDD at slow_hot, which gives XMFS 45 mV over saturation
-       (-52 before) and still leaves the cascode 221 mV. At slow_cold XMFS is
-       29 mV inside triode. The lower XRDEG also cuts SF's swing above LOAD.
-       P1dB holds at -21.4 to -22.0 dBm at the slow corners.
+     - Partly. XRVR 27 to 36 um puts SF 0.49 V under VDD at slow_hot, which
+       gives XMFS 45 mV over saturation at DC (-52 before) and still leaves
+       the cascode 221 mV. The 0.77 V that the finding asks for would leave
+       the cascode no room for LOAD's swing at slow_cold, so SF's peaks still
+       take XMFS into triode, and at slow_cold XMFS is 29 mV inside triode at
+       DC. The lower XRDEG cuts SF's swing above LOAD, and P1dB holds at
+       -22.1 and -22.9 dBm at the slow corners.
    * - DR17
      - The X pull-up leaves saturation, and the X column does not fit 1.62 V.
-     - Fixed at DC. XRXF 50 to 57 um lifts X by about 0.1 V, which shares the
-       room between XMPX (286 mV over saturation at slow_hot) and the switches
-       (XMSO 216 mV, XMDC 197 mV) after the switch rail rose for DR18. With
-       Gm2 a third larger X swings less for the same LOAD swing.
+     - Fixed at DC. XRXF 50 to 57 um lifts X by about 60 mV at slow_hot,
+       which shares the room between XMPX (286 mV over saturation at
+       slow_hot) and the switches (XMSO 216 mV, XMDC 197 mV) after the switch
+       rail rose for DR18. With Gm2 a third larger X swings less for the same
+       LOAD swing.
    * - DR19
      - The coupling to G3 passes only 0.62 to 0.67 of LOAD.
      - Fixed. XCC3 at 30 um square gives 0.89 to 0.92 on the extracted core
