@@ -600,8 +600,8 @@ Figures are from the extracted core unless marked schematic.
      - The follower's current source XMFS has no room for SF's swing.
      - Partly. XRVR 27 to 36 um puts SF 0.49 V under VDD at slow_hot, which
        gives XMFS 45 mV over saturation at DC (-52 before) and still leaves
-       the cascode 221 mV. The 0.77 V that the finding asks for would leave
-       the cascode no room for LOAD's swing at slow_cold, so SF's peaks still
+       the cascode 221 mV. The 0.77 V that the finding asks for would put the
+       cascode into triode at slow_hot, since LOAD follows SF, so SF's peaks still
        take XMFS into triode, and at slow_cold XMFS is 29 mV inside triode at
        DC. The lower XRDEG cuts SF's swing above LOAD, and P1dB holds at
        -22.1 and -22.9 dBm at the slow corners.
