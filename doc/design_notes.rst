@@ -840,9 +840,10 @@ fast_cold (startup bench). That is slower than the schematic before the closing
 resistors of roughly 230 and 210 kohm, time constants near 0.4 us, which is
 the likely cause. The kicked
 decay over 25, 50 and 100 ohm is at most 10.3 ns at tt, 7.4 ns at slow_cold,
-9.0 ns at slow_hot and 10.7 ns at fast_cold (stability bench). The trim bench chose code 13 at tt, 23 at slow_hot and 7 at fast_cold, each
-with a code error of 0. The detector's settling is 51 ns at tt, 30 ns at
-slow_hot and 16 ns at fast_cold (missed; 99.9 ns at tt before).
+9.0 ns at slow_hot and 10.7 ns at fast_cold (stability bench). The trim bench chose code 13 at tt, 19 at slow_cold, 23 at slow_hot and 7 at
+fast_cold, each with a code error of 0. The detector's settling is 51 ns at
+tt, 33 ns at slow_cold, 30 ns at slow_hot and 16 ns at fast_cold (missed;
+99.9 ns at tt before).
 
 S21 meets 10 dB at every corner with the reworked buffer (0.65 to 0.71 into
 50 ohm), by 1.5 dB at fast_cold and tt, where the trimmed code and with it
@@ -889,8 +890,8 @@ slow_hot.
   to grow with gm1 (Noise), which the power row does not allow, and a CG
   with a larger gm_t Rs, which the headroom at slow_hot does not allow.
 
-Detector settling (at most 15 ns), 51 ns at tt, 30 ns at slow_hot and
-16 ns at fast_cold.
+Detector settling (at most 15 ns), 51 ns at tt, 33 ns at slow_cold, 30 ns
+at slow_hot and 16 ns at fast_cold.
   1. The tank centred on the extracted core: 79.6 ns at tt (99.9 ns on the
      schematic before the closing).
   2. The pair's current up by a third and XCC1 at 20 um: 51.0 ns.
@@ -903,8 +904,7 @@ Detector settling (at most 15 ns), 51 ns at tt, 30 ns at slow_hot and
 Not run yet
 -----------
 
-On the extracted core at the closing commit: the trim bench at slow_cold,
-every mismatch sample, the crossings, and the trims with RFOUT open, RFIN
+On the extracted core at the closing commit: every mismatch sample, the crossings, and the trims with RFOUT open, RFIN
 open and the tone 6 dB lower. The noise table by device and the DC tables
 other than the slow_hot margins in Closing on the extracted core were not
 rerun after the closing.
