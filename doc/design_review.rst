@@ -236,3 +236,80 @@ with small runs of single devices.
      - Severity
      - Fix
      - Covered by
+   * - DR16
+     - The follower's current source XMFS has 40 mV over saturation at
+       slow_hot with SF 0.42 V under VDD, and falls to 0.9 mA on SF's
+       0.25 V peaks, where the tank needs 0.98 mA at -27 dBm.
+     - blocks P1dB at every corner
+     - In part. SF now sits 0.49 V under VDD at slow_hot, which gives XMFS
+       45 mV at DC; it is still 29 mV inside triode at slow_cold, and SF's
+       peaks take it into triode. The 0.77 V asked for would put the cascode
+       into triode, since LOAD follows SF. A smaller XRDEG cuts SF's swing.
+     - p1db row: -22.1 and -22.9 dBm at the slow corners, extracted; DC
+       margins in the design notes.
+   * - DR17
+     - The X pull-up leaves saturation on X's swing, and the X column does
+       not fit 1.62 V at slow_hot.
+     - blocks P1dB at slow_hot
+     - Fixed at DC. X is lifted about 60 mV, which leaves XMPX 286 mV and the
+       switches about 200 mV over saturation at slow_hot; a larger Gm2 cuts
+       X's swing for the same LOAD swing.
+     - p1db row at slow_hot; DC margins in the design notes.
+   * - DR18
+     - The switch rail VSW puts the slices in triode at slow_hot (Vds
+       0.135 V against Vdsat 0.157 V), so gm1 falls 38% there.
+     - rows 2, 3 and 5 at slow_hot
+     - Fixed. The switch replica runs at the switches' own density on 0.45 V
+       of poly, and the slices keep 140 to 250 mV over saturation at every
+       corner.
+     - trim_code and s21 rows at slow_hot; band row; DC table.
+   * - DR19
+     - The 250 fF coupling passes only 0.62 to 0.67 of LOAD to G3, against
+       the plan's 0.8.
+     - noise margin
+     - Fixed. XCC3 is 30 um square: 0.89 to 0.92 on the extracted core.
+     - nf row; the coupling in the design notes.
+   * - DR20
+     - The dump-return sink XMDX carries 2.3 mA into X at code 3 with no
+       degeneration, 1.0 of F - 1 by hand.
+     - blocks NF where the trim lands low
+     - In part. Its degeneration is doubled (0.15 to 0.19 V at code 0). The
+       0.3 V asked for does not fit under the switch rail. Its share by
+       device was not rerun.
+     - nf row (missed and listed).
+   * - DR21
+     - The start-up branch, as the plan's text described it, has no release
+       device, so its NMOS would draw 3 to 26 uA into one side of the
+       reference for good.
+     - moves every bias of the core
+     - None needed. The bias has the release device (XMS2 grounds SU once
+       NA rises), which the description left out. After start-up XMS3 draws
+       under 1e-19 A against a reference of 12.7 to 17.8 uA at the four
+       corners, codes 0 and 31 (schematic DC run).
+     - startup row; the DC run in the design notes.
+   * - DR22
+     - No floor on the cascode's current after the bleed: above 1.18 mA of
+       bleed the cascode cuts off before -27 dBm.
+     - blocks P1dB
+     - Fixed. The bleed is a tenth smaller, so the cascode keeps at least
+       0.49 mA (fast_cold) over the floor of 0.46 mA.
+     - p1db row; DC table.
+   * - DR23
+     - The slices are the DAC and take their current from the constant-gm
+       reference, not from the bench reference current at IREF, as the
+       specification's block list has it.
+     - departs from the block list
+     - Kept. A tuning current from IREF would make gm1, and with it the
+       tank's centre, follow the mobility and the poly, which is the spread
+       the code range can least afford. IREF still feeds the follower's
+       source current, the buffer and the detector. The README says so.
+     - band row of the core's configuration, trim_code rows.
+   * - DR24
+     - The loss-cancelling pair is source-coupled, with XM1A sensing LOAD
+       through XCC1 and XM1B returning the current, not cross-coupled.
+     - departs from the core's description
+     - Kept, as in the first cut. A cross-coupled pair on one load node has
+       no second node to couple to, and this cell fits 1.62 V. The layout
+       draws XM1A and XM1B as one ABBA row with dummies, which matches their
+       thresholds, and the layout fault on SA checks the drawn connection.
+     - stability rows, LVS and its fault.

@@ -14,10 +14,12 @@ XRSINK SSINK VSS sky130_fd_pr__res_generic_po w=4 l=9.7
 XMCAS LOAD VCAS DCG VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=34.32 ps=42.9
 
 * bleed into DCG
-* Returns about 0.9 mA of the CG current below the cascode, so the
+* Returns about 0.8 mA of the CG current below the cascode, so the
 * follower's degeneration carries little DC and LOAD keeps its room at 1.62 V.
+* The cascode keeps at least 0.46 mA (0.49 mA at fast_cold), which is 1.45
+* times the CG's signal peak at -27 dBm.
 * About 0.4 V on its resistors holds its noise near that of 300 ohm.
-XMBN PBD NG VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XMBN PBD NG VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.5 nf=1 ad=1.305 as=1.305 pd=5.08 ps=5.08
 XRBD VDD PBS sky130_fd_pr__res_generic_po w=0.36 l=50
 XMBD PBD PBD PBS VDD sky130_fd_pr__pfet_01v8 W=4.25 L=0.15 nf=1 ad=1.232 as=1.232 pd=4.83 ps=4.83
 * bypass so the mirror's own noise stays off the bleed
@@ -29,7 +31,8 @@ XMBL DCG PBD PBL VDD sky130_fd_pr__pfet_01v8 W=106 L=0.15 nf=8 ad=15.37 as=19.21
 * gyrator transconductor LOAD to X
 * 43 slices of one unit share the gate, the source and XR3, so each carries the
 * same current and gm in either switch state. Offset 12 units, then 1 to 16.
-XCC3 LOAD G3 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* about 1.8 pF, so G3 sees about 0.9 of LOAD over the slices' gates
+XCC3 LOAD G3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRG3 VB3 G3 VSS sky130_fd_pr__res_high_po_0p35 l=40
 XM3O DO G3 S3 VSS sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=12 ad=5.22 as=6.09 pd=21.48 ps=25.06
 XM30 D0 G3 S3 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
@@ -67,28 +70,29 @@ XCDF DMG VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRDM VDD DMMS sky130_fd_pr__res_generic_po w=1 l=7.4
 XMDM NDD DMG DMMS VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
 XMDN NDD NDD NDS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-XRDN NDS VSS sky130_fd_pr__res_generic_po w=1 l=7.4
+XRDN NDS VSS sky130_fd_pr__res_generic_po w=1 l=14.8
 XRNF NDD NDG VSS sky130_fd_pr__res_high_po_0p35 l=2
 XCNF NDG VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* about 0.2 V of degeneration at code 0 holds its channel noise on X down
 XMDX DXD NDG DXS VSS sky130_fd_pr__nfet_01v8 W=91 L=0.15 nf=8 ad=13.19 as=16.49 pd=47.82 ps=59.77
 * cascode on the switch rail keeps the sink's output conductance off X
 XMDC X VSW DXD VSS sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=8 ad=8.7 as=10.88 pd=32.32 ps=40.4
-XRDX DXS VSS sky130_fd_pr__res_generic_po w=10.1 l=7.4
+XRDX DXS VSS sky130_fd_pr__res_generic_po w=10.1 l=14.8
 
 * X pull-up
 * A diode for DC through XRXF and a current source at RF. XMXS pulls about
-* 15 uA through XRXF, which shifts the gate down and lifts X by about 0.5 V
+* 15 uA through XRXF, which shifts the gate down and lifts X by about 0.6 V
 * over one Vsg under VDD. Its current, all 43 slices', does not move with
 * the code.
 XRPX VDD PXS sky130_fd_pr__res_generic_po w=15 l=14.8
 * L=0.3 cuts its output conductance, the largest loss at X, about threefold
 XMPX X PXG PXS VDD sky130_fd_pr__pfet_01v8 W=300 L=0.3 nf=20 ad=43.5 as=47.85 pd=155.8 ps=171.4
-XRXF X PXG VSS sky130_fd_pr__res_high_po_0p35 l=50
+XRXF X PXG VSS sky130_fd_pr__res_high_po_0p35 l=57
 XCXF PXG VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMXS PXG NG VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * gyrator follower X to LOAD
-XCCF X GF sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCCF X GF sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * about 40 kohm, light on X, since X's level does not move with the code
 XRGF VGF GF VSS sky130_fd_pr__res_high_po_0p35 l=37
 * PMOS follower in its own n-well with the body on the source. Its gate bias
@@ -100,19 +104,20 @@ XMF VSS GF SF SF sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=8
 * follower's floor holds at every code and corner
 XRFS VDD FSS sky130_fd_pr__res_generic_po w=16 l=9
 XMFS SF PF FSS VDD sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
-* degeneration sets the loss Gm2
-XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=8.9
+* degeneration sets the loss Gm2, and with it the tank's centre on the
+* drawn core
+XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=5.1
 
 * loss-cancelling pair
 * M1A senses LOAD, M1B returns its current to LOAD: negative conductance.
 * A poly tail makes a quarter of the noise of a MOS tail at the same drop.
 * VPAIR comes from a replica on 20 times the tail, so the pair's current
 * follows the constant-gm reference and m tracks the loss.
-XCC1 LOAD G1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCC1 LOAD G1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XRG1 VPAIR G1 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XM1A VDD G1 SA VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 XM1B LOAD VPAIR SB VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 XRSA SA TAIL sky130_fd_pr__res_generic_po w=2 l=1
 XRSB SB TAIL sky130_fd_pr__res_generic_po w=2 l=1
-XRT TAIL VSS sky130_fd_pr__res_generic_po w=2 l=14.3
+XRT TAIL VSS sky130_fd_pr__res_generic_po w=2 l=11
 .ends prelna_core
