@@ -436,6 +436,122 @@ X node's capacitance is small (about 125 fF) and its noise reaches LOAD
 multiplied by Gm2/(w C_X), near 0.8. The CG costs 1.6 to 2.1 at gm_t Rs of
 about 1. The row misses by about 3.5 dB.
 
+Output buffer
+-------------
+
+The buffer is an NMOS follower (W=48, L=0.15) in an isolated p-well with its
+body on RFOUT, AC-coupled from LOAD through about 530 fF with its gate at
+0.9 VDD from a poly divider. Its drain current flows through about 130 ohm of
+poly from VDD, and that node drives the gate of the RFOUT sink (W=128,
+L=0.15, 2 um fingers) through about 2.5 pF, so the sink pulls harder as
+RFOUT rises. At 2.44 GHz the sink carries about three times the follower's
+signal current, which brings the output impedance to about a quarter of the
+follower's own. About 150 ohm of poly in series with the follower's gate
+trims the buffer's negative input conductance at LOAD from -55 to -20 uS at
+tt. The follower's p-well to deep n-well junction stays reverse-biased by
+about 1.2 V, also through the supply ramp (``benches/blocks/buf_ramp.spice``),
+and a 40 fF capacitor stands in for it, because the kit's pw2dn model stalls
+the chip's operating point at slow_cold.
+
+From ``benches/blocks/buf_ac.spice`` on the schematic, typical passives,
+with RFOUT loaded by 50 ohm, 200 fF and the detector:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss, -40 C, 1.62 V
+     - ss, 85 C, 1.62 V
+     - ff, -40 C, 1.98 V
+   * - Gain LOAD to RFOUT at 2.44 GHz
+     - 0.688
+     - 0.712
+     - 0.653
+     - 0.703
+   * - Input capacitance at LOAD (fF)
+     - 41.4
+     - 39.9
+     - 43.0
+     - 40.5
+   * - Compression at 250 mV peak on LOAD (dB)
+     - 0.12
+     - 0.15
+     - 0.30
+     - 0.07
+   * - Supply current (mA)
+     - 4.68
+     - 4.16
+     - 4.62
+     - 4.72
+   * - Sink drain capacitance on RFOUT (fF)
+     - 73
+     - 81
+     - 83
+     - 64
+
+With the kit's high passives the gain at slow_hot is 0.662 at 43.7 fF, from
+the same bench with the passive corner given to the runner. The buffer costs
+0.154 of F - 1 at tt.
+
+Detector
+--------
+
+RFOUT is AC-coupled into two common-source stages with PMOS loads and
+shunt-fed gate bias (220 uA each), then a resistor-loaded stage at about
+390 uA into 1.6 kohm, which puts the peak node's pole above 2.44 GHz. The peak
+detector (W=8) is discharged by 20 uA into about 140 fF, a final time
+constant near 0.35 ns, and a PMOS follower with its n-well on DET_OUT drives
+the 1 pF and 1 Mohm of pad, probe and voltmeter.
+
+From ``benches/blocks/det_step.spice`` on the schematic, typical passives.
+The bench steps the RFOUT amplitude (off, A, 1.02 A, 0.3 A, A) for A of 4, 10
+and 20 mV; settling is the time until DET_OUT, after a four-period boxcar,
+stays within half the level change that a 2% step makes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss, -40 C, 1.62 V
+     - ss, 85 C, 1.62 V
+     - ff, -40 C, 1.98 V
+   * - Gain RFOUT to the peak detector (dB)
+     - 30.9
+     - 32.0
+     - 30.2
+     - 33.0
+   * - Peak detector input for 5 mV at RFOUT (mV)
+     - 175
+     - 197
+     - 162
+     - 222
+   * - DET_OUT change for +2% at 4 mV (mV)
+     - 1.51
+     - 1.76
+     - 1.19
+     - 2.28
+   * - Worst settling over the 4, 10 and 20 mV steps (ns)
+     - 6.3
+     - 6.8
+     - 6.3
+     - 7.2
+   * - Supply current (mA)
+     - 1.05
+     - 0.94
+     - 1.01
+     - 1.13
+
+The chain has more than the plan's 25 dB because 120 mV at the peak detector
+for 5 mV at RFOUT already needs 27.6 dB at slow_hot, and the peak detector
+needs about 130 mV to give 1 mV per 2%. At fast_cold a 20 mV input
+compresses by 1.4 dB, softly.
+
+The injection path is unchanged: IN sees 23.3 to 23.5 fF in test mode
+(``benches/blocks/inj_ac.spice``, four corners), and the isolation with
+TEST_EN low is 61 to 90 dB.
+
 Closing on the extracted core
 -----------------------------
 
@@ -566,6 +682,81 @@ share the stack's room at slow_hot with 50 and 47 mV, and VCAS's feed XMPC
 sits about 50 mV inside triode there, as it did before (45 mV). At
 slow_cold XMFS is still 29 mV inside triode (93 mV before), since its IREF
 mirror carries 2.6 mA there.
+
+Layout
+------
+
+``layout/prelna_core.py`` draws prelna_core from the kit's layers with
+klayout.db, since the kit's KLayout device library does not load here. The
+devices sit in two rows about a routing channel, each MOS device or matched
+group in one diffusion row with a gate bar, li and met1 on its strips and
+met2 buses. Every pin rises on met3 to its net's met4 track in the channel.
+Poly resistors longer than 18 um are split into an odd number of series
+segments joined in met1. The pair is one ABBA row with a dummy finger at each
+end, and the 43 slices one row mirrored about its centre (only the single
+unit-0 finger sits half a pitch off), also with end dummies; each dummy's
+gate, source and drain are tied to the guard ring, so LVS drops them. Every
+NMOS group has its own substrate ring to VSS, which is also its body tap,
+and every PMOS group its n-well ring to VDD. The follower XMF has its n-well
+and ring on SF. VSS is the only net that taps the substrate.
+
+Most of the wiring capacitance first came from inside the devices: opposite
+met1 strips 0.22 um apart couple about 94 aF per um of finger in Magic's
+rules, so X carried 121 fF and IN 64 fF in the first drawing. Rows on RF
+nets now leave met1 off their source and drain strips (met1 stays only as a
+pad under each via, and on the sources of XMCG, the pair and the slices,
+where a bare li strip's resistance would count), the buses are spread over
+the fingers, the RF nets take the tracks on the channel's edges, and X's
+devices sit together in the upper row. The bare li strips add a few ohm of
+series resistance on some sources, which the capacitance-only extraction
+does not see.
+
+Wiring capacitance per node, summed from ``signoff extract
+signoff/prelna_core.toml prelna_core`` at the closing commit (Magic,
+capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Wiring (fF)
+     - of it to VSS (fF)
+   * - X
+     - 65.8
+     - 13.3
+   * - LOAD
+     - 30.2
+     - 10.9
+   * - IN
+     - 22.9
+     - 3.2
+   * - G3
+     - 37.0
+     - 25.7
+   * - GF
+     - 29.5
+     - 20.3
+   * - G1
+     - 16.9
+     - 11.0
+   * - SF
+     - 60.2
+     - 33.1
+   * - DCG
+     - 35.3
+     - 6.3
+   * - S3
+     - 33.7
+     - 15.0
+   * - DM
+     - 71.5
+     - 11.9
+
+The whole core carries 949 fF of wiring. The X node's part is mostly li to li
+between X's strips and the opposite strips of its own devices (XMPX, XMSO,
+XMDC and the switches), which only fewer or shorter fingers would cut, and
+its track along the upper row. G3 and GF carry the bottom plates of the 30 um coupling
+capacitors and their devices' gate bars.
 
 Review findings
 ---------------
@@ -787,6 +978,43 @@ No room for LOAD's riser.
   two pitches from every other net's riser. XRG1 now comes before the pair
   in the lower row, which moves the pair's risers 6.75 um to the right.
 
+Buffer lost half its gain to its own sink.
+  The first cut's follower had its body on VSS and a W=460, L=0.5 sink at the
+  NB density, whose drain put several hundred fF on RFOUT, so it gave 0.31
+  into 50 ohm. The follower now sits in an isolated p-well with its body on
+  RFOUT, and the sink is a shunt-feedback sink at L=0.15 with about 80 fF of
+  drain.
+
+A pre-follower cost more gain than it saved.
+  A 0.5 mA pre-follower kept LOAD at 17 fF, but it passed only 0.77 into the
+  main follower's gate node and the two coupling capacitors cost another 12%
+  (0.46 at tt in all). It was dropped for the shunt-feedback sink.
+
+Sink current a third high.
+  A W=0.5 diode mirrored into a sink of 6 um fingers gave 6.3 mA instead of
+  4.8 mA, because of the narrow diode's threshold. The diode now has the
+  sink's own 2 um finger width.
+
+Negative input conductance from the buffer.
+  The follower's output lags its gate, so its Cgs passes a current that leads
+  the voltage at LOAD by more than 90 degrees: -55 uS at tt, which would raise
+  the tank's Q and move the pair's ratio. About 150 ohm of poly in series with
+  the gate brings it to -10 to -26 uS over the corners for 0.048 of F - 1;
+  cancelling it fully (200 ohm) cost 0.064.
+
+The kit's p-well junction model stalls the chip.
+  With the pw2dn model on the buffer's follower, the chip's operating point at
+  slow_cold failed dynamic gmin stepping under KLU, and the kicked transient
+  at fast_cold with a 100 ohm source stopped on a too-small timestep inside
+  the junction. The junction stays reverse-biased by about 1.2 V, so a 40 fF
+  capacitor stands in for it in the buffer's schematic.
+
+Peak detector in moderate inversion.
+  At 33 uA in W=8 the peak detector followed square law and gave only 0.70 mV
+  per 2% at 4 mV at slow_hot. A wider device loaded the peak node and lost
+  3.6 dB of chain gain. The discharge is now 20 uA, stage 3 runs at twice the
+  current into half the load, and stages 1 and 2 at 220 uA, for 1.19 mV.
+
 Results at the corners
 ----------------------
 
@@ -892,9 +1120,13 @@ slow_hot.
 
 Detector settling (at most 15 ns), 51 ns at tt, 33 ns at slow_cold, 30 ns
 at slow_hot and 16 ns at fast_cold.
-  1. The tank centred on the extracted core: 79.6 ns at tt (99.9 ns on the
-     schematic before the closing).
-  2. The pair's current up by a third and XCC1 at 20 um: 51.0 ns.
+  1. No level behind a coupling capacitor or a large bias resistor moves
+     with the code any more (G3, GF and G1 on fixed biases, X within 3 mV
+     from code 0 to 31): still 99.9 ns at tt on the schematic, the window
+     length, because the band stayed near 0.2 mV.
+  2. The tank centred on the extracted core: 79.6 ns at tt.
+  3. The pair's current up by a third and XCC1 at 20 um, for a sharper peak
+     at the trimmed code: 51.0 ns.
 
   The band is half the level difference between the chosen code and a code
   two away, and that difference grows only with the tank's Q at the

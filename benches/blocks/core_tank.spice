@@ -51,7 +51,7 @@ foreach code 1 13 30
     alter vc1 dc=$vhigh
     alter vc0 dc=0
   end
-  ac lin 601 1.0e9 4.0e9
+  ac lin 1001 1.0e9 6.0e9
   let y = 1/v(xdut.load)
   let b = imag(y)
   let g = real(y)
@@ -68,7 +68,7 @@ foreach code 1 13 30
     set f0v = "$&f0"
     set gnetv = "$&g0"
     alter ckill 1e-9
-    ac lin 601 1.0e9 4.0e9
+    ac lin 1001 1.0e9 6.0e9
     let g = real(1/v(xdut.load))
     meas ac g_loss find g at=$f0v
     let m = g_loss/$gnetv
