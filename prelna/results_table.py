@@ -21,7 +21,7 @@ def limits(path):
 
 def corner_of(where):
     for corner in sorted(CORNERS, key=len, reverse=True):
-        if where == corner or where.startswith(corner + "_") or where.startswith(corner + "/"):
+        if where == corner or any(where.startswith(corner + mark) for mark in ("_", "/", " ")):
             return corner
     raise ValueError(f"no corner in '{where}'")
 

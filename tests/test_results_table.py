@@ -31,6 +31,12 @@ def test_code_nearest_an_end_is_worst(tmp_path, first, second):
     assert found[("trim_code", "fast_cold")] == 29.0
 
 
+def test_source_resistance_and_sample_fold_into_their_corner(tmp_path):
+    found = worst_by_corner(values(tmp_path, [("nf", "tt rsource=25", 6.0), ("nf", "tt rsource=100 sample 8", 6.9),
+                                              ("nf", "fast_cold rsource=25", 9.0)]), SPECS)
+    assert found[("nf", "tt")] == 6.9 and found[("nf", "fast_cold")] == 9.0
+
+
 def test_corners_kept_apart(tmp_path):
     found = worst_by_corner(values(tmp_path, [("nf", "slow_cold", 6.0), ("nf", "slow_hot", 8.0)]), SPECS)
     assert found[("nf", "slow_cold")] == 6.0 and found[("nf", "slow_hot")] == 8.0

@@ -1,41 +1,50 @@
 # prelna
 
-prelna is an inductorless low-noise amplifier for the 2.40 to 2.48 GHz band on SKY130, built at transistor level from the PDK's nfet_01v8 and pfet_01v8 with cap_mim_m3_1 capacitors and poly resistors. A common-gate input stage matches 50 ohm with its own transconductance. Its load is a cascode active inductor (a gyrator of a transconductor and a follower) whose parallel loss a cross-coupled pair cancels, so the load node is a tunable resonator with no spiral. A 5-bit current DAC tunes the gyrator's transconductor, a source follower drives 50 ohm, and a test mode lets a tester centre the amplifier with a CW tone and a DC voltmeter.
+prelna is an inductorless low-noise amplifier for the 2.40 to 2.48 GHz band on SKY130, built at transistor level from the PDK's nfet_01v8 and pfet_01v8 with cap_mim_m3_1 capacitors and poly resistors. A common-gate input stage matches 50 ohm with its own transconductance, held over corners by a constant-gm reference. Its load is a cascode active inductor (a gyrator of a transconductor and a follower) whose parallel loss a negative-conductance pair cancels, so the load node is a tunable resonator with no spiral. The transconductor is made of unit slices, and a 5-bit code steers them between the gyrator and a dump, so the centre frequency goes as the square root of the steered units. A buffer with a shunt-feedback sink drives 50 ohm, and a test mode lets a tester centre the amplifier with a CW tone and a DC voltmeter. The core is drawn, checked and simulated from its extraction in every row.
 
 ```
- RFIN --[cin]--+-- IN --[core: CG + sink]-- LOAD --[core: gyrator M3 -> X -> follower, pair M1A/M1B]
-               |                              |                         ^ ITUNE
- TEST_IN --[inj: switch + 18.6 fF MIM]        +--[buf: AC-coupled follower]-- RFOUT (50 ohm || 200 fF)
- TEST_EN ---'                                                 |
- IREF --[bias]-- NB, VG, VCAS, VPAIR      CODE[4:0] --[dac]-- ITUNE   +--[det: 3 gain stages, peak detector]-- DET_OUT
+ RFIN --[cin]--+-- IN --[core: CG + degenerated sink]-- LOAD --[core: slices G3 -> X -> PMOS follower, pair M1A/M1B]
+               |                                         |                  ^ B4..B0, BB4..BB0 (steering)
+ TEST_IN --[inj: switch + 18.6 fF MIM]                   +--[buf: follower, shunt-feedback sink]-- RFOUT (50 ohm || 200 fF)
+ TEST_EN ---'                                                          |
+ IREF --[bias: constant-gm reference, replicas]-- NB, NG, NS, VG, VCAS, VB3, VSW, PF, VGF, VPAIR
+                                 CODE[4:0] --[dac: inverters on VSW]   +--[det: 3 gain stages, peak detector]-- DET_OUT
 ```
 
 ## Results
 
-The first cut is closed at the typical corner only. Every figure below comes from the schematic (estimated wire loads, no layout yet) at tt, 1.8 V and 27 C, at the code that the amplifier's own trim chose. The figures are from the `signoff run signoff/prelna.toml` inside `.ci/run` on a clean clone of commit aa09932 (tt corner, and the other corners where the table quotes them), except where the table names a `signoff sim` run.
+Each cell gives the worst figure of a row at one corner as schematic / extracted: the first from the whole chip with every leaf a schematic (the core's schematic holds no wiring), the second with the drawn core simulated from its capacitance-only extraction and the other leaves as schematics with estimated wire loads, which is what CI judges. Mismatch rows fold their 10 samples, and the stability rows their three source resistances. The schematic figures come from `signoff sim signoff/prelna.toml rf trim stability startup power --schematic --samples 0`, the extracted ones from `signoff sim signoff/prelna.toml trim rf stability power startup` with the samples, both on the circuit and layout of commit f472ffb, which later commits leave unchanged. `python3 -m prelna.results_table SCHEMATIC EXTRACTED` prints the table from the two runs' values.csv.
 
-| Row | Limit | At tt | Source | Status |
-|---|---|---|---|---|
-| S11, 2.40 to 2.48 GHz | at most -10 dB | -10.3 dB | schematic, rf bench | met at tt, -8.1 dB at slow_cold, -7.3 dB at slow_hot; listed |
-| S21 at 2.44 GHz | at least 10 dB (stretch 14) | 13.4 dB | schematic, rf bench | met at tt, 9.0 dB at slow_cold, 4.3 dB at slow_hot; stretch missed at every corner; both listed |
-| Noise figure at 2.44 GHz | at most 7 dB (stretch 5.5) | 9.6 dB | schematic, rf bench | missed, stretch too; both listed |
-| Input P1dB at 2.44 GHz | at least -30 dBm | -28.9 dBm | schematic, rf bench | met at every corner |
-| Trimmed code | 1 to 30 | 13 | schematic, trim bench | 26 at slow_cold, 31 at slow_hot, 0 at fast_cold; listed |
-| Code error | at most 1 | 1 | schematic, trim bench | met at every corner |
-| Detector settling | at most 15 ns | never within its band in 100 ns | schematic, trim bench | missed; listed |
-| Kicked decay, 25/50/100 ohm | at most 20 ns | 2.2 ns at 50 ohm (signoff sim) | schematic, stability bench | met at every corner and source |
-| Power at code 31 | at most 25 mW | 19.4 mW | schematic, power bench | met |
-| Trimmed code, mismatch | 1 to 30 | | schematic, trim bench, 10 samples | met in every sample |
-| Code error, mismatch | at most 1 | | schematic, trim bench, 10 samples | met in every sample |
-| Kicked decay, mismatch | at most 20 ns | | schematic, stability bench, 10 samples | met in every sample |
-| Whole amplifier, -40 dBm tone, tt | at least 10 dB | 13.3 dB | schematic, rf bench transient | met |
-| Whole amplifier, every corner | at least 10 dB | 13.3 dB | schematic, rf bench transient | 8.9 dB at slow_cold, 4.3 dB at slow_hot; listed |
-| Start-up after a 1 us ramp | at most 2000 ns | 456 ns | schematic, startup bench | 211 ns at fast_cold (signoff sim) |
-| Model S21 against transistors | within 1.0 dB | | model | not built; listed |
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| s11 | at most -10 dB | -10.97 / -10.8 | -10.98 / -10.74 | -10.36 / -10.08 | -11.05 / -10.81 |
+| s21 | at least 10 dB | 10.89 / 11.62 | 12.21 / 13.64 | 11.93 / 13.95 | 11.16 / 11.55 |
+| nf | at most 7 dB | 12.23 / 11.33 | 10.66 / 9.744 | 12.45 / 11.54 | 11.33 / 10.35 |
+| p1db | at least -30 dBm | -16.48 / -17.12 | -19.6 / -22.05 | -19.2 / -22.91 | -19.75 / -20.32 |
+| trim_code | at least 1 and at most 30  | - / 13 | - / 19 | - / 23 | - / 7 |
+| code_error | at most 1  | - / 0 | - / 0 | - / 0 | - / 0 |
+| detector_settle | at most 15 ns | - / 50.97 | - / 32.92 | - / 30.32 | - / 16.15 |
+| stability | at most 20 ns | 9.058 / 10.31 | 5.618 / 7.44 | 9.417 / 8.986 | 10.03 / 10.72 |
+| power | at most 25 mW | 24.02 / 24.02 | - / - | - / - | - / - |
+| trim_code_mismatch | at least 1 and at most 30  | - / 11 | - / - | - / - | - / - |
+| code_error_mismatch | at most 1  | - / 0 | - / - | - / - | - / - |
+| stability_mismatch | at most 20 ns | - / 11.01 | - / - | - / - | - / - |
+| function_tt | at least 10 dB | 10.87 / 11.62 | - / - | - / - | - / - |
+| function | at least 10 dB | 10.87 / 11.62 | 12.2 / 13.64 | 11.91 / 13.96 | 11.14 / 11.52 |
+| startup | at most 2000 ns | 976.9 / 1014 | 1087 / 1113 | 1338 / 1378 | 609.1 / 632 |
+| model | at most 1 dB | - / - | - / - | - / - | - / - |
+| nf_stretch | at most 5.5 dB | 12.23 / 11.33 | 10.66 / 9.744 | 12.45 / 11.54 | 11.33 / 10.35 |
+| s21_stretch | at least 14 dB | 10.89 / 11.62 | 12.21 / 13.64 | 11.93 / 13.95 | 11.16 / 11.55 |
 
-The detector's level changes by 66 mV between the tone off and the trimmed code at tt (trim bench, det_swing_mv).
+The core is centred on its extraction: the drawn wiring (about 66 fF on X and 30 fF on LOAD) lowers the tank by about 25%, so the schematic alone resonates high. Its trim picks code 1 at tt, 7 at slow_hot and 0 at fast_cold with a code error of 0 (trim bench, schematic), which the table leaves out because the trim at slow_cold did not run on the schematic: ngspice's dynamic gmin stepping failed at some codes before true gmin stepping found the operating point, and the bench counts any failed step as a failed run. The model row is not built yet.
 
-Rows that are not met, and every part that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+The core's own configuration (`signoff run signoff/prelna_core.toml`, extracted; `signoff sim signoff/prelna_core.toml band --schematic`) passes DRC, LVS and its layout fault, and its band row, 2.44 GHz between the tank's resonance at codes 3 and 28, is met on the extracted core at every corner:
+
+| Row | Limit | tt | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| band, schematic / extracted | at least 1 | 0.93 / 1.22 | 1.02 / 1.17 | 1.08 / 1.11 | 0.85 / 1.11 |
+
+Rows that are not met, and every part that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints: the noise figure (9.7 to 11.5 dB on the extracted core, after three recorded attempts), detector settling (16 to 51 ns, after three recorded attempts, because the peak is flat at a loaded Q near 2), the model, the crossing at ff, 85 C and 1.62 V (code error 4 and S21 8.7 dB) and the one at ff with high passives (S11 -9.64 dB). S11 at slow_hot is met by only 0.08 dB, and power at tt and code 31 is 24.0 mW against 25 mW.
 
 ## Pins
 
@@ -44,27 +53,37 @@ Rows that are not met, and every part that is not built yet, are listed with the
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | RFIN | input | 50 ohm RF input, 200 fF of pad, AC-coupled on chip |
 | RFOUT | output | drives 50 ohm in parallel with 200 fF of pad, DC-blocked off chip |
-| IREF | input | 10 uA reference current sunk by the chip |
+| IREF | input | 10 uA reference current sunk by the chip, for the buffer, the detector and the follower's source current |
 | CODE4 to CODE0 | input | tuning code, static CMOS levels, CODE4 is the MSB |
 | TEST_EN | input | high selects test mode |
 | TEST_IN | input | test tone from the tester, 50 ohm |
 | DET_OUT | output | detector level, for a load of 1 pF and 1 Mohm |
 
-In test mode the tester must terminate both RFIN and RFOUT in 50 ohm, because RFOUT's load sets the follower's input capacitance and so the centre frequency. The trim steps the code through 0 to 31 with a 2.44 GHz tone of 0.2 V peak (behind 50 ohm) at TEST_IN and picks the code with the highest DET_OUT.
+In test mode the tester must terminate both RFIN and RFOUT in 50 ohm, because RFOUT's load sets the buffer's input capacitance and so the centre frequency. The trim steps the code through 0 to 31, 20 ns a code, with a 2.44 GHz tone of 0.1 V peak (behind 50 ohm) at TEST_IN, takes each code's level as the mean of DET_OUT over the last 5 ns of its step, and picks the code with the highest level.
 
 ## Blocks
 
 | Leaf | File | Contents |
 |---|---|---|
-| prelna_core | spice/prelna_core.spice | CG input device, sink and cascode, the bleed, the gyrator (M3 and the follower), the loss-cancelling pair |
+| prelna_core | spice/prelna_core.spice, drawn by layout/prelna_core.py | CG device, its sink over poly, cascode and bleed; 43 transconductor slices (12 always at X, 31 steered in binary groups) with their switch pairs, the dump current returned to X; the X pull-up; the PMOS follower in its own n-well with its source current; the pair with its poly tail |
 | prelna_cin | spice/prelna_cin.spice | 11 pF RFIN coupling capacitor, CG gate bypass |
-| prelna_bias | spice/prelna_bias.spice | IREF reference diode and the fixed gate biases |
-| prelna_dac | spice/prelna_dac.spice | offset of 14 units plus binary units 1, 2, 4, 8, 16, each unit a repeated instance |
-| prelna_buf | spice/prelna_buf.spice | AC-coupled NMOS follower with a 5.8 mA sink |
+| prelna_bias | spice/prelna_bias.spice | constant-gm reference with its start-up branch, the IREF diode, and the replicas that set every gate bias of the core |
+| prelna_dac | spice/prelna_dac.spice | code inverters and the slice switch drives on the VSW rail |
+| prelna_buf | spice/prelna_buf.spice | AC-coupled NMOS follower in an isolated p-well with a shunt-feedback sink, about 4.7 mA |
 | prelna_inj | spice/prelna_inj.spice | TEST_EN inverter, series switch and shunt, injection MIM |
-| prelna_det | spice/prelna_det.spice | three gain stages, peak detector, DET_OUT follower |
+| prelna_det | spice/prelna_det.spice | three gain stages (about 31 dB), peak detector, DET_OUT follower |
 
-spice/prelna.spice is the top level and only connects the leaves. prelna has no clocked logic: the code and test-enable pins are static and drive the DAC and the switches through transistor inverters, so there is no RTL, no synthesis flow and no logic fault.
+spice/prelna.spice is the top level and only connects the leaves. prelna has no clocked logic: the code and test-enable pins are static and drive the switches through transistor inverters, so there is no RTL, no synthesis flow and no logic fault. The core's schematic holds kit devices only; its wiring comes from the extracted layout. The other leaves stay schematic with estimated wire loads.
+
+The specification asks for a DAC fed from the bench reference current. Here the slices are the DAC, and their unit current comes from the constant-gm reference, because a current that follows the mobility would widen the centre frequency's spread over temperature beyond what the codes can cover. IREF still biases the buffer, the detector and the follower's source current. The design review keeps this departure (DR23).
+
+## Layout
+
+The core is drawn by `layout/prelna_core.py`, a klayout.db script that places the kit's devices in two rows about a routing channel and draws its own wires. The pair and the 43 slices sit in common centroid with a dummy finger at each end, every NMOS group has its own substrate ring and every PMOS group its n-well ring, and the follower's n-well is on its source. `make layout` writes build/layout/prelna_core.gds, and `make layout-png` redraws doc/prelna_core_layout.png.
+
+![prelna_core layout](doc/prelna_core_layout.png)
+
+signoff/prelna_core.toml judges the drawn core on its own: zero DRC errors in KLayout and Magic, an LVS match in netgen, a capacitance-only extraction, and one row, the band row, which asks that 2.44 GHz lie between the load node's resonance at codes 3 and 28 at every corner. signoff/prelna.toml simulates that extraction in every row of the amplifier.
 
 ## Use
 
@@ -75,11 +94,11 @@ make setup
 make test
 ```
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does all of this as CI does, with an empty HOME, printing `signoff/pending` and its own wall time. `make blocks` runs the block testbenches in `benches/blocks/` at the four corners; those runs are outside CI.
+`make layout` draws the core, and `make signoff` runs `signoff run` on every configuration in `signoff/`. `.ci/run` does all of this as CI does, with an empty HOME, printing `signoff/pending` and its own wall time. `make blocks` runs the block testbenches in `benches/blocks/` at the four corners, and `make crossings` runs them at the crossings of the supply, temperature and passive ranges, with the trim and rf benches there and the trims of a careless tester (RFOUT open, RFIN open, the tone 6 dB low); those runs are outside CI.
 
-The project needs these tools on PATH: ngspice (45 or later), signoff, Python 3.11 with the packages in `requirements.txt`, and the SKY130 PDK under `$PDK_ROOT` (sky130A). signoff is the project's sign-off tool. It runs the benches at every corner and mismatch sample and holds each figure to the specification's limits. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the state of this first cut.
+The project needs these tools on PATH: ngspice (45 or later), Magic, netgen, KLayout, signoff, Python 3.11 with the packages in `requirements.txt` (the layout script needs the klayout module), and the SKY130 PDK under `$PDK_ROOT` (sky130A). signoff is the project's sign-off tool. It runs the benches at every corner and mismatch sample, checks the drawn core, and holds each figure to the specification's limits. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the state of this design.
 
 ## Documents
 
-- doc/design_notes.rst: the DC operating point, the capacitance and noise tallies, the tuning span, and the design failures met so far with their causes and fixes.
+- doc/design_notes.rst: how the core works, the DC operating point, the tank and tuning span, the match and noise tables, the layout's parasitics, the rows still missed with their attempts, and the design failures met so far with their causes and fixes.
 - doc/design_review.rst: the review findings, their fixes, and the run or test that covers each.
