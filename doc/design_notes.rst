@@ -9,7 +9,8 @@ comes from the extracted core or from the schematic, and each table names the
 run that made it. The tables of DC margins, branch currents, the tank by code
 and the noise shares are from the schematic of commit 280ca96, before the
 core was closed; the section Closing on the extracted core gives the figures
-that replace them where they moved. The block testbenches in ``benches/blocks/`` are
+that replace them where they moved. "The closing commit" is f472ffb, whose
+circuit and layout later commits leave unchanged. The block testbenches in ``benches/blocks/`` are
 run with ``benches/blocks/run DECK CORNER TEMP VDD PASSIVES`` (for example
 ``benches/blocks/run benches/blocks/core_dc.spice ss -40 1.62 high``) and
 are not part of CI.
@@ -78,11 +79,11 @@ The DAC leaf now holds only the code inverters and the drives of the slice
 switches, B0 to B4 and BB0 to BB4, on the VSW rail.
 
 The core holds kit devices only (34 MOS, poly resistors and MIM capacitors).
-The drawn core adds about 63 fF of wiring on X, 25 fF on LOAD, 25 fF on G3,
-17 fF on GF and 23 fF on IN (Magic's extraction at tt). Much of X's share lies
-between the interleaved drain and source strips of the pull-up XMPX (16 fF to
-PXS) and over the ring (13 fF to VSS), so it goes with the device rather than
-the routing.
+The drawn core adds about 66 fF of wiring on X, 30 fF on LOAD, 37 fF on G3,
+30 fF on GF and 23 fF on IN at the closing commit (Layout gives the table).
+Much of X's share lies between the interleaved drain and source strips of the
+pull-up XMPX and over the ring, so it goes with the device rather than the
+routing.
 
 DC operating point
 ------------------

@@ -5,8 +5,8 @@ The plan was reviewed by reading and hand calculation before any transistor was
 sized, and a second review added five cases later. After the first cut the
 budgets were revised and reviewed again (DR11 to DR15), and the circuit that
 was built on them, which departs from the revised plan in several places, got
-one more review by a reviewer who had only the specification and the changed
-plan (DR16 to DR24). Each finding below is kept with the case that showed it,
+one more review, made from the specification and the changed plan alone
+(DR16 to DR24). Each finding below is kept with the case that showed it,
 what was done, and the run or test that covers it now. The first two tables
 describe the first cut, and their fixes have since been overtaken where the
 later tables say so.
@@ -223,9 +223,9 @@ The circuit as built
 The built circuit departs from the revised plan in its follower (a PMOS in
 its own n-well), its transconductor (steered slices with a dump current
 returned to X), its X pull-up, its constant-gm bias and its output buffer
-(shunt feedback). These cases were found by a reviewer who had only the
-specification and a description of the changed plan, worked by hand and
-with small runs of single devices.
+(shunt feedback). These cases were worked from the specification and a
+description of the changed plan alone, by hand and with small runs of single
+devices.
 
 .. list-table::
    :header-rows: 1
