@@ -22,9 +22,11 @@ def read_table(path, names):
 
     try:
         with open(path, encoding="ascii", errors="replace") as file:
-            lines = [(number, line.split()) for number, line in enumerate(file, 1)]
+            text = file.read()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    raw = text.split("\n")
+    lines = [(number, line.split()) for number, line in enumerate(raw, 1)]
     lines = [(number, fields) for number, fields in lines if fields]
     if not lines:
         raise MeasurementError(f"{path} is empty")
@@ -41,6 +43,11 @@ def read_table(path, names):
     for number, fields in rows:
         if len(fields) != width:
             raise MeasurementError(f"{path} line {number}: {len(fields)} fields where the header names {width}")
+
+    # wrdata ends every row with a newline. A row cut inside its last field can
+    # still parse as a wrong number, so a last row without one fails.
+    if raw[-1].strip():
+        raise MeasurementError(f"{path} line {rows[-1][0]} has no line end: the file is truncated")
     try:
         values = np.array([fields for _, fields in rows], dtype=float)
     except ValueError:

@@ -45,6 +45,7 @@ def test_complex_vector_is_a_pair_of_columns():
     (GOOD.replace(" v(det_out)", " v(det)"), "no vector v\\(det_out\\)"),
     (GOOD + " 3.0e-09 6.3e-01\n", "line 5: 2 fields where the header names 3"),
     (GOOD[:GOOD.rindex("  1.8")] + "\n", "line 4: 2 fields"),
+    (GOOD[:-6], "line 4 has no line end: the file is truncated"),
     (GOOD.replace("6.10000000e-01", "6.1000O000e-01"), "line 3: '6.1000O000e-01' is not a number"),
     (GOOD.replace("6.10000000e-01", "nan"), "line 3: v\\(det_out\\) is nan"),
     (GOOD.replace("1.80000000e+00\n 2", "inf\n 2"), "v\\(code4\\) is inf"),
