@@ -6,8 +6,11 @@ CROSSING_CORNERS := fast_hot_low_supply,slow_passives_low,fast_passives_high
 BLOCK_BENCHES := $(wildcard benches/blocks/*.spice)
 # the layout scripts need a Python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# supply and code step of the trim sweep
+VDD ?= 1.8
+STEP ?= 20e-9
 
-.PHONY: setup test layout layout-png signoff blocks crossings ci clean
+.PHONY: setup test layout layout-png signoff blocks crossings trim ci clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -42,6 +45,11 @@ crossings: layout
 	@$(call run_blocks,$(CROSSINGS))
 	signoff sim benches/crossings.toml trim rf --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/sim
 	signoff sim benches/crossings.toml trim_cases --corner tt --samples 0 --out build/crossings/cases
+
+# the trim code of a test-mode record, "make trim RECORD=sweep.txt [VDD=1.62]"
+trim:
+	$(if $(RECORD),,$(error make trim needs RECORD=FILE with the test-mode record))
+	@$(PYTHON) -m prelna.trim "$(RECORD)" --vdd $(VDD) --step $(STEP)
 
 ci:
 	.ci/run

@@ -96,6 +96,8 @@ make test
 
 `make layout` draws the core, and `make signoff` runs `signoff run` on every configuration in `signoff/`. `.ci/run` does all of this as CI does, with an empty HOME, printing `signoff/pending` and its own wall time. `make blocks` runs the block testbenches in `benches/blocks/` at the four corners, and `make crossings` runs them at the crossings of the supply, temperature and passive ranges, with the trim and rf benches there and the trims of a careless tester (RFOUT open, RFIN open, the tone 6 dB low); those runs are outside CI.
 
+`make trim RECORD=FILE` prints the trim code and every code's level from a test-mode record, a table of time, the five code pins and DET_OUT as the trim bench's sweep writes it (VDD and STEP set the supply and the code step, 1.8 V and 20 ns by default). Each level is the mean of DET_OUT over the last 5 ns of its code's 20 ns step, and the code is the one with the highest level.
+
 The project needs these tools on PATH: ngspice (45 or later), Magic, netgen, KLayout, signoff, Python 3.11 with the packages in `requirements.txt` (the layout script needs the klayout module), and the SKY130 PDK under `$PDK_ROOT` (sky130A). signoff is the project's sign-off tool. It runs the benches at every corner and mismatch sample, checks the drawn core, and holds each figure to the specification's limits. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the state of this design.
 
 ## Documents
