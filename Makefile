@@ -7,7 +7,7 @@ BLOCK_BENCHES := $(wildcard benches/blocks/*.spice)
 # the layout scripts need a Python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: setup test layout layout-png signoff blocks crossings ci clean
+.PHONY: setup test layout layout-png signoff blocks crossings curves ci clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -42,6 +42,11 @@ crossings: layout
 	@$(call run_blocks,$(CROSSINGS))
 	signoff sim benches/crossings.toml trim rf --corner $(CROSSING_CORNERS) --samples 0 --out build/crossings/sim
 	signoff sim benches/crossings.toml trim_cases --corner tt --samples 0 --out build/crossings/cases
+
+# the datasheet's curves on the extracted core at the four corners, outside CI
+curves: layout
+	signoff sim benches/curves.toml curves --corner tt,slow_cold,slow_hot,fast_cold --samples 0 --out build/curves
+	$(PYTHON) doc/plot_curves.py build/curves doc
 
 ci:
 	.ci/run

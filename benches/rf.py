@@ -23,11 +23,16 @@ def normal_mode(corner, code, rf_source):
     return surroundings(corner, rf_source, "dc 0", "dc 0", static_code(code, corner.vdd))
 
 
+def noise_mode(corner, code):
+    """Normal mode with a 1 V AC source EMF and a noiseless 50 ohm load."""
+    return normal_mode(corner, code, "dc 0 ac 1").replace("RLOAD OUT 0 50", "RLOAD OUT 0 50 noisy=0")
+
+
 def small_signal(corner, code):
     """S11 and S21 over the band, and the noise figure at 2.44 GHz with the source at 290 K.
 
     The 50 ohm load is noiseless in the noise run, so the figure is the amplifier's own."""
-    body = normal_mode(corner, code, "dc 0 ac 1").replace("RLOAD OUT 0 50", "RLOAD OUT 0 50 noisy=0")
+    body = noise_mode(corner, code)
     control = f"""ac lin 81 2.30e9 2.60e9
 set wr_singlescale
 set wr_vecnames
@@ -60,7 +65,10 @@ wrdata {name}.txt v(out)"""
 
 
 def compression(corner, code):
-    """Input P1dB from one transient that steps the input power every 8 ns."""
+    """Input P1dB from one transient that steps the input power every 8 ns.
+
+    Returns the P1dB, whether the gain dropped 1 dB within POWERS, and the
+    output amplitude at each of POWERS."""
     starts = SETTLE + STEP * np.arange(len(POWERS))
     stop = starts[-1] + STEP
     envelope = [(0.0, emf(POWERS[0]))]
@@ -73,7 +81,8 @@ def compression(corner, code):
     data = output_transient(corner, "compression", "prelna stepped-power transient", body, stop)
     amplitudes = [measure.sine_fit(data["time"], data["v(out)"], F0, start + STEP - FIT, start + STEP).amplitude
                   for start in starts]
-    return measure.p1db(POWERS, amplitudes)
+    ip1db, reached = measure.p1db(POWERS, amplitudes)
+    return ip1db, reached, np.array(amplitudes)
 
 
 def gain_at_minus_40(corner, code):
@@ -89,7 +98,7 @@ def main():
     corner = Corner()
     _, code, _ = sweep(corner)
     s11_max, s21_db, nf = small_signal(corner, code)
-    ip1db, reached = compression(corner, code)
+    ip1db, reached, _ = compression(corner, code)
     gain = gain_at_minus_40(corner, code)
 
     if not reached:

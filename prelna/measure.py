@@ -103,6 +103,17 @@ def p1db(pin_dbm, pout_amp):
     return float(pin[step - 1] + fraction * (pin[step] - pin[step - 1])), True
 
 
+def sine_dbm(amplitude, resistance=50.0):
+    """Power in dBm that a sine of the given peak amplitude delivers into resistance."""
+    amplitude = np.asarray(amplitude, dtype=float)
+    if not np.isfinite(amplitude).all() or (amplitude <= 0).any():
+        raise MeasurementError("a sine amplitude is zero, negative, NaN or inf")
+    if not resistance > 0:
+        raise MeasurementError(f"the load of {resistance:g} ohm is not positive")
+    result = 10 * np.log10(amplitude**2 / (2 * resistance) / 1e-3)
+    return float(result) if result.ndim == 0 else result
+
+
 def decay_time(time, y, t_kick, t_stop, fraction=0.1):
     """Time after t_kick at which the ringing last exceeds fraction of its first peak."""
     time, y = check_trace(time, y)
@@ -166,6 +177,15 @@ def s11(v_port, v_emf):
 def s21(v_out, v_emf):
     """Transmission into a 50 ohm load from the EMF v_emf behind 50 ohm."""
     return 2 * _ratio(v_out, v_emf)
+
+
+def magnitude_db(s):
+    """20*log10|s| of each point."""
+    magnitude = np.abs(np.asarray(s))
+    if not np.isfinite(magnitude).all() or (magnitude == 0).any():
+        raise MeasurementError("a zero, NaN or inf magnitude has no value in dB")
+    result = 20 * np.log10(magnitude)
+    return float(result) if result.ndim == 0 else result
 
 
 def band_max_db(freq, s, f_low, f_high):

@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from prelna.measure import (band_max_db, decay_time, nf_db, p1db, s11, s21, settle_to, sine_fit, value_at_db,
-                            worst_time)
+from prelna.measure import (band_max_db, decay_time, magnitude_db, nf_db, p1db, s11, s21, settle_to, sine_dbm,
+                            sine_fit, value_at_db, worst_time)
 from prelna.table import MeasurementError, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -67,6 +67,31 @@ def test_p1db_not_reached():
 def test_p1db_bad_steps_fail(pin, amplitude, message):
     with pytest.raises(MeasurementError, match=message):
         p1db(pin, amplitude)
+
+
+def test_sine_dbm_into_50_ohm():
+    # 1 V peak is 10 mW, and sqrt(0.1) V peak is 1 mW
+    assert sine_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+    assert sine_dbm(np.sqrt(0.1)) == pytest.approx(0.0, abs=1e-9)
+    assert sine_dbm(1.0, resistance=100.0) == pytest.approx(10 * np.log10(5), abs=1e-9)
+    assert sine_dbm(np.array([0.5, 2.0])) == pytest.approx([10 * np.log10(2.5), 10 * np.log10(40)], abs=1e-9)
+
+
+@pytest.mark.parametrize("amplitude", [0.0, -0.1, np.nan, [0.1, np.inf]])
+def test_sine_dbm_bad_amplitude_fails(amplitude):
+    with pytest.raises(MeasurementError, match="amplitude"):
+        sine_dbm(amplitude)
+
+
+def test_magnitude_db():
+    assert magnitude_db(np.array([0.5, 2j, -10.0])) == pytest.approx([-6.0206, 6.0206, 20.0], abs=1e-4)
+    assert magnitude_db(0.1) == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("s", [np.array([1.0, 0.0]), np.array([np.nan]), np.array([1 + 1j * np.inf])])
+def test_magnitude_db_bad_input_fails(s):
+    with pytest.raises(MeasurementError, match="dB"):
+        magnitude_db(s)
 
 
 def ringing(tau, kick=5e-9, stop=30e-9):
