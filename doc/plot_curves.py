@@ -154,11 +154,12 @@ def plot_by_code(corners, commit, path, column, ylabel, title):
                   label=label(corner, data))
         axes.plot(code, table[column][code], color=COLOURS[corner], marker="o", markersize=8, fillstyle="none")
     axes.set_xlim(-0.5, CODES - 0.5)
+    axes.margins(y=0.2)
     axes.set_xlabel("code (circle: trimmed code)")
     axes.set_ylabel(ylabel)
     axes.set_title(title, fontsize=10)
     axes.grid(True, color="0.9")
-    axes.legend(fontsize=7)
+    axes.legend(fontsize=7, ncol=2)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     finish(figure, path, commit)
 
