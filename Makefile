@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VDD ?= 1.8
 STEP ?= 20e-9
 
-.PHONY: setup test layout layout-png signoff blocks crossings trim ci clean
+.PHONY: setup test layout layout-png signoff blocks crossings trim curves ci clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -50,6 +50,11 @@ crossings: layout
 trim:
 	$(if $(RECORD),,$(error make trim needs RECORD=FILE with the test-mode record))
 	@$(PYTHON) -m prelna.trim "$(RECORD)" --vdd $(VDD) --step $(STEP)
+
+# the datasheet's curves on the extracted core at the four corners, outside CI
+curves: layout
+	signoff sim benches/curves.toml curves --corner tt,slow_cold,slow_hot,fast_cold --samples 0 --out build/curves
+	$(PYTHON) doc/plot_curves.py build/curves doc
 
 ci:
 	.ci/run
