@@ -140,6 +140,35 @@ set numdgt=15
 """
 
 
+def faults(log):
+    """Lines of an ngspice log that void its run.
+
+    Dynamic gmin stepping that fails and hands over to true gmin stepping,
+    which then completes, still ends on the operating point, so that pair of
+    notes is no fault. A hand-over that does not complete is one.
+    """
+    lines = [line.strip() for line in log.splitlines()]
+    bad = []
+    for index, line in enumerate(lines):
+        lower = line.lower()
+        if not (lower.startswith("error") or "failed" in lower or "singular" in lower):
+            continue
+        if lower == "warning: dynamic gmin stepping failed" and _recovered(lines[index + 1:]):
+            continue
+        bad.append(line)
+    return bad
+
+
+def _recovered(after):
+    for line in after:
+        lower = line.lower()
+        if lower == "note: true gmin stepping completed":
+            return True
+        if "failed" in lower or "stepping" in lower and lower != "note: starting true gmin stepping":
+            return False
+    return False
+
+
 def run(corner, name, text, outputs):
     """Runs one deck in the bench folder; any error, or an output not written, fails."""
     path = corner.folder / f"{name}.spice"
@@ -151,8 +180,7 @@ def run(corner, name, text, outputs):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     log.write_text(result.stdout + "\n* stderr\n" + result.stderr)
-    bad = [line for line in (result.stdout + result.stderr).splitlines()
-           if line.lower().startswith("error") or "failed" in line.lower() or "singular" in line.lower()]
+    bad = faults(result.stdout + "\n" + result.stderr)
     if result.returncode != 0 or bad:
         raise MeasurementError(f"ngspice failed in {log}: " + ("; ".join(bad[:3]) or f"exit {result.returncode}"))
     for output in outputs:
