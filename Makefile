@@ -10,7 +10,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VDD ?= 1.8
 STEP ?= 20e-9
 
-.PHONY: setup test layout layout-png signoff blocks crossings trim curves ci clean
+.PHONY: setup test layout layout-png signoff blocks crossings trim curves sweep ci clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -55,6 +55,14 @@ trim:
 curves: layout
 	signoff sim benches/curves.toml curves --corner tt,slow_cold,slow_hot,fast_cold --samples 0 --out build/curves
 	$(PYTHON) doc/plot_curves.py build/curves doc
+
+# the model over every code, three settings and -40 to 85 C, outside CI; a failed
+# point is recorded in doc/model_sweep.csv and fails the target after the plots
+SWEEP_TEMPERATURES := $(shell seq -s, -40 5 85)
+sweep: layout
+	-signoff sim benches/sweep.toml model_sweep --corner tt,slow_hot,fast_cold --samples 0 \
+	  --at temp=$(SWEEP_TEMPERATURES) --out build/sweep
+	$(PYTHON) doc/plot_sweep.py build/sweep doc
 
 ci:
 	.ci/run
