@@ -56,9 +56,10 @@ curves: layout
 	signoff sim benches/curves.toml curves --corner tt,slow_cold,slow_hot,fast_cold --samples 0 --out build/curves
 	$(PYTHON) doc/plot_curves.py build/curves doc
 
-# the model over every code, three settings and -40 to 85 C, outside CI; a failed
+# the model over every code, three settings, -40 to 85 C in steps of 5 C and at
+# 27 C, where the model's trim is taken, outside CI; a failed
 # point is recorded in doc/model_sweep.csv and fails the target after the plots
-SWEEP_TEMPERATURES := $(shell seq -s, -40 5 85)
+SWEEP_TEMPERATURES := $(shell seq -s, -40 5 25),27,$(shell seq -s, 30 5 85)
 sweep: layout
 	-signoff sim benches/sweep.toml model_sweep --corner tt,slow_hot,fast_cold --samples 0 \
 	  --at temp=$(SWEEP_TEMPERATURES) --out build/sweep

@@ -22,8 +22,8 @@ from matplotlib import pyplot as plt
 SETTINGS = {"tt": "tt, 1.80 V", "slow_hot": "ss, 1.62 V, high passives", "fast_cold": "ff, 1.98 V, low passives"}
 CORNERS = {"tt": ("tt", 27), "slow_cold": ("slow_hot", -40), "slow_hot": ("slow_hot", 85),
            "fast_cold": ("fast_cold", -40)}
-TEMPERATURES = list(range(-40, 90, 5))
 TRIM_TEMPERATURE = 27
+TEMPERATURES = sorted(set(range(-40, 90, 5)) | {TRIM_TEMPERATURE})
 FIXED_CODE = 15
 CODES = 32
 COLUMNS = ["commit", "code", "centre_ghz", "q", "l_nh", "rs_ohm", "gp_ms", "cp_ff", "s21_db", "nf_db", "s11_max_db"]
