@@ -1,8 +1,9 @@
-"""Prints the README's results table from a schematic run and an extracted run of signoff.
+"""Prints the results table of the README and the datasheet from a schematic run and an extracted run of signoff.
 
 Each cell is the worst figure of a row at one corner (samples and source
-resistances folded in), schematic first, then extracted. A row or corner that a
-run does not hold prints as a dash.
+resistances folded in), schematic first, then extracted, and with --model the
+model's figure third where the model gives one. A row or corner that a run
+does not hold prints as a dash.
 """
 
 import argparse
@@ -10,6 +11,8 @@ import csv
 import sys
 import tomllib
 from pathlib import Path
+
+from prelna.table import MeasurementError, parse_values
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 
@@ -53,6 +56,32 @@ def worse(spec, first, second):
     return first if margin(spec, first) <= margin(spec, second) else second
 
 
+# rows that the model bench gives a figure for, and the figure's name
+MODEL_FIGURES = {"s11": "model_s11_max_db", "s21": "model_s21_db", "nf": "model_nf_db",
+                 "s21_stretch": "model_s21_db", "nf_stretch": "model_nf_db"}
+
+
+def model_by_corner(run):
+    """The model bench's figures at each corner, from its command.log in a signoff run's folder."""
+    found = {}
+    names = sorted(set(MODEL_FIGURES.values()))
+    for corner in CORNERS:
+        log = Path(run) / "spec" / "model" / corner / "command.log"
+        try:
+            text = log.read_text()
+        except OSError as error:
+            raise ValueError(f"cannot read {log}: {error.strerror}") from None
+        # the bench prints only 'name = number' lines; signoff's notes around them have no ' = '
+        lines = [line for line in text.splitlines() if " = " in line]
+        try:
+            figures = parse_values(lines, names, log)
+        except MeasurementError as error:
+            raise ValueError(str(error)) from None
+        for row, name in MODEL_FIGURES.items():
+            found[(row, corner)] = figures[name]
+    return found
+
+
 def cell(value):
     return "-" if value is None else f"{value:.4g}"
 
@@ -61,12 +90,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("schematic", help="values.csv of the schematic run")
     parser.add_argument("extracted", help="values.csv of the run on the extracted core")
+    parser.add_argument("--model", help="folder of a signoff run that holds the model bench, for a third figure")
     parser.add_argument("--limits", default="signoff/prelna.limits.toml")
     args = parser.parse_args(argv)
 
     specs = limits(args.limits)
     try:
         runs = [worst_by_corner(path, specs) for path in (args.schematic, args.extracted)]
+        model = model_by_corner(args.model) if args.model else {}
     except (OSError, KeyError, ValueError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
@@ -79,6 +110,7 @@ def main(argv=None):
                 (f"at most {spec['max']:g}" if "max" in spec else "")
         unit = spec.get("unit", "")
         cells = [f"{cell(runs[0].get((name, corner)))} / {cell(runs[1].get((name, corner)))}"
+                 + (f" / {cell(model[(name, corner)])}" if (name, corner) in model else "")
                  for corner in CORNERS]
         print(f"| {name} | {bound} {unit} | " + " | ".join(cells) + " |")
     return 0

@@ -89,9 +89,14 @@ def read_values(path, names):
     """Reads 'name = number' lines, as ngspice's echo writes them; each name exactly once."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        text = path.read_text()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error.strerror}")
+    return parse_values(text.splitlines(), names, path)
+
+
+def parse_values(lines, names, source):
+    """The named values of 'name = number' lines; any other line that is not blank fails."""
     values = {}
     for number, line in enumerate(lines, 1):
         if not line.strip():
@@ -99,15 +104,15 @@ def read_values(path, names):
         name, equals, text = line.partition("=")
         name = name.strip()
         if not equals or not name or not _is_number(text.strip()):
-            raise MeasurementError(f"{path}:{number}: not a 'name = number' line: {line!r}")
+            raise MeasurementError(f"{source}:{number}: not a 'name = number' line: {line!r}")
         if name in values:
-            raise MeasurementError(f"{path}:{number}: {name} is given twice")
+            raise MeasurementError(f"{source}:{number}: {name} is given twice")
         values[name] = float(text)
     missing = [name for name in names if name not in values]
     if missing:
-        raise MeasurementError(f"{path}: missing {', '.join(missing)}")
+        raise MeasurementError(f"{source}: missing {', '.join(missing)}")
     if not all(np.isfinite(values[name]) for name in names):
-        raise MeasurementError(f"{path}: a value is not finite")
+        raise MeasurementError(f"{source}: a value is not finite")
     return {name: values[name] for name in names}
 
 

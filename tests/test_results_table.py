@@ -1,6 +1,6 @@
 import pytest
 
-from prelna.results_table import main, worst_by_corner
+from prelna.results_table import main, model_by_corner, worst_by_corner
 
 SPECS = {"s21": {"min": 10}, "nf": {"max": 7}, "trim_code": {"min": 1, "max": 30}}
 
@@ -47,3 +47,36 @@ def test_garbled_or_missing_values_fail(tmp_path, capsys):
     assert main([str(garbled), str(garbled)]) == 1
     assert main([str(tmp_path / "none.csv"), str(garbled)]) == 1
     assert "results_table:" in capsys.readouterr().err
+
+
+def model_run(tmp_path, corners=("tt", "slow_cold", "slow_hot", "fast_cold"), s21="11.523"):
+    for index, corner in enumerate(corners):
+        folder = tmp_path / "run" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"code = 13\nmodel_s11_max_db = -11.{index}\nmodel_nf_db = 11.4\n"
+                                            f"model_s21_db = {s21}\ns21_error_db = 0.1\n")
+    return tmp_path / "run"
+
+
+def test_model_figures_by_corner(tmp_path):
+    found = model_by_corner(model_run(tmp_path))
+    assert found[("s21", "tt")] == 11.523 and found[("s21_stretch", "fast_cold")] == 11.523
+    assert found[("s11", "slow_hot")] == -11.2
+    assert found[("nf", "slow_cold")] == 11.4
+    assert ("p1db", "tt") not in found
+
+
+def test_model_run_missing_a_corner_or_garbled_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        model_by_corner(model_run(tmp_path / "a", corners=("tt", "slow_cold", "slow_hot")))
+    with pytest.raises(ValueError, match="not a 'name = number' line"):
+        model_by_corner(model_run(tmp_path / "b", s21="11.5x"))
+
+
+def test_table_with_the_model_column(tmp_path, capsys):
+    schematic = values(tmp_path, [("s21", "tt", 10.9)])
+    (tmp_path / "e").mkdir()
+    extracted = values(tmp_path / "e", [("s21", "tt", 11.6)])
+    assert main([str(schematic), str(extracted), "--model", str(model_run(tmp_path))]) == 0
+    line = [text for text in capsys.readouterr().out.splitlines() if text.startswith("| s21 |")][0]
+    assert "| 10.9 / 11.6 / 11.52 |" in line
