@@ -133,7 +133,123 @@ resistances into the worst figure. The schematic resonates about 25% above
 the drawn core, whose wiring the centring assumes, so its trim lands near
 code 0 (trim code 0 at fast_cold is a miss of the schematic only).
 
-EXTRACTED_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - s11
+     - at most -10 dB
+     - -10.97 / -10.8 / -11.08
+     - -10.98 / -10.74 / -10.95
+     - -10.36 / -10.08 / -10.55
+     - -11.05 / -10.81 / -10.93
+   * - s21
+     - at least 10 dB
+     - 10.89 / 11.62 / 11.52
+     - 12.21 / 13.64 / 13.53
+     - 11.93 / 13.95 / 13.8
+     - 11.16 / 11.55 / 11.46
+   * - nf
+     - at most 7 dB
+     - 12.23 / 11.33 / 11.43
+     - 10.66 / 9.744 / 9.849
+     - 12.45 / 11.54 / 11.69
+     - 11.33 / 10.35 / 10.43
+   * - p1db
+     - at least -30 dBm
+     - -16.48 / -17.12
+     - -19.6 / -22.05
+     - -19.2 / -22.91
+     - -19.75 / -20.32
+   * - trim_code
+     - at least 1 and at most 30
+     - 1 / 13
+     - 5 / 19
+     - 7 / 23
+     - 0 / 7
+   * - code_error
+     - at most 1
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - detector_settle
+     - at most 15 ns
+     - 28.25 / 50.97
+     - 27.9 / 32.92
+     - 30.41 / 30.32
+     - 14.51 / 16.15
+   * - stability
+     - at most 20 ns
+     - 9.058 / 10.31
+     - 5.618 / 7.44
+     - 9.417 / 8.986
+     - 10.03 / 10.72
+   * - power
+     - at most 25 mW
+     - 24.02 / 24.02
+     - - / -
+     - - / -
+     - - / -
+   * - trim_code_mismatch
+     - at least 1 and at most 30
+     - - / 11
+     - - / -
+     - - / -
+     - - / -
+   * - code_error_mismatch
+     - at most 1
+     - - / 0
+     - - / -
+     - - / -
+     - - / -
+   * - stability_mismatch
+     - at most 20 ns
+     - - / 11.01
+     - - / -
+     - - / -
+     - - / -
+   * - function_tt
+     - at least 10 dB
+     - 10.87 / 11.62
+     - - / -
+     - - / -
+     - - / -
+   * - function
+     - at least 10 dB
+     - 10.87 / 11.62
+     - 12.2 / 13.64
+     - 11.91 / 13.96
+     - 11.14 / 11.52
+   * - startup
+     - at most 2000 ns
+     - 976.9 / 1014
+     - 1087 / 1113
+     - 1338 / 1378
+     - 609.1 / 632
+   * - model
+     - at most 1 dB
+     - 0.082 / 0.102
+     - 0.103 / 0.117
+     - 0.122 / 0.155
+     - 0.064 / 0.087
+   * - nf_stretch
+     - at most 5.5 dB
+     - 12.23 / 11.33 / 11.43
+     - 10.66 / 9.744 / 9.849
+     - 12.45 / 11.54 / 11.69
+     - 11.33 / 10.35 / 10.43
+   * - s21_stretch
+     - at least 14 dB
+     - 10.89 / 11.62 / 11.52
+     - 12.21 / 13.64 / 13.53
+     - 11.93 / 13.95 / 13.8
+     - 11.16 / 11.55 / 11.46
 
 Missed rows
 ~~~~~~~~~~~
@@ -160,7 +276,10 @@ The corners that CI leaves out were run once with ``make crossings``
 (extracted core, trim and rf benches). Two miss rows and stand in the
 project's list of open items: at ff, 85 C and 1.62 V the detector chain loses
 gain, the trim lands four codes from the S21 peak and S21 is 8.7 dB, with S11
-at -9.69 dB; at ff with high passives S11 reaches -9.64 dB. CROSSING_HOT
+at -9.69 dB; at ff with high passives S11 reaches -9.64 dB. At ff, 85 C, 1.98 V and low passives, a crossing that ``make sweep`` pointed
+to, S21 at the trimmed code is 7.44 dB (7.36 dB in the model), because the
+loss at the gyrator's X node doubles from -40 to 85 C and the tank's Q falls
+to about 1. It is listed as well.
 
 Curves
 ------
@@ -230,7 +349,81 @@ LOAD at AC ground and the load node measured with RFIN in 50 ohm make the
 chain exact for any linear two-port, so the model's error is that of its
 fitted forms.
 
-MODEL_TABLE
+Fitted at each corner's trimmed code (model bench, extracted core, commit 4eed30a):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Trimmed code
+     - 13
+     - 19
+     - 23
+     - 7
+   * - L (nH)
+     - 10.66
+     - 10.58
+     - 10.37
+     - 11.57
+   * - Rs (ohm)
+     - 16.2
+     - 8.8
+     - 11.7
+     - 22.3
+   * - Gp (mS)
+     - 2.48
+     - 2.20
+     - 1.65
+     - 2.69
+   * - Cp (fF)
+     - 363
+     - 364
+     - 372
+     - 357
+   * - Tank centre (GHz)
+     - 2.549
+     - 2.562
+     - 2.555
+     - 2.457
+   * - G_t at DC (mS)
+     - 17.1
+     - 16.8
+     - 15.7
+     - 19.8
+   * - Buffer gain A_0
+     - 0.704
+     - 0.748
+     - 0.689
+     - 0.699
+   * - Model S21 (dB)
+     - 11.52
+     - 13.53
+     - 13.80
+     - 11.46
+   * - Transistor S21 (dB)
+     - 11.62
+     - 13.64
+     - 13.95
+     - 11.55
+   * - Model less transistors (dB)
+     - -0.102
+     - -0.117
+     - -0.155
+     - -0.087
+   * - Model S11 max (dB)
+     - -11.08
+     - -10.95
+     - -10.55
+     - -10.93
+   * - Model NF (dB)
+     - 11.43
+     - 9.85
+     - 11.69
+     - 10.43
 
 The model's S11 ignores the load's effect on the input and reads 0.3 to
 0.5 dB better than the transistors'. The model's NF comes from noise
@@ -250,7 +443,10 @@ because the trim's code error is 0 at every corner.
 
 .. image:: model_temperature.png
 
-SWEEP_NOTE
+At a fixed code the centre falls by 5 to 8% from -40 to 85 C. A part trimmed
+once at 27 C holds S21 within 1.1 dB over temperature at tt and within
+0.4 dB at ss, 1.62 V, but at ff, 1.98 V it falls from 11.5 dB at -40 C to
+7.4 dB at 85 C, where no code does better (the crossing above).
 
 Test mode and trim
 ------------------

@@ -759,6 +759,185 @@ XMDC and the switches), which only fewer or shorter fingers would cut, and
 its track along the upper row. G3 and GF carry the bottom plates of the 30 um coupling
 capacitors and their devices' gate bars.
 
+Model of gain and noise
+-----------------------
+
+``prelna/model.py`` describes the amplifier as three linear pieces. The load
+node is the active inductor's tank, L and Rs in series across Gp and Cp,
+with L = C_X/(gm1 Gm2), Rs = G_X/(gm1 Gm2), Gp the follower's loss less the
+pair's negative conductance, and Cp everything on LOAD, the buffer's input
+included. RFIN is a conductance and a shunt capacitance (G_in + jwC_in)
+behind the pad, and the CG passes G_t, gm_t with a single pole, into LOAD.
+The buffer is a gain A_buf with a single pole into 50 ohm || 200 fF. S21 is
+2 G0/(G0 + jwC_pad + Y_in) times G_t/Y_L times A_buf.
+
+We fit these forms from block AC benches on the extracted core rather than
+compute them from device parameters, because the extraction renames every
+device. The model bench (``benches/model.py``) runs four decks at its corner:
+
+- ``tank``: 1 A of AC current into LOAD at every code, RFIN in 50 ohm, 45
+  points from 1.4 to 3.6 GHz, fitted for L, Rs, Gp and Cp (a linear solve
+  for the start, then Gauss-Newton on the relative error of Y_L). The fit
+  stays within 4% of |Y_L| over the whole span and within 0.16 dB at
+  2.44 GHz at every code (the four corners, an early run of the bench), and
+  a fit further off than 10% fails the bench.
+- ``input``: RFIN driven from 50 ohm with LOAD held at AC ground through
+  1 F, for RFIN's admittance and the CG's short-circuit transfer, 2.2 to
+  2.7 GHz at code 15.
+- ``buffer``: prelna_buf with prelna_bias and prelna_det, LOAD driven from a
+  source, into the port and its 50 ohm.
+- ``noise_CODE``: a .noise run of the whole amplifier at the trimmed code,
+  whose generators (``print all`` in noise2) are summed by the node where
+  they enter: IN (the sink, found by its nets IN and SSINK, also across
+  resistor pieces of the extraction, the injection switch), across the CG
+  (the devices with their gate on VG, and prelna_cin's gate feed), LOAD (the
+  rest of the core, prelna_bias and prelna_dac) and the buffer (prelna_buf
+  and prelna_det). ``prelna/noise_parts.py`` does the grouping.
+
+Measuring the input with LOAD at AC ground and the load node with RFIN in
+50 ohm makes the chain exact for any linear two-port, so the CG's output
+conductance and its feedback through the cascode cost nothing, and the
+model's error is that of its fitted forms. Its S11 uses the short-circuit
+input admittance, which leaves out the load's effect on the input, and reads
+0.3 to 0.5 dB better than the transistors'. Its NF takes each part's noise
+conductance from the trimmed code, so it equals the transistors' there to
+within the S21 error and shows how the noise moves with frequency, code and
+temperature.
+
+Fitted at each corner's trimmed code (model bench, extracted core, run at
+commit 4eed30a):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Trimmed code
+     - 13
+     - 19
+     - 23
+     - 7
+   * - L (nH)
+     - 10.66
+     - 10.58
+     - 10.37
+     - 11.57
+   * - Rs (ohm)
+     - 16.2
+     - 8.8
+     - 11.7
+     - 22.3
+   * - Gp (mS)
+     - 2.48
+     - 2.20
+     - 1.65
+     - 2.69
+   * - Cp (fF)
+     - 363
+     - 364
+     - 372
+     - 357
+   * - Tank centre (GHz)
+     - 2.549
+     - 2.562
+     - 2.555
+     - 2.457
+   * - G_t at DC (mS)
+     - 17.1
+     - 16.8
+     - 15.7
+     - 19.8
+   * - Buffer gain A_0
+     - 0.704
+     - 0.748
+     - 0.689
+     - 0.699
+   * - Model S21 (dB)
+     - 11.52
+     - 13.53
+     - 13.80
+     - 11.46
+   * - Transistor S21 (dB)
+     - 11.62
+     - 13.64
+     - 13.95
+     - 11.55
+   * - Model less transistors (dB)
+     - -0.102
+     - -0.117
+     - -0.155
+     - -0.087
+   * - Model S11 max (dB)
+     - -11.08
+     - -10.95
+     - -10.55
+     - -10.93
+   * - Model NF (dB)
+     - 11.43
+     - 9.85
+     - 11.69
+     - 10.43
+
+The X node sets the tank's Q: Rs is 9 to 22 ohm at the trimmed codes and
+about doubles from -40 to 85 C at a fixed code (``make sweep``, code 7: 22
+to 53 ohm at ff, 16 to 30 ohm at tt), while Gp moves by under 25%. Shares of
+F - 1 by part at the trimmed code, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - IN (sink, injection)
+     - 0.37
+     - 0.26
+     - 0.38
+     - 0.35
+   * - across the CG
+     - 1.61
+     - 1.31
+     - 2.23
+     - 0.93
+   * - LOAD (gyrator, pair, cascode, bleed, bias)
+     - 10.01
+     - 6.56
+     - 10.37
+     - 8.23
+   * - buffer and detector
+     - 0.89
+     - 0.52
+     - 0.77
+     - 0.55
+
+The load node's parts (the gyrator, the pair, the cascode, the bleed and the
+bias and DAC feeds) carry most of F - 1, which is the finding of the noise
+section.
+
+``make sweep`` refits the model at every code, at -40 to 85 C in steps of
+5 C and at 27 C, at the three process and supply settings of the corners, and
+records ``doc/model_sweep.csv`` with ``doc/model_code.png`` and
+``doc/model_temperature.png`` (commit d625676, 81 points, none failed). At a
+fixed code the centre falls by 5 to 8% from -40 to 85 C. After one trim at
+27 C (the model's S21 peak, which stands in for the test-mode trim) S21 holds
+within 1.1 dB over temperature at tt and ss, but at ff it falls from 11.5 dB
+at -40 C to 7.4 dB at 85 C, and no code does better there. That pointed to
+the crossing fast_hot_high_supply, which the transistors confirmed (Crossings
+and the tester's trims).
+
+The model's fault, ``tests/faults/input_coupling_hundredth.patch``, types
+the RFIN coupling capacitor 7.4 um square for 74 um (about 0.11 pF). Its
+reactance then dwarfs the CG's input resistance, which the model's input form
+leaves out, and the model row misses by 4.4 to 6.9 dB (signoff sim at tt,
+slow_hot and fast_cold). A capacitor at a tenth of its area (1.1 pF) moves
+the model by only 0.44 to 0.94 dB, inside the row, so the row does not
+catch that smaller slip.
+
 Review findings
 ---------------
 
@@ -863,6 +1042,23 @@ Bias mirror noise through undecoupled gates.
   The bleed's mirror gate carried the noise of its diode straight into the
   bleed. It is bypassed by a MIM capacitor to VDD, and every bias that the
   constant-gm reference hands to the core is filtered in prelna_bias.
+
+Model 0.4 dB under the transistors.
+  The first single-pole fits of the CG's transfer and of the buffer took the
+  slope of Im(1/H) against frequency from a line with an intercept, which
+  put the CG's pole at 6.7 GHz instead of about 17 GHz and the model 0.35 to
+  0.40 dB under the transistors at every code at tt. A single pole makes
+  Im(1/H) a line through the origin, and the fit now draws it so: 0.05 to
+  0.10 dB at tt.
+
+Operating point refused after true gmin stepping.
+  The benches counted every log line with "failed" as a failed run, so an
+  operating point that ngspice found by true gmin stepping after its dynamic
+  gmin stepping failed voided the run. That stopped the model bench's tank
+  deck at slow_cold and, before, the schematic trim at slow_cold. The
+  benches now accept exactly that hand-over when true gmin stepping
+  completes (``benches/fixture.py``, with its tests), and still fail on any
+  other failed step, error or singular matrix.
 
 Slow detector after a code change.
   The follower's gate is AC-coupled from X through 0.8 pF and biased through
@@ -1149,6 +1345,17 @@ Two crossings miss rows, and both are listed in ``signoff/pending``:
 - ff, 27 C, 1.8 V, high passives. S11 reaches -9.64 dB, because the poly is
   high and gm_t Rs falls to 0.87 (gm follows 1/XRR).
 
+A fourth crossing, ff, 85 C, 1.98 V with low passives, was added after
+``make sweep`` showed the model's S21 falling to 7.4 dB there (Model of gain
+and noise). The trim and rf benches at commit 4eed30a (``signoff sim
+benches/crossings.toml trim rf --corner fast_hot_high_supply --samples 0``,
+extracted core) confirm it: the trim picks code 7, the S21 peak code, but S21
+there is 7.44 dB and the -40 dBm transient gives 7.41 dB, under 10 dB. S11
+is -10.46 dB, NF 12.2 dB and P1dB -15.8 dBm, and the detector does not
+settle within its 100 ns window after the jumps. The loss at X that sets Rs
+grows with temperature at every process and most at ff, so the tank's Q at
+the trimmed code falls to about 1. It is listed in ``signoff/pending``.
+
 The buffer, the injection and the slices' DC stay in range at every
 crossing. The tank bench's f0 at codes 1, 13 and 30 (schematic) is 2.19,
 3.00 and 3.80 GHz at ff, 85 C, 1.62 V, 2.61, 3.52 and 4.44 GHz at ss with
@@ -1238,7 +1445,9 @@ at slow_hot and 16 ns at fast_cold.
 Not run yet
 -----------
 
-The noise table by device and the DC tables other than the slow_hot margins
+The model's sweep over temperature was run without mismatch, and its noise
+conductances were fitted at codes 0, 15 and 31 only. The noise table by device and the DC tables other than the slow_hot margins
 in Closing on the extracted core were not rerun after the closing, so they
 give the schematic of commit 280ca96. The crossings were run once, without
-mismatch samples. The trims of a careless tester were run at tt only.
+mismatch samples, and the one at ff, 85 C, 1.98 V only with the trim and rf
+benches. The trims of a careless tester were run at tt only.

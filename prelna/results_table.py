@@ -86,12 +86,27 @@ def cell(value):
     return "-" if value is None else f"{value:.4g}"
 
 
+def markdown_table(rows):
+    header, *body = rows
+    return ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)] + \
+        ["| " + " | ".join(row) + " |" for row in body]
+
+
+def rst_table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {entry}" for entry in row[1:]]
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("schematic", help="values.csv of the schematic run")
     parser.add_argument("extracted", help="values.csv of the run on the extracted core")
     parser.add_argument("--model", help="folder of a signoff run that holds the model bench, for a third figure")
     parser.add_argument("--limits", default="signoff/prelna.limits.toml")
+    parser.add_argument("--rst", action="store_true", help="a reStructuredText list-table, for the datasheet")
     args = parser.parse_args(argv)
 
     specs = limits(args.limits)
@@ -102,8 +117,7 @@ def main(argv=None):
         print(f"results_table: {error}", file=sys.stderr)
         return 1
 
-    print("| Row | Limit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|" + "---|" * len(CORNERS))
+    rows = [["Row", "Limit", *CORNERS]]
     for name, spec in specs.items():
         bound = (f"at least {spec['min']:g}" if "min" in spec else "") + \
                 (" and " if "min" in spec and "max" in spec else "") + \
@@ -112,7 +126,8 @@ def main(argv=None):
         cells = [f"{cell(runs[0].get((name, corner)))} / {cell(runs[1].get((name, corner)))}"
                  + (f" / {cell(model[(name, corner)])}" if (name, corner) in model else "")
                  for corner in CORNERS]
-        print(f"| {name} | {bound} {unit} | " + " | ".join(cells) + " |")
+        rows.append([name, f"{bound} {unit}".strip(), *cells])
+    print("\n".join(rst_table(rows) if args.rst else markdown_table(rows)))
     return 0
 
 

@@ -80,3 +80,12 @@ def test_table_with_the_model_column(tmp_path, capsys):
     assert main([str(schematic), str(extracted), "--model", str(model_run(tmp_path))]) == 0
     line = [text for text in capsys.readouterr().out.splitlines() if text.startswith("| s21 |")][0]
     assert "| 10.9 / 11.6 / 11.52 |" in line
+
+
+def test_rst_table(tmp_path, capsys):
+    schematic = values(tmp_path, [("s21", "tt", 10.9)])
+    assert main([str(schematic), str(schematic), "--rst"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:4] == [".. list-table::", "   :header-rows: 1", "", "   * - Row"]
+    start = lines.index("   * - s21")
+    assert lines[start + 1:start + 3] == ["     - at least 10 dB", "     - 10.9 / 10.9"]

@@ -13,30 +13,30 @@ prelna is an inductorless low-noise amplifier for the 2.40 to 2.48 GHz band on S
 
 ## Results
 
-Each cell gives the worst figure of a row at one corner as schematic / extracted: the first from the whole chip with every leaf a schematic (the core's schematic holds no wiring), the second with the drawn core simulated from its capacitance-only extraction and the other leaves as schematics with estimated wire loads, which is what CI judges. Mismatch rows fold their 10 samples, and the stability rows their three source resistances. The schematic figures come from `signoff sim signoff/prelna.toml rf trim stability startup power --schematic --samples 0`, the extracted ones from `signoff sim signoff/prelna.toml trim rf stability power startup` with the samples, both on the circuit and layout of commit f472ffb, which later commits leave unchanged. `python3 -m prelna.results_table SCHEMATIC EXTRACTED` prints the table from the two runs' values.csv.
+Each cell gives the worst figure of a row at one corner as schematic / extracted, and / model where the model gives the figure: the first from the whole chip with every leaf a schematic (the core's schematic holds no wiring), the second with the drawn core simulated from its capacitance-only extraction and the other leaves as schematics with estimated wire loads, which is what CI judges, and the third from the model fitted on the extracted core. Mismatch rows fold their 10 samples, and the stability rows their three source resistances. The schematic figures come from `signoff sim signoff/prelna.toml rf trim stability startup power model --schematic --samples 0` at commit d625676, the extracted and model ones from `signoff sim signoff/prelna.toml trim rf stability power startup model` with the samples at commit 4eed30a; the circuit and layout are those of commit f472ffb. `python3 -m prelna.results_table SCHEMATIC EXTRACTED --model EXTRACTED_RUN` prints the table from the two runs. The datasheet (doc/datasheet.rst) holds the same table with the curves, the model and the test mode.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| s11 | at most -10 dB | -10.97 / -10.8 | -10.98 / -10.74 | -10.36 / -10.08 | -11.05 / -10.81 |
-| s21 | at least 10 dB | 10.89 / 11.62 | 12.21 / 13.64 | 11.93 / 13.95 | 11.16 / 11.55 |
-| nf | at most 7 dB | 12.23 / 11.33 | 10.66 / 9.744 | 12.45 / 11.54 | 11.33 / 10.35 |
+| s11 | at most -10 dB | -10.97 / -10.8 / -11.08 | -10.98 / -10.74 / -10.95 | -10.36 / -10.08 / -10.55 | -11.05 / -10.81 / -10.93 |
+| s21 | at least 10 dB | 10.89 / 11.62 / 11.52 | 12.21 / 13.64 / 13.53 | 11.93 / 13.95 / 13.8 | 11.16 / 11.55 / 11.46 |
+| nf | at most 7 dB | 12.23 / 11.33 / 11.43 | 10.66 / 9.744 / 9.849 | 12.45 / 11.54 / 11.69 | 11.33 / 10.35 / 10.43 |
 | p1db | at least -30 dBm | -16.48 / -17.12 | -19.6 / -22.05 | -19.2 / -22.91 | -19.75 / -20.32 |
-| trim_code | at least 1 and at most 30  | - / 13 | - / 19 | - / 23 | - / 7 |
-| code_error | at most 1  | - / 0 | - / 0 | - / 0 | - / 0 |
-| detector_settle | at most 15 ns | - / 50.97 | - / 32.92 | - / 30.32 | - / 16.15 |
+| trim_code | at least 1 and at most 30 | 1 / 13 | 5 / 19 | 7 / 23 | 0 / 7 |
+| code_error | at most 1 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| detector_settle | at most 15 ns | 28.25 / 50.97 | 27.9 / 32.92 | 30.41 / 30.32 | 14.51 / 16.15 |
 | stability | at most 20 ns | 9.058 / 10.31 | 5.618 / 7.44 | 9.417 / 8.986 | 10.03 / 10.72 |
 | power | at most 25 mW | 24.02 / 24.02 | - / - | - / - | - / - |
-| trim_code_mismatch | at least 1 and at most 30  | - / 11 | - / - | - / - | - / - |
-| code_error_mismatch | at most 1  | - / 0 | - / - | - / - | - / - |
+| trim_code_mismatch | at least 1 and at most 30 | - / 11 | - / - | - / - | - / - |
+| code_error_mismatch | at most 1 | - / 0 | - / - | - / - | - / - |
 | stability_mismatch | at most 20 ns | - / 11.01 | - / - | - / - | - / - |
 | function_tt | at least 10 dB | 10.87 / 11.62 | - / - | - / - | - / - |
 | function | at least 10 dB | 10.87 / 11.62 | 12.2 / 13.64 | 11.91 / 13.96 | 11.14 / 11.52 |
 | startup | at most 2000 ns | 976.9 / 1014 | 1087 / 1113 | 1338 / 1378 | 609.1 / 632 |
-| model | at most 1 dB | - / - | - / - | - / - | - / - |
-| nf_stretch | at most 5.5 dB | 12.23 / 11.33 | 10.66 / 9.744 | 12.45 / 11.54 | 11.33 / 10.35 |
-| s21_stretch | at least 14 dB | 10.89 / 11.62 | 12.21 / 13.64 | 11.93 / 13.95 | 11.16 / 11.55 |
+| model | at most 1 dB | 0.082 / 0.102 | 0.103 / 0.117 | 0.122 / 0.155 | 0.064 / 0.087 |
+| nf_stretch | at most 5.5 dB | 12.23 / 11.33 / 11.43 | 10.66 / 9.744 / 9.849 | 12.45 / 11.54 / 11.69 | 11.33 / 10.35 / 10.43 |
+| s21_stretch | at least 14 dB | 10.89 / 11.62 / 11.52 | 12.21 / 13.64 / 13.53 | 11.93 / 13.95 / 13.8 | 11.16 / 11.55 / 11.46 |
 
-The core is centred on its extraction: the drawn wiring (about 66 fF on X and 30 fF on LOAD) lowers the tank by about 25%, so the schematic alone resonates high. Its trim picks code 1 at tt, 7 at slow_hot and 0 at fast_cold with a code error of 0 (trim bench, schematic), which the table leaves out because the trim at slow_cold did not run on the schematic: ngspice's dynamic gmin stepping failed at some codes before true gmin stepping found the operating point, and the bench counts any failed step as a failed run. The model row is not built yet.
+The core is centred on its extraction: the drawn wiring (about 66 fF on X and 30 fF on LOAD) lowers the tank by about 25%, so the schematic alone resonates high, and its trim picks codes 0 to 7, with trim code 0 a miss of the schematic only at fast_cold. The model's S21 is within 0.16 dB of the transistors' at every corner.
 
 The core's own configuration (`signoff run signoff/prelna_core.toml`, extracted; `signoff sim signoff/prelna_core.toml band --schematic`) passes DRC, LVS and its layout fault, and its band row, 2.44 GHz between the tank's resonance at codes 3 and 28, is met on the extracted core at every corner:
 
@@ -44,7 +44,7 @@ The core's own configuration (`signoff run signoff/prelna_core.toml`, extracted;
 |---|---|---|---|---|---|
 | band, schematic / extracted | at least 1 | 0.93 / 1.22 | 1.02 / 1.17 | 1.08 / 1.11 | 0.85 / 1.11 |
 
-Rows that are not met, and every part that is not built yet, are listed with their reasons in `signoff/pending`, which CI prints: the noise figure (9.7 to 11.5 dB on the extracted core, after three recorded attempts), detector settling (16 to 51 ns, after three recorded attempts, because the peak is flat at a loaded Q near 2), the model, the crossing at ff, 85 C and 1.62 V (code error 4 and S21 8.7 dB) and the one at ff with high passives (S11 -9.64 dB). S11 at slow_hot is met by only 0.08 dB, and power at tt and code 31 is 24.0 mW against 25 mW.
+Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints: the noise figure (9.7 to 11.5 dB on the extracted core, after three recorded attempts), detector settling (16 to 51 ns, after three recorded attempts, because the peak is flat at a loaded Q near 2), the stretch rows, and three crossings outside CI's corners: ff, 85 C and 1.62 V (code error 4 and S21 8.7 dB), ff with high passives (S11 -9.64 dB) and ff, 85 C and 1.98 V (S21 7.4 dB). S11 at slow_hot is met by only 0.08 dB, and power at tt and code 31 is 24.0 mW against 25 mW.
 
 ## Pins
 
@@ -96,11 +96,14 @@ make test
 
 `make layout` draws the core, and `make signoff` runs `signoff run` on every configuration in `signoff/`. `.ci/run` does all of this as CI does, with an empty HOME, printing `signoff/pending` and its own wall time. `make blocks` runs the block testbenches in `benches/blocks/` at the four corners, and `make crossings` runs them at the crossings of the supply, temperature and passive ranges, with the trim and rf benches there and the trims of a careless tester (RFOUT open, RFIN open, the tone 6 dB low); those runs are outside CI.
 
+`make curves` draws the datasheet's curves (S21 and NF against frequency, S21 and the detector level against code, the compression curve) from a run of the curves bench on the extracted core at the four corners, and `make sweep` refits the model at every code, at -40 to 85 C in steps of 5 C and at the corners' three process and supply settings, recording `doc/model_sweep.csv` and two plots. Both are outside CI and write their PNGs into `doc/`.
+
 `make trim RECORD=FILE` prints the trim code and every code's level from a test-mode record, a table of time, the five code pins and DET_OUT as the trim bench's sweep writes it (VDD and STEP set the supply and the code step, 1.8 V and 20 ns by default). Each level is the mean of DET_OUT over the last 5 ns of its code's 20 ns step, and the code is the one with the highest level.
 
 The project needs these tools on PATH: ngspice (45 or later), Magic, netgen, KLayout, signoff, Python 3.11 with the packages in `requirements.txt` (the layout script needs the klayout module), and the SKY130 PDK under `$PDK_ROOT` (sky130A). signoff is the project's sign-off tool. It runs the benches at every corner and mismatch sample, checks the drawn core, and holds each figure to the specification's limits. Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the state of this design.
 
 ## Documents
 
+- doc/datasheet.rst: the amplifier for its user, with pins, operating conditions, every row at every corner (schematic, extracted and model), the curves, the model, the test mode and the trim.
 - doc/design_notes.rst: how the core works, the DC operating point, the tank and tuning span, the match and noise tables, the layout's parasitics, the rows still missed with their attempts, and the design failures met so far with their causes and fixes.
 - doc/design_review.rst: the review findings, their fixes, and the run or test that covers each.
