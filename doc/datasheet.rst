@@ -115,8 +115,8 @@ The specification's rows are judged at four corners:
 Electrical characteristics
 --------------------------
 
-Every row holds at the code that the amplifier's own test-mode trim chose at
-that corner. Each cell gives schematic / extracted / model where the row has
+Every row is judged at the code that the amplifier's own test-mode trim chose
+at that corner. Each cell gives schematic / extracted / model where the row has
 all three, and a dash where a run does not give the figure. The runs are:
 
 - schematic: ``signoff sim signoff/prelna.toml rf trim stability startup power
@@ -255,10 +255,11 @@ Missed rows
 ~~~~~~~~~~~
 
 - Noise figure, at most 7 dB: missed at every corner, 9.7 to 11.5 dB
-  (extracted), after three recorded attempts. The X node and the CG device
-  at gm_t Rs near 1 carry most of F - 1 (the model's shares, below), and
-  neither a larger C_X with more gm1 nor a larger CG gm fits the power and
-  the headroom at slow_hot.
+  (extracted), after three recorded attempts. The parts on the load node
+  (the gyrator with its X node, the pair, the cascode and the bias feeds)
+  carry most of F - 1 and the CG device at gm_t Rs near 1 most of the rest
+  (the model's shares, below). Neither a larger C_X with more gm1 nor a
+  larger CG gm fits the power and the headroom at slow_hot.
 - Detector settling after a code change, at most 15 ns: missed, 16 to
   51 ns (extracted), after three recorded attempts. The settling band is half
   the level step two codes from the peak, which stays small while the tank's
@@ -276,8 +277,8 @@ The corners that CI leaves out were run once with ``make crossings``
 (extracted core, trim and rf benches). Two miss rows and stand in the
 project's list of open items: at ff, 85 C and 1.62 V the detector chain loses
 gain, the trim lands four codes from the S21 peak and S21 is 8.7 dB, with S11
-at -9.69 dB; at ff with high passives S11 reaches -9.64 dB. At ff, 85 C, 1.98 V and low passives, a crossing that ``make sweep`` pointed
-to, S21 at the trimmed code is 7.44 dB (7.36 dB in the model), because the
+at -9.69 dB; at ff with high passives S11 reaches -9.64 dB. At ff, 85 C,
+1.98 V and low passives, a crossing that ``make sweep`` pointed to, S21 at the trimmed code is 7.44 dB (7.36 dB in the model), because the
 loss at the gyrator's X node doubles from -40 to 85 C and the tank's Q falls
 to about 1. It is listed as well.
 
@@ -424,6 +425,38 @@ Fitted at each corner's trimmed code (model bench, extracted core, commit 4eed30
      - 9.85
      - 11.69
      - 10.43
+
+Shares of F - 1 by the node where the noise enters, at the trimmed code
+(same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - IN (sink, injection)
+     - 0.37
+     - 0.26
+     - 0.38
+     - 0.35
+   * - across the CG
+     - 1.61
+     - 1.31
+     - 2.23
+     - 0.93
+   * - LOAD (gyrator, pair, cascode, bleed, bias)
+     - 10.01
+     - 6.56
+     - 10.37
+     - 8.23
+   * - buffer and detector
+     - 0.89
+     - 0.52
+     - 0.77
+     - 0.55
 
 The model's S11 ignores the load's effect on the input and reads 0.3 to
 0.5 dB better than the transistors'. The model's NF comes from noise
