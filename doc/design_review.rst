@@ -80,17 +80,21 @@ First review
    * - DR8
      - The test tone's own compression shifts the detector's optimum upwards.
      - blocks code_error
-     - The tone at TEST_IN is 0.2 V peak behind 50 ohm. Through the 18.6 fF
-       injection capacitor it drives IN like a matched source of about
-       -41 dBm (a hand calculation), about 12 dB under the input P1dB at tt,
-       not the 20 dB that the fix asks for. Open.
-     - code_error rows. The run with the tone 6 dB lower is not run yet.
+     - The tone at TEST_IN is 0.1 V peak behind 50 ohm. Through the 18.6 fF
+       injection capacitor it drives IN like an RF input near -47 dBm, about
+       18 dB under the input P1dB. A tone 20 dB under leaves slow_hot below
+       the detector's 1 mV per 2%, so the last 2 dB are given up.
+     - code_error rows (0 at every corner and across mismatch). The trim at
+       a tone 6 dB lower (make crossings, tt) picks code 13, the same code
+       (design notes, Crossings and the tester's trims).
    * - DR9
      - An open RFOUT moves the resonance by 2 to 6 codes.
      - hides a mistrim
-     - The trim benches terminate RFIN and RFOUT in 50 ohm, and the datasheet
-       will say so.
-     - trim bench. The runs with RFOUT open and with RFIN open are not run yet.
+     - The trim benches terminate RFIN and RFOUT in 50 ohm, and the
+       datasheet's test-mode section tells the tester to.
+     - trim bench. With RFOUT open the trim picks code 11 against 13, with
+       RFIN open code 13 (make crossings, tt; design notes, Crossings and the
+       tester's trims).
    * - DR10
      - CI on a 2-core machine takes about 80 minutes.
      - costs time
