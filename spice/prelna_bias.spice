@@ -32,10 +32,16 @@ XMNG NGD NGD VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=5
 XRNG NGD NG VSS sky130_fd_pr__res_high_po_0p35 l=20
 XCNG NG VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* sink gate, a 1/50 replica of the sink and its resistor at twice the reference
-XMPS NSD PG VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
-XMSR NSD NSD SSR VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=2.08 ps=2.08
-XRSR SSR VSS sky130_fd_pr__res_generic_po w=0.5 l=56
+* sink gate, one finger of the sink and 8 times its resistor
+* The replica is a whole sink finger, and XMSC, a CG replica on VGB, holds its
+* drain near IN. A narrow diode replica at 0.85 V of Vds gave the sink 45
+* times its current at ff and 52 times at ss, which left the CG's gm 8% low at
+* the fast corners. XMPS sets the sink's current at slow_hot, where IN has no
+* room for more.
+XMPS NSD PG VDD VDD sky130_fd_pr__pfet_01v8 W=108 L=0.5 nf=8 ad=15.66 as=19.58 pd=56.32 ps=70.4
+XMSC NSD VGB XSR VSS sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=2 ad=2.175 as=4.35 pd=8.08 ps=16.16
+XMSR XSR NSD SSR VSS sky130_fd_pr__nfet_01v8 W=9.375 L=0.15 nf=1 ad=2.719 as=2.719 pd=9.955 ps=9.955
+XRSR SSR VSS sky130_fd_pr__res_generic_po w=4 l=77.6
 XRNS NSD NS VSS sky130_fd_pr__res_high_po_0p35 l=20
 XCNS NS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -71,7 +77,9 @@ XCVSW VSW VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 * A mirror of IREF rather than of the constant-gm reference, whose current
 * falls about 20% with the poly at slow_cold. The follower's floor must hold
 * there, and its gm is only a third of the path that sets Gm2.
-XMFN PFD NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+* W=4.1 gives the follower back the 80 uA that the CG's larger current at tt
+* draws through the cascode, which keeps the tank's centre at tt where it was.
+XMFN PFD NB VSS VSS sky130_fd_pr__nfet_01v8 W=4.1 L=0.5 nf=1 ad=1.189 as=1.189 pd=4.68 ps=4.68
 XMFD PFD PFD FDS VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XRFD VDD FDS sky130_fd_pr__res_generic_po w=0.5 l=22
 XRPF PFD PF VSS sky130_fd_pr__res_high_po_0p35 l=20
