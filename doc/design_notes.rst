@@ -28,9 +28,12 @@ source, so that only a few hundred microamps of DC reach LOAD.
 
 Every bias of the core comes from prelna_bias, which holds a constant-gm
 reference (XMR1, XMR2 and XRR, a ratio of 4 at L=0.5) with a start-up
-branch. XMCG has 80 times the W/L of XMR1 and runs at 100 times its
+branch. XMCG has 80 times the W/L of XMR1 and runs at 87 to 93 times its
 current, so its gm follows 1/XRR rather than the mobility. The sink's gate
-NS comes from a 1/50 replica of the sink and its resistor, and the CG gate VG
+NS comes from a replica of one sink finger over 8 times the sink's resistor,
+whose drain a CG replica on VGB (XMSC) holds near IN's level, so the sink
+carries 7.8 to 8 times the replica's current at every corner (Crossings and
+the tester's trims). The CG gate VG
 from a replica of the CG at 1/80 of its width and 1/100 of its current,
 stacked on a resistor, which puts IN near 0.4 V. The IREF pin still feeds
 NB, which the buffer, the detector and the follower's source current use.
@@ -265,7 +268,7 @@ Branch currents in mA:
      - 885 / 885
 
 The follower keeps 1.30 to 1.95 mA at every corner and code, above the floor
-of 1.16 mA. The X pull-up carries all slices' current at both codes, and the
+of 1.16 mA (1.26 mA at fast_cold since the sink's replica was matched, Crossings and the tester's trims). The X pull-up carries all slices' current at both codes, and the
 dump sink at X matches the dump diode within 2% except at slow_cold (15%).
 
 Node levels in V:

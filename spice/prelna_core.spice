@@ -2,7 +2,7 @@
 .subckt prelna_core IN LOAD VG VCAS VPAIR VB3 VSW NS NG PF VGF B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0 VDD VSS
 
 * common-gate input
-* 80 times the W/L of the reference's XMR1 at 100 times its current,
+* 80 times the W/L of the reference's XMR1 at 87 to 93 times its current,
 * so gm + gmb holds near 22 mS
 XMCG DCG VG IN VSS sky130_fd_pr__nfet_01v8 W=120 L=0.15 nf=12 ad=17.4 as=20.3 pd=63.48 ps=74.06
 * short sink over about 120 ohm of poly, which carries most of its headroom
