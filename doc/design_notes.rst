@@ -1359,6 +1359,46 @@ settle within its 100 ns window after the jumps. The loss at X that sets Rs
 grows with temperature at every process and most at ff, so the tank's Q at
 the trimmed code falls to about 1. It is listed in ``signoff/pending``.
 
+After these runs the sink's gate replica was matched to the sink, which
+mended S11 at both fast crossings. The old replica, one diode-connected
+1.5 um finger at 0.8 to 0.9 V of Vds against the sink's 0.2 V, gave the sink
+45 times its current at ff and 52 times at ss, so the CG ran at 77 to 79
+times the reference's current at ff against 87 to 92 at ss, and gm_t fell to
+17.3 mS at ff with high passives. It is now a whole sink finger over 8 times
+the sink's resistor, with its drain held near IN by a CG replica on VGB
+(XMSC), and the sink carries 7.8 to 8 times its current at every corner.
+The attempts on the crossings, each run with ``signoff sim
+benches/crossings.toml trim rf --corner CROSSING --samples 0`` on the
+extracted core:
+
+1. Matched replica alone (XMSR one sink finger, XRSR 8 times XRSINK, XMSC,
+   XMPS from W=16 to W=108 to hold the sink's current at slow_hot). S11 at
+   ff with high passives -9.64 to -10.30 dB, with every row of the four
+   corners met, but detector settling at tt went from 51.0 to 73.2 ns,
+   because the larger CG current at tt comes out of the follower through the
+   cascode and moves the tt tank half a code up. Not kept.
+2. The same with the follower's source mirror XMFN from W=4 to W=4.1, which
+   returns those 80 uA. S11 at ff with high passives -10.32 dB and at ff,
+   85 C, 1.62 V -10.16 dB, both met. At ff, 85 C, 1.62 V the S21 peak moved
+   to code 19, where the trim lands, so the code error went from 4 to 0, and
+   S21 rose from 8.67 to 9.20 dB, still under 10 dB. At ff, 85 C, 1.98 V S21
+   rose from 7.44 to 7.83 dB, but the trim now picks code 9 against a peak at
+   7 (code error 2): the two codes' detector levels differ by 7 uV and their
+   S21 by 0.025 dB. The four corners stay met, with power 24.49 mW and
+   detector settling 55.8 ns at tt. Kept.
+
+The detector chain was tried once against the code error at ff, 85 C,
+1.62 V, before the replica was matched: XM1 and XM2 at L=0.18 (W=8), XM3 at
+L=0.18 and XMP2's gate AC-coupled from D1 gave 28.5 dB of chain gain there
+(25.8 before) and 0.91 mV per 2% (0.55), but the trim still picked code 19
+against the peak at 15. S21 over codes 15 to 19 lay within 0.04 dB, and with
+an ideal detector in a replay of the sweep the pick between 15 and 17 flipped
+with a few fF of loading, so the code error there was set by the flat tank,
+not by the detector. Not kept. The code changes also put a +57 mV step on
+RFOUT's DC at the 15 to 16 change and -4 mV dips at single-bit changes, which
+the chain amplifies at low frequency into DET_OUT steps of up to 250 mV; this
+is the likely cause of the slow settling tail.
+
 The buffer, the injection and the slices' DC stay in range at every
 crossing. The tank bench's f0 at codes 1, 13 and 30 (schematic) is 2.19,
 3.00 and 3.80 GHz at ff, 85 C, 1.62 V, 2.61, 3.52 and 4.44 GHz at ss with
