@@ -120,10 +120,10 @@ at that corner. Each cell gives schematic / extracted / model where the row has
 all three, and a dash where a run does not give the figure. The runs are:
 
 - schematic: ``signoff sim signoff/prelna.toml rf trim stability startup power
-  model --schematic --samples 0`` at commit d625676, every leaf a schematic
+  model --schematic --samples 0`` at commit cab251c, every leaf a schematic
   and no wiring on the core;
 - extracted: ``signoff sim signoff/prelna.toml trim rf stability power startup
-  model`` at commit 4eed30a, with the mismatch samples, which is what CI
+  model`` at commit cab251c, with the mismatch samples, which is what CI
   judges;
 - model: the model bench in that extracted run, the model fitted at each
   corner from block AC benches on the extracted core (Model, below).
@@ -144,28 +144,28 @@ code 0 (trim code 0 at fast_cold is a miss of the schematic only).
      - fast_cold
    * - s11
      - at most -10 dB
-     - -10.97 / -10.8 / -11.08
-     - -10.98 / -10.74 / -10.95
-     - -10.36 / -10.08 / -10.55
-     - -11.05 / -10.81 / -10.93
+     - -11.1 / -10.95 / -11.19
+     - -11 / -10.76 / -10.97
+     - -10.39 / -10.11 / -10.57
+     - -10.95 / -10.71 / -10.7
    * - s21
      - at least 10 dB
-     - 10.89 / 11.62 / 11.52
-     - 12.21 / 13.64 / 13.53
-     - 11.93 / 13.95 / 13.8
-     - 11.16 / 11.55 / 11.46
+     - 11.1 / 11.85 / 11.75
+     - 12.09 / 13.49 / 13.38
+     - 11.83 / 13.81 / 13.66
+     - 11.79 / 12.13 / 12.05
    * - nf
      - at most 7 dB
-     - 12.23 / 11.33 / 11.43
-     - 10.66 / 9.744 / 9.849
-     - 12.45 / 11.54 / 11.69
-     - 11.33 / 10.35 / 10.43
+     - 12.02 / 11.12 / 11.21
+     - 10.62 / 9.712 / 9.814
+     - 12.45 / 11.55 / 11.69
+     - 10.79 / 9.848 / 9.926
    * - p1db
      - at least -30 dBm
-     - -16.48 / -17.12
-     - -19.6 / -22.05
-     - -19.2 / -22.91
-     - -19.75 / -20.32
+     - -16.02 / -16.99
+     - -19.46 / -21.87
+     - -19.08 / -22.68
+     - -18.93 / -19.82
    * - trim_code
      - at least 1 and at most 30
      - 1 / 13
@@ -180,19 +180,19 @@ code 0 (trim code 0 at fast_cold is a miss of the schematic only).
      - 0 / 0
    * - detector_settle
      - at most 15 ns
-     - 28.25 / 50.97
-     - 27.9 / 32.92
-     - 30.41 / 30.32
-     - 14.51 / 16.15
+     - 28.51 / 55.84
+     - 28.86 / 33.31
+     - 30.22 / 33.38
+     - 14.43 / 16.17
    * - stability
      - at most 20 ns
-     - 9.058 / 10.31
-     - 5.618 / 7.44
-     - 9.417 / 8.986
-     - 10.03 / 10.72
+     - 8.903 / 10.15
+     - 5.72 / 7.459
+     - 9.421 / 8.994
+     - 9.605 / 10.37
    * - power
      - at most 25 mW
-     - 24.02 / 24.02
+     - 24.49 / 24.49
      - - / -
      - - / -
      - - / -
@@ -210,83 +210,84 @@ code 0 (trim code 0 at fast_cold is a miss of the schematic only).
      - - / -
    * - stability_mismatch
      - at most 20 ns
-     - - / 11.01
+     - - / 10.72
      - - / -
      - - / -
      - - / -
    * - function_tt
      - at least 10 dB
-     - 10.87 / 11.62
+     - 11.08 / 11.84
      - - / -
      - - / -
      - - / -
    * - function
      - at least 10 dB
-     - 10.87 / 11.62
-     - 12.2 / 13.64
-     - 11.91 / 13.96
-     - 11.14 / 11.52
+     - 11.08 / 11.84
+     - 12.07 / 13.48
+     - 11.81 / 13.82
+     - 11.77 / 12.11
    * - startup
      - at most 2000 ns
-     - 976.9 / 1014
-     - 1087 / 1113
-     - 1338 / 1378
-     - 609.1 / 632
+     - 1080 / 1113
+     - 1403 / 1446
+     - 1415 / 1454
+     - 870.8 / 901.3
    * - model
      - at most 1 dB
-     - 0.082 / 0.102
-     - 0.103 / 0.117
-     - 0.122 / 0.155
+     - 0.082 / 0.101
+     - 0.101 / 0.114
+     - 0.12 / 0.152
      - 0.064 / 0.087
    * - nf_stretch
      - at most 5.5 dB
-     - 12.23 / 11.33 / 11.43
-     - 10.66 / 9.744 / 9.849
-     - 12.45 / 11.54 / 11.69
-     - 11.33 / 10.35 / 10.43
+     - 12.02 / 11.12 / 11.21
+     - 10.62 / 9.712 / 9.814
+     - 12.45 / 11.55 / 11.69
+     - 10.79 / 9.848 / 9.926
    * - s21_stretch
      - at least 14 dB
-     - 10.89 / 11.62 / 11.52
-     - 12.21 / 13.64 / 13.53
-     - 11.93 / 13.95 / 13.8
-     - 11.16 / 11.55 / 11.46
+     - 11.1 / 11.85 / 11.75
+     - 12.09 / 13.49 / 13.38
+     - 11.83 / 13.81 / 13.66
+     - 11.79 / 12.13 / 12.05
 
 Missed rows
 ~~~~~~~~~~~
 
-- Noise figure, at most 7 dB: missed at every corner, 9.7 to 11.5 dB
+- Noise figure, at most 7 dB: missed at every corner, 9.7 to 11.6 dB
   (extracted), after three recorded attempts. The parts on the load node
   (the gyrator with its X node, the pair, the cascode and the bias feeds)
   carry most of F - 1 and the CG device at gm_t Rs near 1 most of the rest
   (the model's shares, below). Neither a larger C_X with more gm1 nor a
   larger CG gm fits the power and the headroom at slow_hot.
 - Detector settling after a code change, at most 15 ns: missed, 16 to
-  51 ns (extracted), after three recorded attempts. The settling band is half
+  56 ns (extracted), after three recorded attempts. The settling band is half
   the level step two codes from the peak, which stays small while the tank's
   Q at the trimmed code is near 2.
 - The stretch rows, a noise figure of 5.5 dB and S21 of 14 dB, are missed
   at every corner. They gate nothing.
 
-Margins are thin in two rows: S11 at slow_hot (-10.08 dB against -10 dB)
-and power (24.0 mW against 25 mW).
+Margins are thin in two rows: S11 at slow_hot (-10.11 dB against -10 dB)
+and power (24.5 mW against 25 mW).
 
 Crossings
 ~~~~~~~~~
 
-The corners that CI leaves out were run once with ``make crossings``
-(extracted core, trim and rf benches). Two miss rows and stand in the
-project's list of open items: at ff, 85 C and 1.62 V the detector chain loses
-gain, the trim lands four codes from the S21 peak and S21 is 8.7 dB, with S11
-at -9.69 dB; at ff with high passives S11 reaches -9.64 dB. At ff, 85 C,
-1.98 V and low passives, a crossing that ``make sweep`` pointed to, S21 at the trimmed code is 7.44 dB (7.36 dB in the model), because the
-loss at the gyrator's X node doubles from -40 to 85 C and the tank's Q falls
-to about 1. It is listed as well.
+The corners that CI leaves out were run with ``make crossings`` (extracted
+core, trim and rf benches). Matching the sink's bias replica to the sink
+mended S11 at the two fast crossings (ff with high passives -10.32 dB, ff at
+85 C and 1.62 V -10.16 dB). Two crossings still miss S21 and stand in the
+project's list of open items: ff, 85 C and 1.62 V with 9.20 dB, and ff, 85 C,
+1.98 V with low passives, a crossing that ``make sweep`` pointed to, with
+7.83 dB (7.78 dB in the model at its best code) and a code error of 2 between
+two codes whose S21 differs by 0.025 dB. At ff the loss at the gyrator's X
+node doubles from -40 to 85 C and the tank's Q falls to about 1.
 
 Curves
 ------
 
 All curves in this section come from ``make curves``
-(``signoff sim benches/curves.toml curves``) at commit 20b2c95 on the
+(``signoff sim benches/curves.toml curves``) at commit 54d19cb on the
 extracted core, each corner at its own trimmed code, drawn by
 ``doc/plot_curves.py``. The circuit is the one of the table above.
 
@@ -350,7 +351,7 @@ LOAD at AC ground and the load node measured with RFIN in 50 ohm make the
 chain exact for any linear two-port, so the model's error is that of its
 fitted forms.
 
-Fitted at each corner's trimmed code (model bench, extracted core, commit 4eed30a):
+Fitted at each corner's trimmed code (model bench, extracted core, commit cab251c):
 
 .. list-table::
    :header-rows: 1
@@ -366,65 +367,65 @@ Fitted at each corner's trimmed code (model bench, extracted core, commit 4eed30
      - 23
      - 7
    * - L (nH)
-     - 10.66
-     - 10.58
-     - 10.37
-     - 11.57
+     - 10.68
+     - 10.64
+     - 10.34
+     - 11.77
    * - Rs (ohm)
      - 16.2
-     - 8.8
-     - 11.7
-     - 22.3
+     - 8.9
+     - 11.8
+     - 22.6
    * - Gp (mS)
-     - 2.48
-     - 2.20
-     - 1.65
-     - 2.69
+     - 2.50
+     - 2.26
+     - 1.68
+     - 2.70
    * - Cp (fF)
      - 363
-     - 364
+     - 363
      - 372
-     - 357
+     - 359
    * - Tank centre (GHz)
-     - 2.549
+     - 2.545
+     - 2.557
      - 2.562
-     - 2.555
-     - 2.457
+     - 2.431
    * - G_t at DC (mS)
-     - 17.1
+     - 17.9
      - 16.8
      - 15.7
-     - 19.8
+     - 22.2
    * - Buffer gain A_0
      - 0.704
      - 0.748
      - 0.689
      - 0.699
    * - Model S21 (dB)
-     - 11.52
-     - 13.53
-     - 13.80
-     - 11.46
+     - 11.75
+     - 13.38
+     - 13.66
+     - 12.05
    * - Transistor S21 (dB)
-     - 11.62
-     - 13.64
-     - 13.95
-     - 11.55
+     - 11.85
+     - 13.49
+     - 13.81
+     - 12.13
    * - Model less transistors (dB)
-     - -0.102
-     - -0.117
-     - -0.155
+     - -0.101
+     - -0.114
+     - -0.152
      - -0.087
    * - Model S11 max (dB)
-     - -11.08
-     - -10.95
-     - -10.55
-     - -10.93
+     - -11.19
+     - -10.97
+     - -10.57
+     - -10.70
    * - Model NF (dB)
-     - 11.43
-     - 9.85
+     - 11.21
+     - 9.81
      - 11.69
-     - 10.43
+     - 9.93
 
 Shares of F - 1 by the node where the noise enters, at the trimmed code
 (same run):
@@ -443,22 +444,22 @@ Shares of F - 1 by the node where the noise enters, at the trimmed code
      - 0.38
      - 0.35
    * - across the CG
-     - 1.61
-     - 1.31
-     - 2.23
-     - 0.93
+     - 1.56
+     - 1.30
+     - 2.22
+     - 0.88
    * - LOAD (gyrator, pair, cascode, bleed, bias)
-     - 10.01
-     - 6.56
-     - 10.37
-     - 8.23
+     - 9.44
+     - 6.47
+     - 10.36
+     - 7.12
    * - buffer and detector
-     - 0.89
-     - 0.52
-     - 0.77
-     - 0.55
+     - 0.84
+     - 0.54
+     - 0.80
+     - 0.48
 
-The model's S11 ignores the load's effect on the input and reads 0.3 to
+The model's S11 ignores the load's effect on the input and reads up to
 0.5 dB better than the transistors'. The model's NF comes from noise
 conductances fitted at the trimmed code, so it agrees with the transistors'
 there by construction and serves to show how the noise moves with frequency,
@@ -468,7 +469,7 @@ code and temperature.
 5 C (and at 27 C) at the three process and supply settings of the corners
 (slow_cold and slow_hot share ss, 1.62 V and high passives, so one sweep
 serves both), fitted anew at each point, and records ``doc/model_sweep.csv``
-and the plots below (commit d625676, no failed point). The trim at 27 C is
+and the plots below (commit c70b673, no failed point). The trim at 27 C is
 taken as the model's S21 peak code, which stands in for the test-mode trim
 because the trim's code error is 0 at every corner.
 
@@ -476,10 +477,10 @@ because the trim's code error is 0 at every corner.
 
 .. image:: model_temperature.png
 
-At a fixed code the centre falls by 5 to 8% from -40 to 85 C. A part trimmed
-once at 27 C holds S21 within 1.1 dB over temperature at tt and within
-0.4 dB at ss, 1.62 V, but at ff, 1.98 V it falls from 11.5 dB at -40 C to
-7.4 dB at 85 C, where no code does better (the crossing above).
+At a fixed code the centre falls by 5 to 9% from -40 to 85 C. A part trimmed
+once at 27 C holds S21 within 1.4 dB over temperature at tt and within
+0.4 dB at ss, 1.62 V, but at ff, 1.98 V it falls from 12.0 dB at -40 C to
+7.8 dB at 85 C, where no code does better (the crossing above).
 
 Test mode and trim
 ------------------
@@ -501,7 +502,7 @@ The tester trims each part once, in test mode:
 Within the sweep the code moves by one step at a time and the levels settle
 inside the 20 ns hold: the trim lands on the S21 peak code at every corner
 (code error 0, extracted, also across the mismatch run). After a jump across
-the code range (to 0 or 31 and back), DET_OUT needs up to 51 ns (tt,
+the code range (to 0 or 31 and back), DET_OUT needs up to 56 ns (tt,
 extracted) to settle within half the level step two codes from the peak, so
 a tester that reads single codes must wait that long after each change.
 

@@ -9,8 +9,7 @@ comes from the extracted core or from the schematic, and each table names the
 run that made it. The tables of DC margins, branch currents, the tank by code
 and the noise shares are from the schematic of commit 280ca96, before the
 core was closed; the section Closing on the extracted core gives the figures
-that replace them where they moved. "The closing commit" is f472ffb, whose
-circuit and layout later commits leave unchanged. The block testbenches in ``benches/blocks/`` are
+that replace them where they moved. "The closing commit" is f472ffb, whose layout later commits leave unchanged. The sink's bias replica in prelna_bias was matched to the sink after it (commit 64bec09, Crossings and the tester's trims), and the README's table gives the figures of that circuit. The block testbenches in ``benches/blocks/`` are
 run with ``benches/blocks/run DECK CORNER TEMP VDD PASSIVES`` (for example
 ``benches/blocks/run benches/blocks/core_dc.spice ss -40 1.62 high``) and
 are not part of CI.
@@ -802,13 +801,13 @@ Measuring the input with LOAD at AC ground and the load node with RFIN in
 conductance and its feedback through the cascode cost nothing, and the
 model's error is that of its fitted forms. Its S11 uses the short-circuit
 input admittance, which leaves out the load's effect on the input, and reads
-0.3 to 0.5 dB better than the transistors'. Its NF takes each part's noise
+up to 0.5 dB better than the transistors'. Its NF takes each part's noise
 conductance from the trimmed code, so it equals the transistors' there to
 within the S21 error and shows how the noise moves with frequency, code and
 temperature.
 
 Fitted at each corner's trimmed code (model bench, extracted core, run at
-commit 4eed30a):
+commit cab251c):
 
 .. list-table::
    :header-rows: 1
@@ -824,65 +823,65 @@ commit 4eed30a):
      - 23
      - 7
    * - L (nH)
-     - 10.66
-     - 10.58
-     - 10.37
-     - 11.57
+     - 10.68
+     - 10.64
+     - 10.34
+     - 11.77
    * - Rs (ohm)
      - 16.2
-     - 8.8
-     - 11.7
-     - 22.3
+     - 8.9
+     - 11.8
+     - 22.6
    * - Gp (mS)
-     - 2.48
-     - 2.20
-     - 1.65
-     - 2.69
+     - 2.50
+     - 2.26
+     - 1.68
+     - 2.70
    * - Cp (fF)
      - 363
-     - 364
+     - 363
      - 372
-     - 357
+     - 359
    * - Tank centre (GHz)
-     - 2.549
+     - 2.545
+     - 2.557
      - 2.562
-     - 2.555
-     - 2.457
+     - 2.431
    * - G_t at DC (mS)
-     - 17.1
+     - 17.9
      - 16.8
      - 15.7
-     - 19.8
+     - 22.2
    * - Buffer gain A_0
      - 0.704
      - 0.748
      - 0.689
      - 0.699
    * - Model S21 (dB)
-     - 11.52
-     - 13.53
-     - 13.80
-     - 11.46
+     - 11.75
+     - 13.38
+     - 13.66
+     - 12.05
    * - Transistor S21 (dB)
-     - 11.62
-     - 13.64
-     - 13.95
-     - 11.55
+     - 11.85
+     - 13.49
+     - 13.81
+     - 12.13
    * - Model less transistors (dB)
-     - -0.102
-     - -0.117
-     - -0.155
+     - -0.101
+     - -0.114
+     - -0.152
      - -0.087
    * - Model S11 max (dB)
-     - -11.08
-     - -10.95
-     - -10.55
-     - -10.93
+     - -11.19
+     - -10.97
+     - -10.57
+     - -10.70
    * - Model NF (dB)
-     - 11.43
-     - 9.85
+     - 11.21
+     - 9.81
      - 11.69
-     - 10.43
+     - 9.93
 
 The X node sets the tank's Q: Rs is 9 to 22 ohm at the trimmed codes and
 about doubles from -40 to 85 C at a fixed code (``make sweep``, code 7: 22
@@ -903,20 +902,20 @@ F - 1 by part at the trimmed code, from the same run:
      - 0.38
      - 0.35
    * - across the CG
-     - 1.61
-     - 1.31
-     - 2.23
-     - 0.93
+     - 1.56
+     - 1.30
+     - 2.22
+     - 0.88
    * - LOAD (gyrator, pair, cascode, bleed, bias)
-     - 10.01
-     - 6.56
-     - 10.37
-     - 8.23
+     - 9.44
+     - 6.47
+     - 10.36
+     - 7.12
    * - buffer and detector
-     - 0.89
-     - 0.52
-     - 0.77
-     - 0.55
+     - 0.84
+     - 0.54
+     - 0.80
+     - 0.48
 
 The load node's parts (the gyrator, the pair, the cascode, the bleed and the
 bias and DAC feeds) carry most of F - 1, which is the finding of the noise
@@ -925,11 +924,11 @@ section.
 ``make sweep`` refits the model at every code, at -40 to 85 C in steps of
 5 C and at 27 C, at the three process and supply settings of the corners, and
 records ``doc/model_sweep.csv`` with ``doc/model_code.png`` and
-``doc/model_temperature.png`` (commit d625676, 81 points, none failed). At a
-fixed code the centre falls by 5 to 8% from -40 to 85 C. After one trim at
+``doc/model_temperature.png`` (commit c70b673, 81 points, none failed). At a
+fixed code the centre falls by 5 to 9% from -40 to 85 C. After one trim at
 27 C (the model's S21 peak, which stands in for the test-mode trim) S21 holds
-within 1.1 dB over temperature at tt and ss, but at ff it falls from 11.5 dB
-at -40 C to 7.4 dB at 85 C, and no code does better there. That pointed to
+within 1.4 dB over temperature at tt and 0.4 dB at ss, but at ff it falls
+from 12.0 dB at -40 C to 7.8 dB at 85 C, and no code does better there. That pointed to
 the crossing fast_hot_high_supply, which the transistors confirmed (Crossings
 and the tester's trims).
 
@@ -1219,7 +1218,9 @@ Results at the corners
 ----------------------
 
 From ``signoff sim signoff/prelna.toml BENCH --corner CORNER --samples 0``
-with the extracted core (the default), at the closing commit. The rf bench
+with the extracted core (the default), at the closing commit. The sink's matched replica (commit cab251c, README) later moved
+S11 at slow_hot to -10.11 dB, S21 at tt and fast_cold to 11.85 and 12.13 dB,
+power to 24.49 mW and the detector's settling at tt to 55.8 ns. The rf bench
 trims with the test mode first and measures at the code it chose.
 
 .. list-table::
@@ -1399,6 +1400,16 @@ RFOUT's DC at the 15 to 16 change and -4 mV dips at single-bit changes, which
 the chain amplifies at low frequency into DET_OUT steps of up to 250 mV; this
 is the likely cause of the slow settling tail.
 
+The loss at X was tried once on its own, with the replica unmatched: at ff,
+85 C the X pull-up's gate shift (XMXS) and the follower's gate replica
+(XMVN) draw a current that follows 1/(mobility R) from the constant-gm
+reference, which dropped 0.85 V across XRXF and left XMPX 40 mV over
+saturation, trebling its loss at X. Mirroring both from IREF (NB into the
+core, XMXS at W=1 and XMVN at W=1.5) raised S21 at ff, 85 C, 1.98 V from
+7.44 to 9.22 dB and at ff, 85 C, 1.62 V from 8.67 to 9.03 dB, still under
+10 dB, and kept the four corners' rows met (S11 at slow_hot -10.08 dB), but
+the detector's settling at slow_cold went from 33 to 66.9 ns. Not kept.
+
 The buffer, the injection and the slices' DC stay in range at every
 crossing. The tank bench's f0 at codes 1, 13 and 30 (schematic) is 2.19,
 3.00 and 3.80 GHz at ff, 85 C, 1.62 V, 2.61, 3.52 and 4.44 GHz at ss with
@@ -1439,7 +1450,8 @@ Each attempt names what changed and the figure before and after at the
 worst corner, from ``signoff sim signoff/prelna.toml rf --corner CORNER
 --samples 0`` on the extracted core unless it says schematic.
 
-S11 at slow_hot (at most -10 dB), met at -10.08 dB with 0.08 dB to spare.
+S11 at slow_hot (at most -10 dB), met at -10.08 dB with 0.08 dB to spare
+(-10.11 dB since the sink's replica was matched).
   Three changes for other rows moved it first:
 
   1. Tank centred on the extracted core (XCC3, XCCF, XRDEG): -10.08 dB at
@@ -1470,7 +1482,8 @@ slow_hot.
   to grow with gm1 (Noise), which the power row does not allow, and a CG
   with a larger gm_t Rs, which the headroom at slow_hot does not allow.
 
-Detector settling (at most 15 ns), 51 ns at tt, 33 ns at slow_cold, 30 ns
+Detector settling (at most 15 ns), 51 ns at tt (55.8 ns since the sink's
+replica was matched), 33 ns at slow_cold, 30 ns
 at slow_hot and 16 ns at fast_cold.
   1. No level behind a coupling capacitor or a large bias resistor moves
      with the code any more (G3, GF and G1 on fixed biases, X within 3 mV

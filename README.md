@@ -13,28 +13,28 @@ prelna is an inductorless low-noise amplifier for the 2.40 to 2.48 GHz band on S
 
 ## Results
 
-Each cell gives the worst figure of a row at one corner as schematic / extracted, and / model where the model gives the figure: the first from the whole chip with every leaf a schematic (the core's schematic holds no wiring), the second with the drawn core simulated from its capacitance-only extraction and the other leaves as schematics with estimated wire loads, which is what CI judges, and the third from the model fitted on the extracted core. Mismatch rows fold their 10 samples, and the stability rows their three source resistances. The schematic figures come from `signoff sim signoff/prelna.toml rf trim stability startup power model --schematic --samples 0` at commit d625676, the extracted and model ones from `signoff sim signoff/prelna.toml trim rf stability power startup model` with the samples at commit 4eed30a; the circuit and layout are those of commit f472ffb. `python3 -m prelna.results_table SCHEMATIC EXTRACTED --model EXTRACTED_RUN` prints the table from the two runs. The datasheet (doc/datasheet.rst) holds the same table with the curves, the model and the test mode.
+Each cell gives the worst figure of a row at one corner as schematic / extracted, and / model where the model gives the figure: the first from the whole chip with every leaf a schematic (the core's schematic holds no wiring), the second with the drawn core simulated from its capacitance-only extraction and the other leaves as schematics with estimated wire loads, which is what CI judges, and the third from the model fitted on the extracted core. Mismatch rows fold their 10 samples, and the stability rows their three source resistances. The schematic figures come from `signoff sim signoff/prelna.toml rf trim stability startup power model --schematic --samples 0` and the extracted and model ones from `signoff sim signoff/prelna.toml trim rf stability power startup model` with the samples, both at commit cab251c, whose core layout is that of commit f472ffb. `python3 -m prelna.results_table SCHEMATIC EXTRACTED --model EXTRACTED_RUN` prints the table from the two runs. The datasheet (doc/datasheet.rst) holds the same table with the curves, the model and the test mode.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| s11 | at most -10 dB | -10.97 / -10.8 / -11.08 | -10.98 / -10.74 / -10.95 | -10.36 / -10.08 / -10.55 | -11.05 / -10.81 / -10.93 |
-| s21 | at least 10 dB | 10.89 / 11.62 / 11.52 | 12.21 / 13.64 / 13.53 | 11.93 / 13.95 / 13.8 | 11.16 / 11.55 / 11.46 |
-| nf | at most 7 dB | 12.23 / 11.33 / 11.43 | 10.66 / 9.744 / 9.849 | 12.45 / 11.54 / 11.69 | 11.33 / 10.35 / 10.43 |
-| p1db | at least -30 dBm | -16.48 / -17.12 | -19.6 / -22.05 | -19.2 / -22.91 | -19.75 / -20.32 |
+| s11 | at most -10 dB | -11.1 / -10.95 / -11.19 | -11 / -10.76 / -10.97 | -10.39 / -10.11 / -10.57 | -10.95 / -10.71 / -10.7 |
+| s21 | at least 10 dB | 11.1 / 11.85 / 11.75 | 12.09 / 13.49 / 13.38 | 11.83 / 13.81 / 13.66 | 11.79 / 12.13 / 12.05 |
+| nf | at most 7 dB | 12.02 / 11.12 / 11.21 | 10.62 / 9.712 / 9.814 | 12.45 / 11.55 / 11.69 | 10.79 / 9.848 / 9.926 |
+| p1db | at least -30 dBm | -16.02 / -16.99 | -19.46 / -21.87 | -19.08 / -22.68 | -18.93 / -19.82 |
 | trim_code | at least 1 and at most 30 | 1 / 13 | 5 / 19 | 7 / 23 | 0 / 7 |
 | code_error | at most 1 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| detector_settle | at most 15 ns | 28.25 / 50.97 | 27.9 / 32.92 | 30.41 / 30.32 | 14.51 / 16.15 |
-| stability | at most 20 ns | 9.058 / 10.31 | 5.618 / 7.44 | 9.417 / 8.986 | 10.03 / 10.72 |
-| power | at most 25 mW | 24.02 / 24.02 | - / - | - / - | - / - |
+| detector_settle | at most 15 ns | 28.51 / 55.84 | 28.86 / 33.31 | 30.22 / 33.38 | 14.43 / 16.17 |
+| stability | at most 20 ns | 8.903 / 10.15 | 5.72 / 7.459 | 9.421 / 8.994 | 9.605 / 10.37 |
+| power | at most 25 mW | 24.49 / 24.49 | - / - | - / - | - / - |
 | trim_code_mismatch | at least 1 and at most 30 | - / 11 | - / - | - / - | - / - |
 | code_error_mismatch | at most 1 | - / 0 | - / - | - / - | - / - |
-| stability_mismatch | at most 20 ns | - / 11.01 | - / - | - / - | - / - |
-| function_tt | at least 10 dB | 10.87 / 11.62 | - / - | - / - | - / - |
-| function | at least 10 dB | 10.87 / 11.62 | 12.2 / 13.64 | 11.91 / 13.96 | 11.14 / 11.52 |
-| startup | at most 2000 ns | 976.9 / 1014 | 1087 / 1113 | 1338 / 1378 | 609.1 / 632 |
-| model | at most 1 dB | 0.082 / 0.102 | 0.103 / 0.117 | 0.122 / 0.155 | 0.064 / 0.087 |
-| nf_stretch | at most 5.5 dB | 12.23 / 11.33 / 11.43 | 10.66 / 9.744 / 9.849 | 12.45 / 11.54 / 11.69 | 11.33 / 10.35 / 10.43 |
-| s21_stretch | at least 14 dB | 10.89 / 11.62 / 11.52 | 12.21 / 13.64 / 13.53 | 11.93 / 13.95 / 13.8 | 11.16 / 11.55 / 11.46 |
+| stability_mismatch | at most 20 ns | - / 10.72 | - / - | - / - | - / - |
+| function_tt | at least 10 dB | 11.08 / 11.84 | - / - | - / - | - / - |
+| function | at least 10 dB | 11.08 / 11.84 | 12.07 / 13.48 | 11.81 / 13.82 | 11.77 / 12.11 |
+| startup | at most 2000 ns | 1080 / 1113 | 1403 / 1446 | 1415 / 1454 | 870.8 / 901.3 |
+| model | at most 1 dB | 0.082 / 0.101 | 0.101 / 0.114 | 0.12 / 0.152 | 0.064 / 0.087 |
+| nf_stretch | at most 5.5 dB | 12.02 / 11.12 / 11.21 | 10.62 / 9.712 / 9.814 | 12.45 / 11.55 / 11.69 | 10.79 / 9.848 / 9.926 |
+| s21_stretch | at least 14 dB | 11.1 / 11.85 / 11.75 | 12.09 / 13.49 / 13.38 | 11.83 / 13.81 / 13.66 | 11.79 / 12.13 / 12.05 |
 
 The core is centred on its extraction: the drawn wiring (about 66 fF on X and 30 fF on LOAD) lowers the tank by about 25%, so the schematic alone resonates high, and its trim picks codes 0 to 7, with trim code 0 a miss of the schematic only at fast_cold. The model's S21 is within 0.16 dB of the transistors' at every corner.
 
@@ -44,7 +44,7 @@ The core's own configuration (`signoff run signoff/prelna_core.toml`, extracted;
 |---|---|---|---|---|---|
 | band, schematic / extracted | at least 1 | 0.93 / 1.22 | 1.02 / 1.17 | 1.08 / 1.11 | 0.85 / 1.11 |
 
-Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints: the noise figure (9.7 to 11.5 dB on the extracted core, after three recorded attempts), detector settling (16 to 51 ns, after three recorded attempts, because the peak is flat at a loaded Q near 2), the stretch rows, and three crossings outside CI's corners: ff, 85 C and 1.62 V (code error 4 and S21 8.7 dB), ff with high passives (S11 -9.64 dB) and ff, 85 C and 1.98 V (S21 7.4 dB). S11 at slow_hot is met by only 0.08 dB, and power at tt and code 31 is 24.0 mW against 25 mW.
+Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints: the noise figure (9.7 to 11.5 dB on the extracted core, after three recorded attempts), detector settling (16 to 56 ns, after three recorded attempts, because the peak is flat at a loaded Q near 2), the stretch rows, and two crossings outside CI's corners where S21 falls under 10 dB: ff, 85 C and 1.62 V (9.2 dB) and ff, 85 C and 1.98 V (7.8 dB, with a code error of 2). S11 at slow_hot is met by only 0.11 dB, and power at tt and code 31 is 24.5 mW against 25 mW.
 
 ## Pins
 
