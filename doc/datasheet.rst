@@ -293,7 +293,7 @@ extracted core, each corner at its own trimmed code, drawn by
 
 .. image:: s21_nf_frequency.png
 
-S21 peaks near 2.55 GHz rather than at 2.44 GHz because the trim maximises
+S21 peaks at 2.50 to 2.58 GHz rather than at 2.44 GHz because the trim maximises
 S21 at 2.44 GHz, and with a loaded Q near 2 the code that does so leaves the
 tank's own peak above the band.
 
@@ -303,7 +303,7 @@ tank's own peak above the band.
 
 The detector's level follows S21 closely enough that the trimmed code is the
 S21 peak code at every corner. The levels two codes from the peak differ by
-0.3 mV (tt) to 2.0 mV (slow_cold), which is why the settling band of the detector row is narrow.
+0.3 mV (tt) to 1.9 mV (slow_cold), which is why the settling band of the detector row is narrow.
 
 .. image:: compression.png
 
