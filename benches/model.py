@@ -5,7 +5,7 @@ import numpy as np
 from benches.fixture import CODE_PINS, F0, Corner, bits, deck, run, run_bench, static_code, surroundings, table
 from benches.testmode import sweep
 from prelna import model
-from prelna.noise_parts import part_densities
+from prelna.noise_parts import LINES, part_and_line_densities
 from prelna.table import MeasurementError
 
 # the tank is fitted over the span where any code's resonance may fall
@@ -83,7 +83,7 @@ CBLOCK RFOUT OUT 100p
 RLOAD OUT 0 50
 CDET DET_OUT 0 1p
 RDET DET_OUT 0 1meg
-XBIAS IREF NB NG NS VGB VCAS VPAIR VB3 VSW PF VGF VDD 0 prelna_bias
+XBIAS IREF NB NG VGB VCAS VPAIR VB3 VSW PF VGF VDD 0 prelna_bias
 XBUF LOAD RFOUT NB VDD 0 prelna_buf
 XDET RFOUT DET_OUT NB VDD 0 prelna_det
 """
@@ -101,10 +101,12 @@ setplot noise2
 print all"""
     name = f"noise_{code}"
     output = run(corner, name, deck(corner, f"prelna noise by part at code {code}", body, control), [])
-    densities = part_densities(output, corner.netlist.read_text(), NOISE_BANDWIDTH)
+    densities, line_densities = part_and_line_densities(output, corner.netlist.read_text(), NOISE_BANDWIDTH)
     conductances = {part: model.noise_conductance(densities.get(part, 0.0), amplifier.transfer(F0, code, part), part)
                     for part in model.PARTS}
-    return model.Noise(**conductances), densities
+    lines = {line: model.noise_conductance(line_densities[line], amplifier.transfer(F0, code, "load"), line)
+             for line in LINES}
+    return model.Noise(**conductances), lines
 
 
 def fit(corner, noise_codes=()):
@@ -137,7 +139,7 @@ def main():
     corner = Corner()
     amplifier = fit(corner)
     _, code, _ = sweep(corner)
-    amplifier.noise[code], densities = noise(corner, code, amplifier)
+    amplifier.noise[code], lines = noise(corner, code, amplifier)
     transistor = transistor_s21(corner, code)
 
     tank_at_code = amplifier.tank(code)
@@ -154,6 +156,11 @@ def main():
     print(f"buffer_gain = {amplifier.buffer.gain:.4f}")
     for part, share in shares.items():
         print(f"model_share_{part} = {share:.4f}")
+    # the load node's lines, each as a noise conductance at LOAD and its share of F - 1
+    load = amplifier.noise_at(code).load
+    for line, conductance in lines.items():
+        print(f"load_line_{line}_ms = {conductance * 1e3:.4f}")
+        print(f"load_line_{line}_share = {shares['load'] * conductance / load:.4f}")
     print(f"model_s11_max_db = {max(model.db(amplifier.s11(band))):.3f}")
     print(f"model_nf_db = {float(amplifier.nf_db(F0, code)):.3f}")
     print(f"model_s21_db = {s21:.3f}")

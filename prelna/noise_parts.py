@@ -14,6 +14,18 @@ LEAF_PARTS = {"xbuf": "buffer", "xdet": "buffer", "xinj": "input", "xcin": "cg",
 BENCH_PARTS = {"rtestin": "input", "rtesten": "input"}
 SINK_NETS = {"in", "ssink"}
 CG_GATE = "vg"
+CASCODE_GATE = "vcas"
+SUPPLY_NETS = {"vdd", "vss"}
+# the load node's lines, each by the core's nets that its devices touch, in
+# the order they are tried; the bias and DAC leaves and the bench's code pins
+# feed the load node as bias lines
+LOAD_LINES = (
+    ("pair", {"g1", "sa", "sb", "tail"}),
+    ("follower", {"sf", "gf", "fss"}),
+    ("x", {"x", "g3", "pxg", "pxs", "do", "d0", "d1", "d2", "d3", "d4"}),
+    ("feeds", {"dcg", "load"}),
+)
+LINES = ("follower", "x", "pair", "cascode", "feeds")
 
 
 def read_totals(text):
@@ -61,17 +73,13 @@ def element_path(name):
     return [re.split(r"[._]", rest)[0]]
 
 
-def core_parts(netlist):
-    """Each prelna_core instance's part, from the nets it touches in the netlist.
-
-    A device with its gate on VG is the CG device. A device on IN or SSINK
-    (also through a chain of resistor pieces over unnamed nets) is the sink.
-    Everything else feeds the load node.
-    """
+def core_devices(netlist):
+    """prelna_core's instances with the named nets each reaches, through chains of resistor pieces over unnamed nets."""
     body = re.search(r"^\.subckt\s+prelna_core\b.*?$(.*?)^\.ends\b", netlist, re.M | re.S | re.I)
     if not body:
         raise MeasurementError("the netlist holds no prelna_core")
     devices = {}
+    capacitors = set()
     for line in body.group(1).splitlines():
         fields = line.split()
         if not fields or fields[0][0] in "*+.":
@@ -80,12 +88,15 @@ def core_parts(netlist):
         name = fields[0].lower()
         if name.startswith("x") and len(nets) >= 3:
             devices[name] = nets[:-1]
+            if "cap_" in nets[-1]:
+                capacitors.add(name)
         elif name[0] in "rc" and len(nets) >= 2:
             devices[name] = nets[:2]
+            if name[0] == "c":
+                capacitors.add(name)
     if not devices:
         raise MeasurementError("prelna_core holds no devices")
 
-    # named ends of resistor chains
     unnamed = defaultdict(set)
     for name, nets in devices.items():
         for net in nets:
@@ -103,16 +114,54 @@ def core_parts(netlist):
                 ends |= reach(other, seen)
         return ends
 
+    return {name: (nets, reach(name, set()), name in capacitors) for name, nets in devices.items()}
+
+
+
+def core_parts(netlist):
+    """Each prelna_core instance's part, from the nets it touches in the netlist.
+
+    A device with its gate on VG is the CG device. A device on IN or SSINK
+    (also through a chain of resistor pieces over unnamed nets) is the sink.
+    Everything else feeds the load node.
+    """
     parts = {}
-    for name, nets in devices.items():
-        is_mos = len(nets) == 4
-        if is_mos and nets[1] == CG_GATE:
+    for name, (nets, ends, _) in core_devices(netlist).items():
+        if len(nets) == 4 and nets[1] == CG_GATE:
             parts[name] = "cg"
-        elif reach(name, set()) & SINK_NETS:
+        elif ends & SINK_NETS:
             parts[name] = "input"
         else:
             parts[name] = "load"
     return parts
+
+
+def core_lines(netlist):
+    """The load line of each prelna_core instance that feeds the load node.
+
+    The cascode is the device with its gate on VCAS; the others go to the
+    first line of LOAD_LINES whose nets they touch. A load device that
+    touches none of them fails, since its noise would go unaccounted;
+    capacitors make no noise and are left out.
+    """
+    devices = core_devices(netlist)
+    lines = {}
+    for name, part in core_parts(netlist).items():
+        nets, ends, noiseless = devices[name]
+        if part != "load" or noiseless:
+            continue
+        if len(nets) == 4 and nets[1] == CASCODE_GATE:
+            lines[name] = "cascode"
+            continue
+        # dummy fingers tied to a ring carry no current
+        if ends <= SUPPLY_NETS:
+            lines[name] = "feeds"
+            continue
+        line = next((line for line, line_nets in LOAD_LINES if ends & line_nets), None)
+        if line is None:
+            raise MeasurementError(f"prelna_core's {name} on {', '.join(sorted(ends))} is on no load line")
+        lines[name] = line
+    return lines
 
 
 def part_of(path, core):
@@ -131,14 +180,36 @@ def part_of(path, core):
     return LEAF_PARTS[path[1]]
 
 
+def line_of(path, lines):
+    """The load line of a generator that part_of puts on the load node."""
+    if len(path) >= 3 and path[:2] == ["xdut", "xcore"]:
+        if path[2] not in lines:
+            raise MeasurementError(f"prelna_core's {path[2]} makes noise but is on no load line")
+        return lines[path[2]]
+    return "feeds"
+
+
 def part_densities(text, netlist, bandwidth):
     """Output noise density (V/rtHz) of the source and of each part, from a run over bandwidth Hz."""
+    densities, _ = part_and_line_densities(text, netlist, bandwidth)
+    return densities
+
+
+def part_and_line_densities(text, netlist, bandwidth):
+    """part_densities, and the load part's density split by its lines (LINES)."""
     if not bandwidth > 0:
         raise MeasurementError(f"the noise bandwidth {bandwidth:g} Hz is not positive")
     core = core_parts(netlist)
+    lines = core_lines(netlist)
     power = defaultdict(float)
+    line_power = dict.fromkeys(LINES, 0.0)
     for name, value in leaves(read_totals(text)).items():
-        power[part_of(element_path(name), core)] += value ** 2
+        path = element_path(name)
+        part = part_of(path, core)
+        power[part] += value ** 2
+        if part == "load":
+            line_power[line_of(path, lines)] += value ** 2
     if power["source"] == 0:
         raise MeasurementError(f"the noise run holds no source resistor {SOURCE}")
-    return {part: float(np.sqrt(value / bandwidth)) for part, value in power.items()}
+    return ({part: float(np.sqrt(value / bandwidth)) for part, value in power.items()},
+            {line: float(np.sqrt(value / bandwidth)) for line, value in line_power.items()})
