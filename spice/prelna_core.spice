@@ -78,7 +78,7 @@ XMFS SF PF FSS VDD sky130_fd_pr__pfet_01v8 W=320 L=0.15 nf=32 ad=46.4 as=49.3 pd
 * Degeneration, about 400 ohm with its heads, sets Gm2 near 1.6 mS and
 * with it the tank's centre. High-value poly spreads 1.39 over the corners
 * where generic poly spreads 1.51, which kept the trimmed codes inside 1 to 30.
-XRDEG SF LOAD VSS sky130_fd_pr__res_high_po_1p41 l=0.45
+XRDEG SF LOAD VSS sky130_fd_pr__res_high_po_1p41 l=0.5
 
 * load feed
 * about 700 ohm from VDD carries most of the cascode's current into LOAD, so
