@@ -1,101 +1,180 @@
-"""prelna_core drawn from SKY130 layers: two rows of devices about a routing channel."""
+"""prelna_core drawn on SKY130 layers from its netlist: two rows of devices about a routing channel."""
 import math
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
-# devices: kind, terminals in schematic order, sizes
-DEVICES = {
-    "XMCG": ("nfet", "DCG VG IN VSS", dict(w=120, l=0.15, nf=12)),
-    "XMSINK": ("nfet", "IN NS SSINK VSS", dict(w=75, l=0.15, nf=8)),
-    "XRSINK": ("res_generic_po", "SSINK VSS", dict(w=4, l=9.7)),
-    "XMCAS": ("nfet", "LOAD VCAS DCG VSS", dict(w=64, l=0.15, nf=8)),
-    "XMBN": ("nfet", "PBD NG VSS VSS", dict(w=4.5, l=0.5, nf=1)),
-    "XRBD": ("res_generic_po", "VDD PBS", dict(w=0.36, l=50)),
-    "XMBD": ("pfet", "PBD PBD PBS VDD", dict(w=4.25, l=0.15, nf=1)),
-    "XCPBD": ("cap_mim_m3_1", "PBD VDD", dict(w=20, l=20)),
-    "XRBL": ("res_generic_po", "VDD PBL", dict(w=4, l=22.2)),
-    "XMBL": ("pfet", "DCG PBD PBL VDD", dict(w=106, l=0.15, nf=8)),
-    "XCC3": ("cap_mim_m3_1", "LOAD G3", dict(w=30, l=30)),
-    "XRG3": ("res_high_po_0p35", "VB3 G3 VSS", dict(w=0.35, l=40)),
-    "XM3O": ("nfet", "DO G3 S3 VSS", dict(w=36, l=0.15, nf=12)),
-    "XM30": ("nfet", "D0 G3 S3 VSS", dict(w=3, l=0.15, nf=1)),
-    "XM31": ("nfet", "D1 G3 S3 VSS", dict(w=6, l=0.15, nf=2)),
-    "XM32": ("nfet", "D2 G3 S3 VSS", dict(w=12, l=0.15, nf=4)),
-    "XM33": ("nfet", "D3 G3 S3 VSS", dict(w=24, l=0.15, nf=8)),
-    "XM34": ("nfet", "D4 G3 S3 VSS", dict(w=48, l=0.15, nf=16)),
-    "XR3": ("res_generic_po", "S3 VSS", dict(w=16.5, l=7.4)),
-    "XMSO": ("nfet", "X VSW DO VSS", dict(w=24, l=0.15, nf=12)),
-    "XMX0": ("nfet", "X B0 D0 VSS", dict(w=2, l=0.15, nf=1)),
-    "XMD0": ("nfet", "DM BB0 D0 VSS", dict(w=2, l=0.15, nf=1)),
-    "XMX1": ("nfet", "X B1 D1 VSS", dict(w=4, l=0.15, nf=2)),
-    "XMD1": ("nfet", "DM BB1 D1 VSS", dict(w=4, l=0.15, nf=2)),
-    "XMX2": ("nfet", "X B2 D2 VSS", dict(w=8, l=0.15, nf=4)),
-    "XMD2": ("nfet", "DM BB2 D2 VSS", dict(w=8, l=0.15, nf=4)),
-    "XMX3": ("nfet", "X B3 D3 VSS", dict(w=16, l=0.15, nf=8)),
-    "XMD3": ("nfet", "DM BB3 D3 VSS", dict(w=16, l=0.15, nf=8)),
-    "XMX4": ("nfet", "X B4 D4 VSS", dict(w=32, l=0.15, nf=16)),
-    "XMD4": ("nfet", "DM BB4 D4 VSS", dict(w=32, l=0.15, nf=16)),
-    "XRDD": ("res_generic_po", "VDD DMS", dict(w=8, l=7.4)),
-    "XMDD": ("pfet", "DM DM DMS VDD", dict(w=128, l=0.15, nf=16)),
-    "XRDF": ("res_high_po_0p35", "DM DMG VSS", dict(w=0.35, l=2)),
-    "XCDF": ("cap_mim_m3_1", "DMG VDD", dict(w=16, l=16)),
-    "XRDM": ("res_generic_po", "VDD DMMS", dict(w=1, l=7.4)),
-    "XMDM": ("pfet", "NDD DMG DMMS VDD", dict(w=16, l=0.15, nf=2)),
-    "XMDN": ("nfet", "NDD NDD NDS VSS", dict(w=8, l=0.15, nf=1)),
-    "XRDN": ("res_generic_po", "NDS VSS", dict(w=1, l=14.8)),
-    "XRNF": ("res_high_po_0p35", "NDD NDG VSS", dict(w=0.35, l=2)),
-    "XCNF": ("cap_mim_m3_1", "NDG VSS", dict(w=16, l=16)),
-    "XMDX": ("nfet", "DXD NDG DXS VSS", dict(w=91, l=0.15, nf=8)),
-    "XMDC": ("nfet", "X VSW DXD VSS", dict(w=60, l=0.15, nf=8)),
-    "XRDX": ("res_generic_po", "DXS VSS", dict(w=10.1, l=14.8)),
-    "XRPX": ("res_generic_po", "VDD PXS", dict(w=15, l=14.8)),
-    "XMPX": ("pfet", "X PXG PXS VDD", dict(w=300, l=0.3, nf=20)),
-    "XRXF": ("res_high_po_0p35", "X PXG VSS", dict(w=0.35, l=57)),
-    "XCXF": ("cap_mim_m3_1", "PXG VDD", dict(w=20, l=20)),
-    "XMXS": ("nfet", "PXG NG VSS VSS", dict(w=2, l=0.5, nf=1)),
-    "XCCF": ("cap_mim_m3_1", "X GF", dict(w=30, l=30)),
-    "XRGF": ("res_high_po_0p35", "VGF GF VSS", dict(w=0.35, l=37)),
-    "XMF": ("pfet", "VSS GF SF SF", dict(w=160, l=0.15, nf=16)),
-    "XRFS": ("res_generic_po", "VDD FSS", dict(w=16, l=9)),
-    "XMFS": ("pfet", "SF PF FSS VDD", dict(w=160, l=0.15, nf=16)),
-    "XRDEG": ("res_generic_po", "SF LOAD", dict(w=2, l=5.1)),
-    "XCC1": ("cap_mim_m3_1", "LOAD G1", dict(w=20, l=20)),
-    "XRG1": ("res_high_po_0p35", "VPAIR G1 VSS", dict(w=0.35, l=20)),
-    "XM1A": ("nfet", "VDD G1 SA VSS", dict(w=20, l=0.15, nf=2)),
-    "XM1B": ("nfet", "LOAD VPAIR SB VSS", dict(w=20, l=0.15, nf=2)),
-    "XRSA": ("res_generic_po", "SA TAIL", dict(w=2, l=1)),
-    "XRSB": ("res_generic_po", "SB TAIL", dict(w=2, l=1)),
-    "XRT": ("res_generic_po", "TAIL VSS", dict(w=2, l=11)),
+NETLIST = Path(__file__).resolve().parent.parent / "spice" / "prelna_core.spice"
+CELL = "prelna_core"
+
+# the kit's devices drawn here, with their terminal count and the sizes read
+MODELS = {
+    "sky130_fd_pr__nfet_01v8": ("nfet", 4, ("w", "l", "nf")),
+    "sky130_fd_pr__pfet_01v8": ("pfet", 4, ("w", "l", "nf")),
+    "sky130_fd_pr__res_generic_po": ("res_generic_po", 2, ("w", "l")),
+    "sky130_fd_pr__res_high_po_0p35": ("res_high_po_0p35", 3, ("w", "l")),
+    "sky130_fd_pr__cap_mim_m3_1": ("cap_mim_m3_1", 2, ("w", "l")),
 }
+# res_high_po_0p35 has its width in its name, so a card may leave w out
+FIXED_WIDTH = {"res_high_po_0p35": 0.35}
+# junction areas and perimeters are only for simulation
+IGNORED = ("ad", "as", "pd", "ps")
 
-PORTS = ("IN LOAD VG VCAS VPAIR VB3 VSW NS NG PF VGF B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0 "
-         "VDD VSS").split()
 
-# Matched groups drawn finger by finger in one diffusion row: each letter
-# is one finger of that device, and D is a dummy tied to the ring. The
-# slices mirror about the unit-1 pair and the single unit-0 finger.
+class Device:
+    def __init__(self, name, kind, nets, size):
+        self.name, self.kind, self.nets, self.size = name, kind, nets, size
+
+
+# filled from the netlist by main
+DEVICES = {}
+PORTS = []
+
+
+def read_netlist(path, cell=CELL):
+    """The cell's ports and its devices, by instance name. A card that this
+    script cannot draw stops it, so nothing in the netlist goes undrawn."""
+    cards = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("$")[0].split(";")[0].rstrip()
+        if line.startswith("+") and cards:
+            cards[-1][1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            cards.append([number, line.strip()])
+
+    ports, devices, inside, ended = None, {}, False, False
+    for number, card in cards:
+        words = card.split()
+        where = f"{path}:{number}"
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = words[2:], True
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            ended = True
+            break
+        if words[0][0] not in "xX":
+            sys.exit(f"{where}: no drawing for the card '{card}'")
+        positional = [word for word in words[1:] if "=" not in word]
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if len(words) - 1 - len(positional) != len(params) or not positional:
+            sys.exit(f"{where}: cannot read the card '{card}'")
+        model = positional[-1].lower()
+        if model not in MODELS:
+            sys.exit(f"{where}: {words[0]} is a {model}, which this script does not draw")
+        kind, count, wanted = MODELS[model]
+        nets = positional[:-1]
+        if len(nets) != count:
+            sys.exit(f"{where}: {words[0]} has {len(nets)} terminals, a {kind} has {count}")
+        size = {}
+        for key, value in params.items():
+            try:
+                size[key] = float(value)
+            except ValueError:
+                sys.exit(f"{where}: {words[0]} has {key}={value}, which is not a number in um")
+        if size.pop("m", 1) != 1 or size.pop("mult", 1) != 1:
+            sys.exit(f"{where}: {words[0]} has a multiplier, which this script does not draw")
+        unknown = set(size) - set(wanted) - set(IGNORED)
+        if unknown:
+            sys.exit(f"{where}: {words[0]} has {' '.join(sorted(unknown))}, which this script does not draw")
+        if kind in FIXED_WIDTH:
+            fixed = FIXED_WIDTH[kind]
+            if size.setdefault("w", fixed) != fixed:
+                sys.exit(f"{where}: {words[0]} is {size['w']} um wide, a {kind} is {fixed} um")
+        missing = [key for key in wanted if key not in size]
+        if missing:
+            sys.exit(f"{where}: {words[0]} gives no {' '.join(missing)}")
+        if "nf" in size:
+            if size["nf"] != int(size["nf"]) or size["nf"] < 1:
+                sys.exit(f"{where}: {words[0]} has nf={size['nf']:g}")
+            size["nf"] = int(size["nf"])
+        name = words[0].upper()
+        if name in devices:
+            sys.exit(f"{where}: {name} is given twice")
+        devices[name] = Device(name, kind, nets, {key: size[key] for key in wanted})
+    if ports is None:
+        sys.exit(f"{path}: no subcircuit {cell}")
+    if not ended:
+        sys.exit(f"{path}: {cell} has no .ends")
+    if not devices:
+        sys.exit(f"{path}: {cell} holds no devices")
+    return ports, devices
+
+
+class Group:
+    """Devices drawn finger by finger in one diffusion row. Each letter of the
+    pattern is one finger of that member, and D is a dummy tied to the ring.
+    Without a pattern, two members of equal nf alternate in pairs about the
+    net they share."""
+
+    def __init__(self, name, members, pattern=None):
+        self.name, self.members, self.given = name, members, pattern
+
+    def pattern(self):
+        if self.given:
+            return self.given
+        counts = {finger_count(name) for name in self.members.values()}
+        if len(self.members) != 2 or len(counts) != 1:
+            sys.exit(f"{self.name}: alternating members must be two of equal nf")
+        first, second = self.members
+        count = counts.pop()
+        if count == 1:
+            return first + second
+        if count % 2:
+            sys.exit(f"{self.name}: alternating members need an even nf, not {count}")
+        return (first + second * 2 + first) * (count // 2)
+
+
+# Placement, left to right. The lower row's pins rise to the channel and the
+# upper row's fall to it. Every device of the netlist is placed exactly once,
+# alone or in a group.
+
+# The slices mirror about the unit-1 pair and the single unit-0 finger.
 SLICE_HALF = "OO 44 33 44 OO 22 44 33 44 OO"
-MATCHED = {
-    "pair": ({"A": "XM1A", "B": "XM1B"}, "D ABBA D"),
-    "slices": ({"O": "XM3O", "0": "XM30", "1": "XM31", "2": "XM32", "3": "XM33", "4": "XM34"},
-               f"D {SLICE_HALF} 11 0 {SLICE_HALF} D"),
-}
+SLICES = Group("slices", {"O": "XM3O", "0": "XM30", "1": "XM31", "2": "XM32", "3": "XM33", "4": "XM34"},
+               f"D {SLICE_HALF} 11 0 {SLICE_HALF} D")
+PAIR = Group("pair", {"A": "XM1A", "B": "XM1B"}, "D ABBA D")
 
-# each slice's two switches share its drain in one row
-for bit in range(5):
-    fingers = DEVICES[f"XMX{bit}"][2]["nf"]
-    MATCHED[f"steer{bit}"] = ({"x": f"XMX{bit}", "d": f"XMD{bit}"},
-                              "xd" if fingers == 1 else "xddx" * (fingers // 2))
+UPPER_ROW = [
+    "XRBL", "XMBL", "XRSINK", "XMSINK", "XMCG", "XMCAS", "XCC3", "XRG3", SLICES, "XMSO",
+    # each slice's two switches share its drain in one row
+    Group("steer0", {"x": "XMX0", "d": "XMD0"}),
+    Group("steer1", {"x": "XMX1", "d": "XMD1"}),
+    Group("steer2", {"x": "XMX2", "d": "XMD2"}),
+    Group("steer3", {"x": "XMX3", "d": "XMD3"}),
+    Group("steer4", {"x": "XMX4", "d": "XMD4"}),
+    "XMDC", "XRXF", "XMPX", "XRPX", "XMDN", "XRDN", "XRNF", "XCNF", "XMBN", "XMXS",
+]
+LOWER_ROW = [
+    "XMBD", "XRBD", "XCPBD", "XRT", "XRSA", "XRSB", "XRG1", PAIR, "XCC1", "XRDEG", "XR3",
+    "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XMDX", "XRDX", "XCXF",
+    "XMDD", "XRDD", "XRDF", "XCDF", "XMDM", "XRDM",
+]
 
-# placement, left to right; the lower row's pins rise to the channel,
-# the upper row's fall to it
-UPPER_ROW = ["XRBL", "XMBL", "XRSINK", "XMSINK", "XMCG", "XMCAS", "XCC3", "XRG3", "slices",
-             "XMSO", "steer0", "steer1", "steer2", "steer3", "steer4", "XMDC", "XRXF", "XMPX", "XRPX",
-             "XMDN", "XRDN", "XRNF", "XCNF", "XMBN", "XMXS"]
-LOWER_ROW = ["XMBD", "XRBD", "XCPBD", "XRT", "XRSA", "XRSB", "XRG1", "pair", "XCC1", "XRDEG",
-             "XR3", "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XMDX", "XRDX", "XCXF",
-             "XMDD", "XRDD", "XRDF", "XCDF", "XMDM", "XRDM"]
+def entry_name(entry):
+    return entry.name if isinstance(entry, Group) else entry
+
+
+def check_placement(devices):
+    """Every device placed once, and nothing placed that the netlist lacks."""
+    placed = []
+    for entry in UPPER_ROW + LOWER_ROW:
+        placed += entry.members.values() if isinstance(entry, Group) else [entry]
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    unplaced = sorted(set(devices) - set(placed))
+    absent = sorted(set(placed) - set(devices))
+    problems = []
+    if unplaced:
+        problems.append(f"devices in the netlist with no place: {' '.join(unplaced)}")
+    if absent:
+        problems.append(f"places for devices that the netlist lacks: {' '.join(absent)}")
+    if twice:
+        problems.append(f"devices placed more than once: {' '.join(twice)}")
+    if problems:
+        sys.exit("prelna_core: " + "; ".join(problems))
+
 
 # tallest resistor segment before a resistor is split into series pieces
 MAX_SEGMENT = 18.0
@@ -204,13 +283,12 @@ class Pin:
 
 def terminals(name):
     """(gate, source, drain) of a MOS device."""
-    drain, gate, source, _ = DEVICES[name][1].split()
+    drain, gate, source, _ = DEVICES[name].nets
     return gate, source, drain
 
 
 def finger_count(name):
-    size = DEVICES[name][2]
-    return size["nf"] * size.get("m", 1)
+    return DEVICES[name].size["nf"]
 
 
 def finger_list(name):
@@ -221,12 +299,12 @@ def finger_list(name):
 
 
 def finger_width(name):
-    size = DEVICES[name][2]
+    size = DEVICES[name].size
     return size["w"] / size["nf"]
 
 
 def matched_fingers(group):
-    members, pattern = MATCHED[group]
+    members, pattern = group.members, group.pattern()
     used = {letter: 0 for letter in members}
     fingers, previous = [], None
     letters = pattern.replace(" ", "")
@@ -257,12 +335,15 @@ def matched_fingers(group):
     for letter, name in members.items():
         expected = finger_count(name)
         if used[letter] != expected:
-            sys.exit(f"{group}: {name} has {used[letter]} fingers in the pattern, not {expected}")
+            sys.exit(f"{group.name}: {name} has {used[letter]} fingers in the pattern, not {expected}")
     widths = {round(finger_width(name), 4) for name in members.values()}
-    lengths = {DEVICES[name][2]["l"] for name in members.values()}
+    lengths = {DEVICES[name].size["l"] for name in members.values()}
     if len(widths) != 1 or len(lengths) != 1:
-        sys.exit(f"{group}: members differ in finger width or length")
-    kind = DEVICES[next(iter(members.values()))][0]
+        sys.exit(f"{group.name}: members differ in finger width or length")
+    kinds = {DEVICES[name].kind for name in members.values()}
+    if len(kinds) != 1:
+        sys.exit(f"{group.name}: members mix nfet and pfet")
+    kind = kinds.pop()
     return kind, widths.pop(), lengths.pop(), fingers
 
 
@@ -570,14 +651,17 @@ def mim(canvas, width, length, nets):
 
 # placement and wiring
 
-def draw_item(canvas, name):
-    if name in MATCHED:
-        kind, width, length, fingers = matched_fingers(name)
-        sources = {terminals(member)[1] for member in MATCHED[name][0].values()}
-        return mos_row(canvas, kind, width, length, fingers, "VSS" if kind == "nfet" else "VDD",
-                       keep=sources & set(KEEP))
-    kind, nets, size = DEVICES[name]
-    nets = nets.split()
+def draw_item(canvas, entry):
+    if isinstance(entry, Group):
+        kind, width, length, fingers = matched_fingers(entry)
+        members = entry.members.values()
+        bodies = {DEVICES[member].nets[3] for member in members}
+        if bodies != {"VSS" if kind == "nfet" else "VDD"}:
+            sys.exit(f"{entry.name}: a group's members sit on the row's own ring, not on {' '.join(sorted(bodies))}")
+        sources = {terminals(member)[1] for member in members}
+        return mos_row(canvas, kind, width, length, fingers, bodies.pop(), keep=sources & set(KEEP))
+    name = entry
+    kind, nets, size = DEVICES[name].kind, DEVICES[name].nets, DEVICES[name].size
     if kind in ("nfet", "pfet"):
         isolated = kind == "nfet" and nets[3] != "VSS"
         keep = {terminals(name)[1]} & set(KEEP)
@@ -593,14 +677,14 @@ def draw_item(canvas, name):
     sys.exit(f"{name}: no drawing for {kind}")
 
 
-def place_row(canvas, names, y_edge, upward):
+def place_row(canvas, entries, y_edge, upward):
     """Draw each item in a scratch cell, then copy it into the row. The upper
     row is mirrored, so every gate bar faces the channel and gate risers stay short."""
     x = 0.0
     pins = []
-    for name in names:
-        scratch = Canvas(name)
-        width, height, item_pins = draw_item(scratch, name)
+    for entry in entries:
+        scratch = Canvas(entry_name(entry))
+        width, height, item_pins = draw_item(scratch, entry)
         x = snap(x)
         if upward:
             dy = snap(y_edge - height)
@@ -696,7 +780,14 @@ def pack_tracks(nets, lower, upper):
 
 
 def main(path):
-    nets = sorted({p for _, terminals, _ in DEVICES.values() for p in terminals.split()})
+    ports, devices = read_netlist(NETLIST)
+    check_placement(devices)
+    DEVICES.update(devices)
+    PORTS.extend(ports)
+    nets = sorted({net for device in DEVICES.values() for net in device.nets})
+    stale = sorted({net for net in QUIET + tuple(EDGE) + LOW + BARE + KEEP if net not in nets})
+    if stale:
+        print(f"prelna_core: note, net classes name nets that no device uses: {' '.join(stale)}")
     track_width = {net: POWER_WIRE if net in POWER else WIRE for net in nets}
 
     # a first placement gives the pins along x, which do not depend on the channel

@@ -79,7 +79,7 @@ The specification asks for a DAC fed from the bench reference current. Here the 
 
 ## Layout
 
-The core is drawn by `layout/prelna_core.py`, a klayout.db script that places the kit's devices in two rows about a routing channel and draws its own wires. The pair and the 43 slices sit in common centroid with a dummy finger at each end, every NMOS group has its own substrate ring and every PMOS group its n-well ring, and the follower's n-well is on its source. `make layout` writes build/layout/prelna_core.gds, and `make layout-png` redraws doc/prelna_core_layout.png.
+The core is drawn by `layout/prelna_core.py`, a klayout.db script that places the kit's devices in two rows about a routing channel and draws its own wires. The pair and the 43 slices sit in common centroid with a dummy finger at each end, every NMOS group has its own substrate ring and every PMOS group its n-well ring, and the follower's n-well is on its source. The script reads every device, its terminals and its sizes from spice/prelna_core.spice and keeps only what is layout: the order of each row, the matched groups and the net classes that its channel routing follows. A device added to or removed from the netlist then costs one placement entry, a resize none, and a device with no place or a place with no device stops the script. `make layout` writes build/layout/prelna_core.gds, and `make layout-png` redraws doc/prelna_core_layout.png.
 
 ![prelna_core layout](doc/prelna_core_layout.png)
 
