@@ -138,20 +138,20 @@ SLICES = Group("slices", {"O": "XM3O", "0": "XM30", "1": "XM31", "2": "XM32", "3
 PAIR = Group("pair", {"A": "XM1A", "B": "XM1B"}, "D ABBA D")
 
 UPPER_ROW = [
-    "XRBL", "XMBL", "XRSINK", "XMSINK", "XMCG", "XMCAS", "XCC3", "XRG3", SLICES, "XMSO",
+    "XRSINK", "XMSINK", "XMCG", "XMCAS", "XCC3", "XRG3", SLICES, "XMSO",
     # each slice's two switches share its drain in one row
     Group("steer0", {"x": "XMX0", "d": "XMD0"}),
     Group("steer1", {"x": "XMX1", "d": "XMD1"}),
     Group("steer2", {"x": "XMX2", "d": "XMD2"}),
     Group("steer3", {"x": "XMX3", "d": "XMD3"}),
     Group("steer4", {"x": "XMX4", "d": "XMD4"}),
-    "XMDC", "XRXF", "XMPX", "XRPX", "XMDN", "XRDN", "XRNF", "XCNF", "XMBN", "XMXS",
+    "XRXF", "XMPX", "XRPX", "XMXS",
 ]
 LOWER_ROW = [
-    "XMBD", "XRBD", "XCPBD", "XRT", "XRSA", "XRSB", "XRG1", PAIR, "XCC1", "XRDEG", "XR3",
-    "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XMDX", "XRDX", "XCXF",
-    "XMDD", "XRDD", "XRDF", "XCDF", "XMDM", "XRDM",
+    "XRT", "XRSA", "XRSB", "XRG1", PAIR, "XCC1", "XRDEG", "XR3",
+    "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XCXF",
 ]
+
 
 def entry_name(entry):
     return entry.name if isinstance(entry, Group) else entry
@@ -220,8 +220,8 @@ LOW = ("VSW",)
 # Rows that carry one of these nets leave met1 off their source and drain
 # strips. Opposite met1 strips 0.22 um apart couple about 94 aF per um of
 # finger, against 57 aF for the li strips alone.
-BARE = ("X", "LOAD", "IN", "DCG", "SF", "PXS", "SSINK", "DO", "DXD", "S3",
-        "D0", "D1", "D2", "D3", "D4", "DM", "SB", "SA", "FSS", "PBL")
+BARE = ("X", "LOAD", "IN", "DCG", "SF", "PXS", "SSINK", "DO", "S3",
+        "D0", "D1", "D2", "D3", "D4", "SB", "SA", "FSS")
 # These nets keep met1 on the strips of the devices whose source they are,
 # since their series resistance counts there. li runs at about 13 ohm per
 # square, so a bare strip down a 10 um finger adds some 50 ohm, against the
