@@ -308,6 +308,9 @@ def matched_fingers(group):
     used = {letter: 0 for letter in members}
     fingers, previous = [], None
     letters = pattern.replace(" ", "")
+    strange = sorted(set(letters) - set(members) - {"D"})
+    if strange:
+        sys.exit(f"{group.name}: the pattern has letters for no member: {' '.join(strange)}")
     for position, letter in enumerate(letters):
         if letter == "D":
             fingers.append(None)
@@ -656,8 +659,9 @@ def draw_item(canvas, entry):
         kind, width, length, fingers = matched_fingers(entry)
         members = entry.members.values()
         bodies = {DEVICES[member].nets[3] for member in members}
-        if bodies != {"VSS" if kind == "nfet" else "VDD"}:
-            sys.exit(f"{entry.name}: a group's members sit on the row's own ring, not on {' '.join(sorted(bodies))}")
+        ring = "VSS" if kind == "nfet" else "VDD"
+        if bodies != {ring}:
+            sys.exit(f"{entry.name}: every member's body must be the ring's {ring}, not {' '.join(sorted(bodies))}")
         sources = {terminals(member)[1] for member in members}
         return mos_row(canvas, kind, width, length, fingers, bodies.pop(), keep=sources & set(KEEP))
     name = entry
