@@ -14,10 +14,14 @@ MODELS = {
     "sky130_fd_pr__pfet_01v8": ("pfet", 4, ("w", "l", "nf")),
     "sky130_fd_pr__res_generic_po": ("res_generic_po", 2, ("w", "l")),
     "sky130_fd_pr__res_high_po_0p35": ("res_high_po_0p35", 3, ("w", "l")),
+    "sky130_fd_pr__res_high_po_1p41": ("res_high_po_1p41", 3, ("w", "l")),
     "sky130_fd_pr__cap_mim_m3_1": ("cap_mim_m3_1", 2, ("w", "l")),
 }
-# res_high_po_0p35 has its width in its name, so a card may leave w out
-FIXED_WIDTH = {"res_high_po_0p35": 0.35}
+# the high-value poly resistors have their width in their name, so a card may
+# leave w out
+FIXED_WIDTH = {"res_high_po_0p35": 0.35, "res_high_po_1p41": 1.41}
+# shortest body that the kit's device generator draws, um
+MIN_LENGTH = {"res_high_po_0p35": 0.5, "res_high_po_1p41": 0.5}
 # junction areas and perimeters are only for simulation
 IGNORED = ("ad", "as", "pd", "ps")
 
@@ -86,6 +90,8 @@ def read_netlist(path, cell=CELL):
         missing = [key for key in wanted if key not in size]
         if missing:
             sys.exit(f"{where}: {words[0]} gives no {' '.join(missing)}")
+        if size["l"] < MIN_LENGTH.get(kind, 0):
+            sys.exit(f"{where}: {words[0]} is {size['l']:g} um long, a {kind} at least {MIN_LENGTH[kind]:g} um")
         if "nf" in size:
             if size["nf"] != int(size["nf"]) or size["nf"] < 1:
                 sys.exit(f"{where}: {words[0]} has nf={size['nf']:g}")
