@@ -67,8 +67,10 @@ XMF VSS GF SF SF sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=8
 XRFS VDD FSS sky130_fd_pr__res_generic_po w=16 l=9
 XMFS SF PF FSS VDD sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=84.64 ps=95.22
 * degeneration sets the loss Gm2, and with it the tank's centre on the
-* drawn core
-XRDEG SF LOAD sky130_fd_pr__res_generic_po w=2 l=5.1
+* drawn core. High-value poly spreads about 1.39 from fast_cold to slow_hot,
+* against 1.51 for generic poly. About 460 ohm at tt, more than half of it in
+* the two contact heads.
+XRDEG SF LOAD VSS sky130_fd_pr__res_high_po_1p41 l=0.9
 
 * loss-cancelling pair
 * M1A senses LOAD, M1B returns its current to LOAD: negative conductance.
