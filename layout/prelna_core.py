@@ -137,14 +137,16 @@ class Group:
 # upper row's fall to it. Every device of the netlist is placed exactly once,
 # alone or in a group.
 
-# The slices mirror about the unit-1 pair and the single unit-0 finger.
+# The slices mirror about the unit-1 pair (two single fingers) and the
+# single unit-0 finger.
 SLICE_HALF = "OO 44 33 44 OO 22 44 33 44 OO"
-SLICES = Group("slices", {"O": "XM3O", "0": "XM30", "1": "XM31", "2": "XM32", "3": "XM33", "4": "XM34"},
-               f"D {SLICE_HALF} 11 0 {SLICE_HALF} D")
+SLICES = Group("slices", {"O": "XM3O", "0": "XM30", "a": "XM31A", "b": "XM31B", "2": "XM32", "3": "XM33",
+                          "4": "XM34"},
+               f"D {SLICE_HALF} ab 0 {SLICE_HALF} D")
 PAIR = Group("pair", {"A": "XM1A", "B": "XM1B"}, "D ABBA D")
 
 UPPER_ROW = [
-    "XRSINK", "XMSINK", "XMCG", "XMCAS", "XCC3", "XRG3", SLICES, "XMSO",
+    "XRSINK", "XMCG", "XMCAS", "XRBL", "XCC3", "XRG3", SLICES, "XMSO",
     # each slice's two switches share its drain in one row
     Group("steer0", {"x": "XMX0", "d": "XMD0"}),
     Group("steer1", {"x": "XMX1", "d": "XMD1"}),
@@ -154,8 +156,8 @@ UPPER_ROW = [
     "XRXF", "XMPX", "XRPX", "XMXS",
 ]
 LOWER_ROW = [
-    "XRT", "XRSA", "XRSB", "XRG1", PAIR, "XCC1", "XRDEG", "XR3",
-    "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XCXF",
+    "XRT", "XRSA", "XRSB", "XRG1", PAIR, "XCC1",
+    "XRDEGA", "XRDEGB", "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XCXF", "XRLF",
 ]
 
 
@@ -226,13 +228,13 @@ LOW = ("VSW",)
 # Rows that carry one of these nets leave met1 off their source and drain
 # strips. Opposite met1 strips 0.22 um apart couple about 94 aF per um of
 # finger, against 57 aF for the li strips alone.
-BARE = ("X", "LOAD", "IN", "DCG", "SF", "PXS", "SSINK", "DO", "S3",
+BARE = ("X", "LOAD", "IN", "DCG", "SF", "PXS", "DO",
         "D0", "D1", "D2", "D3", "D4", "SB", "SA", "FSS")
 # These nets keep met1 on the strips of the devices whose source they are,
 # since their series resistance counts there. li runs at about 13 ohm per
 # square, so a bare strip down a 10 um finger adds some 50 ohm, against the
-# pair's 24 ohm and the slices' 34 ohm of degeneration and the input's 38 ohm.
-KEEP = ("SA", "SB", "S3", "IN")
+# pair's 24 ohm of degeneration and the input's 38 ohm.
+KEEP = ("SA", "SB", "IN")
 
 
 def snap(value):

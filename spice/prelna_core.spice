@@ -75,10 +75,13 @@ XMF VSS GF SF SF sky130_fd_pr__pfet_01v8 W=160 L=0.15 nf=16 ad=23.2 as=26.1 pd=8
 * low Vdsat, since SF is only 0.3 V under VDD
 XRFS VDD FSS sky130_fd_pr__res_generic_po w=32 l=9
 XMFS SF PF FSS VDD sky130_fd_pr__pfet_01v8 W=320 L=0.15 nf=32 ad=46.4 as=49.3 pd=169.3 ps=179.9
-* Degeneration, about 400 ohm with its heads, sets Gm2 near 1.6 mS and
-* with it the tank's centre. High-value poly spreads 1.39 over the corners
-* where generic poly spreads 1.51, which kept the trimmed codes inside 1 to 30.
-XRDEG SF LOAD VSS sky130_fd_pr__res_high_po_1p41 l=0.5
+* Degeneration, two high-value poly pieces in parallel, about 290 ohm with
+* their heads, sets Gm2 near 1.8 mS and with it the tank's centre. This poly
+* spreads 1.39 over the corners where generic poly spreads 1.51, which keeps
+* the trimmed codes inside 1 to 30. Its heads are about 255 ohm each, so no
+* single piece of the kit's 0.5 um minimum length is low enough.
+XRDEGA SF LOAD VSS sky130_fd_pr__res_high_po_1p41 l=1.4
+XRDEGB SF LOAD VSS sky130_fd_pr__res_high_po_1p41 l=1.4
 
 * load feed
 * about 700 ohm from VDD carries most of the cascode's current into LOAD, so
