@@ -12,11 +12,7 @@ XCNBS NBS VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * follower
 * about 530 fF against about 40 fF at GF: LOAD sees about 41 fF
-XCCF LOAD GC sky130_fd_pr__cap_mim_m3_1 W=16 L=16
-* The follower's lagging output gives it a negative input conductance, about
-* -55 uS at LOAD, which would lift the tank's Q. About 150 ohm in series with
-* the gate leaves -20 uS at tt. More would cancel it but cost noise.
-XRG GC GF sky130_fd_pr__res_generic_po w=1 l=3
+XCCF LOAD GF sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 * GF sits at 0.9 VDD, which splits the room between the follower and the sink
 XRDT VDD BF VSS sky130_fd_pr__res_high_po_0p35 L=7
 XRDB BF VSS VSS sky130_fd_pr__res_high_po_0p35 L=65
@@ -41,10 +37,9 @@ XRBS NBS GS VSS sky130_fd_pr__res_high_po_0p35 L=3
 XMS RFOUT GS VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=0.15 nf=64 ad=18.56 as=19.14 pd=146.6 ps=151.2
 
 * wire loads
-* GC and GS also carry the MIM bottom plates, which the kit's model leaves out
+* GF and GS also carry the MIM bottom plates, which the kit's model leaves out
 CWLOAD LOAD VSS 5f
-CWGF GF VSS 2f
-CWGC GC VSS 5f
+CWGF GF VSS 7f
 CWX X VSS 20f
 CWGS GS VSS 40f
 CWRFOUT RFOUT VSS 20f
