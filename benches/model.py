@@ -71,7 +71,7 @@ def input_side(corner):
 
 
 def buffer(corner, level):
-    """The buffer's gain from LOAD into the 50 ohm port, with the detector on RFOUT."""
+    """The buffer's gain from LOAD into the 50 ohm port, with the detector on RFOUT in normal mode."""
     body = f"""
 VSUPPLY VDD_SRC 0 {corner.vdd}
 RSUPPLY VDD_SRC VDD 0.1
@@ -85,7 +85,7 @@ CDET DET_OUT 0 1p
 RDET DET_OUT 0 1meg
 XBIAS IREF NB NG NS VGB VCAS VPAIR VB3 VSW PF VGF VDD 0 prelna_bias
 XBUF LOAD RFOUT NB VDD 0 prelna_buf
-XDET RFOUT DET_OUT NB VDD 0 prelna_det
+XDET RFOUT DET_OUT 0 NB VDD 0 prelna_det
 """
     control = [ac_text(INPUT_SPAN, INPUT_POINTS), *wrdata("buffer", ["v(out)"])]
     run(corner, "buffer", deck(corner, "prelna buffer gain", body, "\n".join(control)), ["buffer.txt"])

@@ -6,5 +6,5 @@ XCORE IN LOAD VG VCAS VPAIR VB3 VSW NS NG PF VGF B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 
 XDAC CODE4 CODE3 CODE2 CODE1 CODE0 VSW B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0 VDD VSS prelna_dac
 XBUF LOAD RFOUT NB VDD VSS prelna_buf
 XINJ TEST_IN TEST_EN IN VDD VSS prelna_inj
-XDET RFOUT DET_OUT NB VDD VSS prelna_det
+XDET RFOUT DET_OUT TEST_EN NB VDD VSS prelna_det
 .ends prelna

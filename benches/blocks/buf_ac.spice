@@ -15,9 +15,9 @@ RSRC SOURCE DRIVE 900
 VSENSE DRIVE LOAD 0
 XBUF LOAD RFOUT NB VDDBUF 0 prelna_buf
 
-* pad, the detector, and the bench capacitor into 50 ohm
+* pad, the detector in normal mode, and the bench capacitor into 50 ohm
 CPAD RFOUT 0 200f
-XDET RFOUT DET_OUT NB VDD 0 prelna_det
+XDET RFOUT DET_OUT 0 NB VDD 0 prelna_det
 CDET DET_OUT 0 1p
 RDET DET_OUT 0 1meg
 CBENCH RFOUT BENCH 100p

@@ -12,9 +12,9 @@ RSRC SOURCE LOAD 900
 CLOAD LOAD 0 100f
 XBUF LOAD RFOUT NB VDD 0 prelna_buf
 
-* pad, the detector, and the tester's 50 ohm behind its DC block
+* pad, the detector in normal mode, and the tester's 50 ohm behind its DC block
 CPAD RFOUT 0 200f
-XDET RFOUT DET_OUT NB VDD 0 prelna_det
+XDET RFOUT DET_OUT 0 NB VDD 0 prelna_det
 CDET DET_OUT 0 1p
 RDET DET_OUT 0 1meg
 CBENCH RFOUT BENCH 100p
