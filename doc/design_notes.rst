@@ -449,15 +449,17 @@ poly from VDD, and that node drives the gate of the RFOUT sink (W=128,
 L=0.15, 2 um fingers) through about 2.5 pF, so the sink pulls harder as
 RFOUT rises. At 2.44 GHz the sink carries about three times the follower's
 signal current, which brings the output impedance to about a quarter of the
-follower's own. About 150 ohm of poly in series with the follower's gate
-trims the buffer's negative input conductance at LOAD from -55 to -20 uS at
-tt. The follower's p-well to deep n-well junction stays reverse-biased by
+follower's own. The follower's gate sits directly on the coupling
+capacitor, whose bottom plate is on GF. The follower's lagging output gives
+LOAD a negative input conductance of about -55 uS at tt, which the tank's
+loss budget absorbs (Design failures and their fixes). The follower's p-well to deep n-well junction stays reverse-biased by
 about 1.2 V, also through the supply ramp (``benches/blocks/buf_ramp.spice``),
 and a 40 fF capacitor stands in for it, because the kit's pw2dn model stalls
 the chip's operating point at slow_cold.
 
 From ``benches/blocks/buf_ac.spice`` on the schematic, typical passives,
-with RFOUT loaded by 50 ohm, 200 fF and the detector:
+with RFOUT loaded by 50 ohm, 200 fF and the detector in normal mode (commit
+1b15598):
 
 .. list-table::
    :header-rows: 1
@@ -468,20 +470,25 @@ with RFOUT loaded by 50 ohm, 200 fF and the detector:
      - ss, 85 C, 1.62 V
      - ff, -40 C, 1.98 V
    * - Gain LOAD to RFOUT at 2.44 GHz
-     - 0.688
-     - 0.712
-     - 0.653
-     - 0.703
+     - 0.684
+     - 0.708
+     - 0.649
+     - 0.701
    * - Input capacitance at LOAD (fF)
-     - 41.4
-     - 39.9
-     - 43.0
-     - 40.5
+     - 41.0
+     - 39.5
+     - 42.5
+     - 40.2
+   * - Input conductance at LOAD (uS)
+     - -55.1
+     - -57.1
+     - -63.8
+     - -40.2
    * - Compression at 250 mV peak on LOAD (dB)
      - 0.12
      - 0.15
-     - 0.30
-     - 0.07
+     - 0.29
+     - 0.06
    * - Supply current (mA)
      - 4.68
      - 4.16
@@ -493,9 +500,19 @@ with RFOUT loaded by 50 ohm, 200 fF and the detector:
      - 83
      - 64
 
-With the kit's high passives the gain at slow_hot is 0.662 at 43.7 fF, from
-the same bench with the passive corner given to the runner. The buffer costs
-0.154 of F - 1 at tt.
+The buffer's noise referred to LOAD is a resistance of 133 ohm at tt (a
+``.noise`` run of the buffer alone with LOAD held by a source), against
+294 ohm with the former 150 ohm gate resistor, and the model bench puts the
+buffer's share of F - 1 at 0.354 at tt and code 13 (0.845 before). What is
+left is the follower itself (83 ohm of channel noise and 18 ohm that the
+kit's model gives as flicker noise even at 2.44 GHz), its drain resistor
+(16 ohm) and the sink (14 ohm). A wider follower at the same current lowers
+its share only by adding capacitance at LOAD. At W=64 the noise falls to
+113 ohm and LOAD's capacitance rises to 48 fF, and a smaller coupling
+capacitor that holds the capacitance also gives back the noise (132 ohm at
+46 fF). The drain resistor's line falls as 1/R, but at 150 to 170 ohm it
+squeezes the follower's drain room and the noise stays at 133 ohm. So the
+follower stays at W=48.
 
 Detector
 --------
@@ -507,10 +524,26 @@ detector (W=8) is discharged by 20 uA into about 140 fF, a final time
 constant near 0.35 ns, and a PMOS follower with its n-well on DET_OUT drives
 the 1 pF and 1 Mohm of pad, probe and voltmeter.
 
-From ``benches/blocks/det_step.spice`` on the schematic, typical passives.
-The bench steps the RFOUT amplitude (off, A, 1.02 A, 0.3 A, A) for A of 4, 10
-and 20 mV; settling is the time until DET_OUT, after a four-period boxcar,
-stays within half the level change that a 2% step makes.
+The chain is powered only in test mode. A PMOS header of about 20 ohm joins
+its rail VDDD to VDD while TEST_EN is high, and a 5 pF MIM keeps VDDD quiet
+at RF. With TEST_EN low the header is open and every node of the chain is
+pulled to VSS, so the detector draws about 11 uA, the current of XMNR, the
+one device on NB. XMNR stays on in both modes because NB sits behind the bias
+block's filter of about 40 ns and is shared with the buffer and the core, so
+a mirror on NB that switched with TEST_EN would disturb all of them. XMNR
+feeds a local reference (PR, then NL through the switch XMQS) from which
+the loads' diode PL and the hold discharge are mirrored. At power-up the
+diodes of PL and NL charge their gates from VSS at large overdrive, and PL
+settles with a time constant under 1 ns because its diode runs at 240 uA.
+
+From ``benches/blocks/det_step.spice`` on the schematic, typical passives
+(commit 1b15598). The bench steps the RFOUT
+amplitude (off, A, 1.02 A, 0.3 A, A) for A of 4, 10 and 20 mV; settling is
+the time until DET_OUT, after a four-period boxcar, stays within half the
+level change that a 2% step makes. It then takes TEST_EN low for 40 ns
+under a 5 mV tone and high again. The power-up error is the mean level over
+the last 5 ns of the first 20 ns step after TEST_EN rises, less that of the
+second step.
 
 .. list-table::
    :header-rows: 1
@@ -521,35 +554,81 @@ stays within half the level change that a 2% step makes.
      - ss, 85 C, 1.62 V
      - ff, -40 C, 1.98 V
    * - Gain RFOUT to the peak detector (dB)
-     - 30.9
-     - 32.0
-     - 30.2
-     - 33.0
-   * - Peak detector input for 5 mV at RFOUT (mV)
-     - 175
-     - 197
-     - 162
-     - 222
+     - 30.7
+     - 30.3
+     - 29.5
+     - 32.9
    * - DET_OUT change for +2% at 4 mV (mV)
-     - 1.51
-     - 1.76
-     - 1.19
-     - 2.28
+     - 1.34
+     - 1.26
+     - 0.98
+     - 2.02
    * - Worst settling over the 4, 10 and 20 mV steps (ns)
-     - 6.3
-     - 6.8
-     - 6.3
+     - 6.2
+     - 6.6
+     - 6.1
      - 7.2
-   * - Supply current (mA)
-     - 1.05
-     - 0.94
-     - 1.01
-     - 1.13
+   * - Power-up error at 5 mV (mV)
+     - -0.03
+     - -0.02
+     - -0.03
+     - -0.03
+   * - Supply current in test mode (mA)
+     - 1.28
+     - 0.98
+     - 1.20
+     - 1.35
+   * - Supply current in normal mode (uA)
+     - 11.4
+     - 10.2
+     - 11.1
+     - 12.1
+
+The detector's slope is lower than when the chain ran from VDD, whose 2%
+change at 4 mV was 1.51, 1.76, 1.19 and 2.28 mV at these corners. The loads
+run at a 1:1 ratio to the PL diode, whose Vsd of 1.2 V at slow_cold is well
+above the loads' 0.73 V, so at L=0.15 they carry 165 uA rather than 220 uA
+there, and the header takes another 25 mV of room.
+
+Switching TEST_EN leaves the load node's resonance in place.
+``benches/blocks/enable_tank.spice`` drives 1 A of AC current into LOAD with
+both RF ports and TEST_IN on 50 ohm and finds the resonance, where the
+imaginary part of LOAD's admittance crosses zero, at codes 12, 13 and 14
+with TEST_EN low and high. At code 13 the shift is -0.012% of f0 on the
+schematic (tt), 0.0065 of a code whose step is 1.85% there. The same deck
+with the core's extraction in place of its schematic (a one-off run outside
+the project's benches, commit 1b15598) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, code 13, extracted core
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Resonance in normal mode (GHz)
+     - 2.547
+     - 2.322
+     - 2.208
+     - 2.767
+   * - One code's step (% of f0)
+     - 1.89
+     - 1.80
+     - 1.81
+     - 1.95
+   * - Shift when TEST_EN rises (% of f0)
+     - -0.008
+     - -0.008
+     - -0.009
+     - -0.007
+
+That is at most 0.005 of a code, far inside the third of a code allowed.
 
 The chain has more than the plan's 25 dB because 120 mV at the peak detector
 for 5 mV at RFOUT already needs 27.6 dB at slow_hot, and the peak detector
 needs about 130 mV to give 1 mV per 2%. At fast_cold a 20 mV input
-compresses by 1.4 dB, softly.
+compresses by 1.3 dB, softly.
 
 The injection path is unchanged: IN sees 23.3 to 23.5 fF in test mode
 (``benches/blocks/inj_ac.spice``, four corners), and the isolation with
@@ -1198,8 +1277,11 @@ Negative input conductance from the buffer.
   The follower's output lags its gate, so its Cgs passes a current that leads
   the voltage at LOAD by more than 90 degrees: -55 uS at tt, which would raise
   the tank's Q and move the pair's ratio. About 150 ohm of poly in series with
-  the gate brings it to -10 to -26 uS over the corners for 0.048 of F - 1;
-  cancelling it fully (200 ohm) cost 0.064.
+  the gate brought it to -10 to -26 uS over the corners, but on the closed
+  design that resistor cost 0.49 of F - 1 at tt (model bench, 0.845 with it
+  and 0.354 without) and about 0.16 dB of NF. It is gone, and the kicked
+  transient at fast_cold with 25, 50 and 100 ohm sources still decays within
+  10.4 ns, as with the resistor.
 
 The kit's p-well junction model stalls the chip.
   With the pw2dn model on the buffer's follower, the chip's operating point at
@@ -1207,6 +1289,19 @@ The kit's p-well junction model stalls the chip.
   at fast_cold with a 100 ohm source stopped on a too-small timestep inside
   the junction. The junction stays reverse-biased by about 1.2 V, so a 40 fF
   capacitor stands in for it in the buffer's schematic.
+
+Detector power-up held low by PL.
+  With the detector powered down in normal mode, the first code step after
+  TEST_EN rose read 4 mV low. PL's diode ran at 50 uA, and its gm against
+  the 0.8 pF on PL left a 3 ns time constant. The diode now carries 240 uA
+  and the loads mirror it 1:1, so the step reads within 0.03 mV at tt.
+
+Detector power-up disturbed NB.
+  The first power-down switched the NB mirrors' drains between VSS and their
+  operating levels, and the charge that their gates took from NB held
+  DET_OUT 5 mV low for about 100 ns, the time constant of NB's filter. Only
+  XMNR now sits on NB, and it stays on in both modes, so power-up leaves NB
+  alone.
 
 Peak detector in moderate inversion.
   At 33 uA in W=8 the peak detector followed square law and gave only 0.70 mV

@@ -69,9 +69,9 @@ In test mode the tester must terminate both RFIN and RFOUT in 50 ohm, because RF
 | prelna_cin | spice/prelna_cin.spice | 11 pF RFIN coupling capacitor, CG gate bypass |
 | prelna_bias | spice/prelna_bias.spice | constant-gm reference with its start-up branch, the IREF diode, and the replicas that set every gate bias of the core |
 | prelna_dac | spice/prelna_dac.spice | code inverters and the slice switch drives on the VSW rail |
-| prelna_buf | spice/prelna_buf.spice | AC-coupled NMOS follower in an isolated p-well with a shunt-feedback sink, about 4.7 mA |
+| prelna_buf | spice/prelna_buf.spice | AC-coupled NMOS follower in an isolated p-well with a shunt-feedback sink, about 4.7 mA, with no gate resistor |
 | prelna_inj | spice/prelna_inj.spice | TEST_EN inverter, series switch and shunt, injection MIM |
-| prelna_det | spice/prelna_det.spice | three gain stages (about 31 dB), peak detector, DET_OUT follower |
+| prelna_det | spice/prelna_det.spice | three gain stages (about 31 dB), peak detector, DET_OUT follower, all behind a header that TEST_EN closes, so the detector draws about 11 uA in normal mode |
 
 spice/prelna.spice is the top level and only connects the leaves. prelna has no clocked logic: the code and test-enable pins are static and drive the switches through transistor inverters, so there is no RTL, no synthesis flow and no logic fault. The core's schematic holds kit devices only; its wiring comes from the extracted layout. The other leaves stay schematic with estimated wire loads.
 
