@@ -535,6 +535,10 @@ feeds a local reference (PR, then NL through the switch XMQS) from which
 the loads' diode PL and the hold discharge are mirrored. At power-up the
 diodes of PL and NL charge their gates from VSS at large overdrive, and PL
 settles with a time constant under 1 ns because its diode runs at 240 uA.
+In normal mode the power-down takes about 1.8 mW off the supply at every
+code. The power_codes bench (tt, extracted core) gives 26.85, 25.15 and
+22.66 mW at codes 0, 15 and 31, against 28.69, 26.98 and 24.49 mW with the
+chain always on.
 
 From ``benches/blocks/det_step.spice`` on the schematic, typical passives
 (commit 1b15598). The bench steps the RFOUT

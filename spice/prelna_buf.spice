@@ -12,6 +12,8 @@ XCNBS NBS VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 * follower
 * about 530 fF against about 40 fF at GF: LOAD sees about 41 fF
+* No resistor in series with the gate. The follower's lagging output gives
+* LOAD about -55 uS, which 150 ohm there trimmed to -20 uS for 0.16 dB of NF.
 XCCF LOAD GF sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 * GF sits at 0.9 VDD, which splits the room between the follower and the sink
 XRDT VDD BF VSS sky130_fd_pr__res_high_po_0p35 L=7
