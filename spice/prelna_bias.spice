@@ -54,7 +54,7 @@ XCB3 VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * so the slices stay saturated on the switch rail.
 XMPW VSW PG VDD VDD sky130_fd_pr__pfet_01v8 W=38.4 L=0.5 nf=2 ad=5.568 as=11.136 pd=19.78 ps=39.56
 XMSWR VSW VSW SWR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XRSWR SWR VSS VSS sky130_fd_pr__res_high_po_0p35 l=6
+XRSWR SWR VSS VSS sky130_fd_pr__res_high_po_0p35 l=3.5
 * about 3 pF, so the switch gates' charge on a code change moves VSW by
 * a few millivolts only
 XCVSW VSW VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
@@ -76,7 +76,7 @@ XCPF PF VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * source current's Vsd, which sets how well it mirrors. XRVR puts SF about
 * 0.35 V under VDD, which keeps the wide XMFS saturated at slow_hot and
 * LOAD's DC through XRDEG small.
-XRVR VDD VRS VSS sky130_fd_pr__res_high_po_0p35 l=25
+XRVR VDD VRS VSS sky130_fd_pr__res_high_po_0p35 l=32
 XMFR VGF VGF VRS VRS sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XMVN VGF NG VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XCVGF VGF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
