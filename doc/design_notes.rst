@@ -14,6 +14,183 @@ run with ``benches/blocks/run DECK CORNER TEMP VDD PASSIVES`` (for example
 ``benches/blocks/run benches/blocks/core_dc.spice ss -40 1.62 high``) and
 are not part of CI.
 
+Third revision: the load node budgeted by line
+----------------------------------------------
+
+The noise budget of the third revision counts every source behind LOAD as
+a noise conductance at LOAD, split into lines: the follower path, the X
+node, the pair and tail, the cascode, and the bleed with every other bias
+feed. The model bench prints these lines beside its shares by node
+(``load_line_LINE_ms`` and ``load_line_LINE_share``), from the same .noise
+run, so that CI records them at every corner. ``prelna/noise_parts.py``
+assigns each extracted device to a line by the nets it touches.
+
+The circuit that CI judges is still the closed core of commit 373e7bb, with
+two changes outside the core: the buffer's gate resistor is gone and the
+detector chain is powered down in normal mode (Output buffer, Detector).
+The redesign of the load node below reached 7.5 to 9.9 dB but compressed
+at 1.62 V, so it is kept as a recorded attempt at commit d2855c0 and not
+as the design.
+
+Closed design by line
+~~~~~~~~~~~~~~~~~~~~~
+
+Shares of F - 1 from the model bench's .noise run on the extracted core
+(``signoff sim signoff/prelna.toml model --corner CORNER --samples 0`` on
+commit 373e7bb), regrouped into lines with the line table of commit
+0d4756c. The conductances at LOAD are the shares times the source's own
+noise conductance at LOAD, about 4.2 mS at tt and 3.6 mS at slow_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - tt, code 13: share / mS
+     - slow_hot, code 23: share / mS
+     - Budget at slow_hot (mS)
+   * - follower path (XMF, XMFS, XRFS, XRDEG, XRGF)
+     - 2.14 / 9.0
+     - 2.43 / 8.7
+     - 1.5
+   * - X node (slices, switches, pull-up, dump mirror)
+     - 5.27 / 22.1
+     - 5.12 / 18.4
+     - 3.0
+   * - pair and tail
+     - 1.04 / 4.4
+     - 1.40 / 5.0
+     - 1.5
+   * - cascode
+     - 0.31 / 1.3
+     - 0.61 / 2.2
+     - 1.2
+   * - bleed, bias and DAC feeds
+     - 0.68 / 2.9
+     - 0.80 / 2.9
+     - 1.2
+   * - load node in all
+     - 9.44 / 39.7
+     - 10.36 / 37.3
+     - 8.4
+   * - CG device, IN, buffer and detector
+     - 1.56, 0.37, 0.84
+     - 2.22, 0.38, 0.80
+     -
+
+The three largest single sources at slow_hot are the follower's
+degeneration XRDEG (1.05), the X pull-up with its degeneration (0.99) and
+the dump mirror's output device (0.60). The X node was at r = w0 Cp / gm1
+of about 0.66 (C_X 369 fF, Cp 363 fF, gm1 8.5 mS and Gm2 3.9 mS at tt's
+trimmed code, scratch schematic with the extraction's wiring added, outside
+the project), so its noise reached LOAD at 0.44 of its power.
+
+A schematic find on the way: the kit's model bin for an nfet of W=6 with
+nf=2 carries a tenth of the current of two W=3 fingers and fails its
+parameter check at ff, -40 C. XM31, the two-unit slice, was written that
+way, so on the schematic bit 1 of the code was nearly dead (S21 at code 2
+under code 1). The extracted core splits the device into W=3 fingers, so
+the rows were not touched.
+
+The redesigned load node
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The redesign (commits 4442011 to d2855c0) changed the core and its bias as
+follows, each against a line:
+
+- X node: the dumped slices' current goes straight to VDD, so the dump
+  mirror and its 2.3 mA at code 0 are gone, and the slices' common
+  degeneration XR3 is gone, which raised gm1 per unit by 1.7. r fell to
+  about 0.3 at the trimmed codes. X now falls by about 0.35 V from code 0
+  to code 31, since the pull-up carries only the steered current.
+- follower path: XRDEG became two pieces of high-value poly (about 290 ohm
+  with their heads), which set Gm2 near 1.6 mS. A 700 ohm feed from VDD
+  carries most of the cascode's current into LOAD, so XRDEG carries little
+  DC, and XMFS is twice as wide with half the mirror ratio.
+- bleed: a 1.7 kohm resistor from VDD to DCG, with no device capacitance on
+  DCG.
+- sink: a poly resistor of about 250 ohm on the CG replica's level, with no
+  drain junction on IN.
+- pair: a quarter of its current, since the gyrator's own loss fell.
+
+Figures on the extracted core, ``signoff sim signoff/prelna.toml rf
+--corner CORNER --samples 0`` and the model bench at tt, commit be1ce09:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - trimmed code
+     - 13
+     - 21
+     - 19
+     - 7
+   * - NF (dB)
+     - 8.81
+     - 7.59
+     - 9.79
+     - 7.53
+   * - S11 (dB)
+     - -11.82
+     - -11.88
+     - -11.65
+     - -10.34
+   * - S21 (dB)
+     - 14.12
+     - 17.98
+     - 16.04
+     - 13.02
+   * - P1dB (dBm)
+     - -24.7
+     - -33.7
+     - -31.7
+     - -23.8
+
+The model bench at tt (same commit) put F - 1 at 6.8 (8.93 dB, model):
+CG 1.95, IN 0.24, buffer 0.23, and the load node 4.40, which splits into
+the follower path 4.0 mS, the X node 7.0 mS, the pair 1.9 mS, the cascode
+0.85 mS and the feeds 1.7 mS at LOAD. Power was 21.6 mW at codes 0, 15 and
+31 (power_codes bench, tt), and the core's own configuration passed DRC,
+LVS, its fault and the band row (1.09 to 1.23).
+
+Attempts on the noise figure at slow_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. The redesigned load node above: 11.55 to 9.79 dB at slow_hot, but P1dB
+   there fell from -22.7 to -31.7 dBm and at slow_cold to -33.7 dBm. The
+   X node now swings about 2.6 times as much for the same LOAD swing,
+   because gm1/(w C_X) grew with gm1, and SF follows it into XMFS's
+   saturation edge at 1.62 V.
+2. The CG and its sink 1.5 times wider at the same densities, for gm_t Rs
+   of 1.2 at slow_hot (scratch schematic with the extraction's wiring,
+   outside the project): NF at tt fell to 9.28 dB on the closed load node
+   and to 7.68 dB on the redesigned one, but S11 at tt rose to -9.4 and
+   -8.5 dB. The CG costs about 2.6 fF per um of width at IN, against 1 fF
+   of its own Cgs, because its output conductance couples the DCG node's
+   capacitance into the input, and the 6 ohm of the coupling capacitor
+   turns the extra susceptance into more mismatch. With the pad's 310 fF,
+   -10 dB needs the input's susceptance under about 0.6 (0.77 pF at
+   2.48 GHz), which leaves no room for a wider CG. Not kept.
+3. The switch rail lowered by 0.15 V and SF by 0.08 V on the redesign, for
+   the X node's and SF's swing (commit d2855c0): P1dB -31.7 to -30.2 dBm at
+   slow_hot and -33.7 to -32.8 dBm at slow_cold, still under -30 dBm; NF at
+   slow_hot 9.79 to 9.90 dB. Not kept.
+
+A MOS sink in place of the poly sink on the redesign gave 8.94 dB at
+slow_hot but S11 -9.71 dB there, and a poly resistor in parallel with the
+MOS sink gave S11 -9.04 dB at fast_cold (scratch schematic). The lines that
+stay over their budget on the redesign are the CG at slow_hot (share 2.1
+at gm_t Rs 0.8, budget 1.46 at 1.2), which the input's capacitance holds
+down through S11, the X node (4.5 mS against 3.0) at the low trimmed codes
+that the band row needs, and the follower path (3.1 mS against 1.5),
+whose Gm2 the tank's centre sets once C_X is fixed. A version that meets
+7 dB needs the X node's swing cut at the same gm1, for example a larger
+C_X with a proportionally larger Gm2 budget, or a CG whose input
+capacitance falls with gm_t. The row stays open in ``signoff/pending``.
+
 How the core works
 ------------------
 

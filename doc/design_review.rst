@@ -317,3 +317,55 @@ devices.
        draws XM1A and XM1B as one ABBA row with dummies, which matches their
        thresholds, and the layout fault on SA checks the drawn connection.
      - stability rows, LVS and its fault.
+
+Third round: the budgets' third revision
+----------------------------------------
+
+The findings DR25 to DR29 come from one reviewer's reading of the third
+revision of the budgets. The column "Covered by" names what was run on
+this design; the redesign that answered them is recorded in the design
+notes (Third revision) and is not the design that CI judges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR25
+     - The X node's noise grows with gm1, so its line is k (w0 Cp)^2 / gm1
+       and cannot close by gm1 alone.
+     - blocks NF
+     - Budgeted by line. The model bench prints the X node's line at LOAD
+       at every corner. The redesign removed the dump mirror and the
+       slices' degeneration (X line 22 to 7 mS at tt), but its larger gm1
+       made X swing 2.6 times more and P1dB failed at 1.62 V, so the closed
+       core stays. Open.
+     - model bench's load_line_x_ms; nf row (pending).
+   * - DR26
+     - gm_t Rs of 1.3 to 1.5 cannot hold S11 at every corner.
+     - blocks S11 or NF
+     - A CG 1.5 times wider gave gm_t Rs 1.25 at tt but S11 -8.5 to -9.4 dB,
+       because the CG costs about 2.6 fF per um at IN. gm_t Rs stays at 0.8
+       to 1.1. Open for NF.
+     - s11 row; design notes, Third revision, attempt 2.
+   * - DR27
+     - The cascode and the bleed cost more than their line.
+     - blocks NF
+     - The redesign's resistor bleed (1.7 kohm, no device on DCG) and load
+       feed brought the two to 0.85 and 1.7 mS at tt; not kept with the rest
+       of the redesign. Open.
+     - model bench's load_line_cascode_ms and load_line_feeds_ms.
+   * - DR28
+     - A lower loaded Q leaves the detector unable to rank codes.
+     - blocks code_error and detector_settle
+     - Not changed here. The closed core keeps its Q, and the detector's
+       chain is unchanged in test mode (it is off in normal mode). Open.
+     - code_error and detector_settle rows.
+   * - DR29
+     - Fast AC-coupled gates would load the tank.
+     - blocks NF or S21
+     - No gate network was sped up.
+     - nf and s21 rows.

@@ -13,6 +13,8 @@ prelna is an inductorless low-noise amplifier for the 2.40 to 2.48 GHz band on S
 
 ## Results
 
+The table below is of commit cab251c. Since then the buffer's gate resistor has been taken out and the detector chain is powered down in normal mode, which gives NF 10.96 dB at tt (`signoff sim signoff/prelna.toml rf --corner tt --samples 0` at commit 1b15598, extracted core), and the layout script reads its devices from the core's netlist and draws the same core. A redesign of the load node on the third revision of the budgets reached 7.5 to 9.9 dB on the extracted core but compressed at 1.62 V (P1dB -32.8 dBm at slow_cold), so it is recorded in the design notes (Third revision) and not kept. The new row of the project's own configuration, power at codes 0, 15 and 31 at tt, misses at code 0 (26.85 mW) and is listed in `signoff/pending`.
+
 Each cell gives the worst figure of a row at one corner as schematic / extracted, and / model where the model gives the figure: the first from the whole chip with every leaf a schematic (the core's schematic holds no wiring), the second with the drawn core simulated from its capacitance-only extraction and the other leaves as schematics with estimated wire loads, which is what CI judges, and the third from the model fitted on the extracted core. Mismatch rows fold their 10 samples, and the stability rows their three source resistances. The schematic figures come from `signoff sim signoff/prelna.toml rf trim stability startup power model --schematic --samples 0` and the extracted and model ones from `signoff sim signoff/prelna.toml trim rf stability power startup model` with the samples, both at commit cab251c, whose core layout is that of commit f472ffb. `python3 -m prelna.results_table SCHEMATIC EXTRACTED --model EXTRACTED_RUN` prints the table from the two runs. The datasheet (doc/datasheet.rst) holds the same table with the curves, the model and the test mode.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
