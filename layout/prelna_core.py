@@ -14,10 +14,14 @@ MODELS = {
     "sky130_fd_pr__pfet_01v8": ("pfet", 4, ("w", "l", "nf")),
     "sky130_fd_pr__res_generic_po": ("res_generic_po", 2, ("w", "l")),
     "sky130_fd_pr__res_high_po_0p35": ("res_high_po_0p35", 3, ("w", "l")),
+    "sky130_fd_pr__res_high_po_1p41": ("res_high_po_1p41", 3, ("w", "l")),
     "sky130_fd_pr__cap_mim_m3_1": ("cap_mim_m3_1", 2, ("w", "l")),
 }
-# res_high_po_0p35 has its width in its name, so a card may leave w out
-FIXED_WIDTH = {"res_high_po_0p35": 0.35}
+# the high-value poly resistors have their width in their name, so a card may
+# leave w out
+FIXED_WIDTH = {"res_high_po_0p35": 0.35, "res_high_po_1p41": 1.41}
+# shortest body that the kit's device generator draws, um
+MIN_LENGTH = {"res_high_po_0p35": 0.5, "res_high_po_1p41": 0.5}
 # junction areas and perimeters are only for simulation
 IGNORED = ("ad", "as", "pd", "ps")
 
@@ -86,6 +90,8 @@ def read_netlist(path, cell=CELL):
         missing = [key for key in wanted if key not in size]
         if missing:
             sys.exit(f"{where}: {words[0]} gives no {' '.join(missing)}")
+        if size["l"] < MIN_LENGTH.get(kind, 0):
+            sys.exit(f"{where}: {words[0]} is {size['l']:g} um long, a {kind} at least {MIN_LENGTH[kind]:g} um")
         if "nf" in size:
             if size["nf"] != int(size["nf"]) or size["nf"] < 1:
                 sys.exit(f"{where}: {words[0]} has nf={size['nf']:g}")
@@ -131,27 +137,29 @@ class Group:
 # upper row's fall to it. Every device of the netlist is placed exactly once,
 # alone or in a group.
 
-# The slices mirror about the unit-1 pair and the single unit-0 finger.
+# The slices mirror about the unit-1 pair (two single fingers) and the
+# single unit-0 finger.
 SLICE_HALF = "OO 44 33 44 OO 22 44 33 44 OO"
-SLICES = Group("slices", {"O": "XM3O", "0": "XM30", "1": "XM31", "2": "XM32", "3": "XM33", "4": "XM34"},
-               f"D {SLICE_HALF} 11 0 {SLICE_HALF} D")
+SLICES = Group("slices", {"O": "XM3O", "0": "XM30", "a": "XM31A", "b": "XM31B", "2": "XM32", "3": "XM33",
+                          "4": "XM34"},
+               f"D {SLICE_HALF} ab 0 {SLICE_HALF} D")
 PAIR = Group("pair", {"A": "XM1A", "B": "XM1B"}, "D ABBA D")
 
 UPPER_ROW = [
-    "XRBL", "XMBL", "XRSINK", "XMSINK", "XMCG", "XMCAS", "XCC3", "XRG3", SLICES, "XMSO",
+    "XRSINK", "XMCG", "XMCAS", "XRBL", "XCC3", "XRG3", SLICES, "XMSO",
     # each slice's two switches share its drain in one row
     Group("steer0", {"x": "XMX0", "d": "XMD0"}),
     Group("steer1", {"x": "XMX1", "d": "XMD1"}),
     Group("steer2", {"x": "XMX2", "d": "XMD2"}),
     Group("steer3", {"x": "XMX3", "d": "XMD3"}),
     Group("steer4", {"x": "XMX4", "d": "XMD4"}),
-    "XMDC", "XRXF", "XMPX", "XRPX", "XMDN", "XRDN", "XRNF", "XCNF", "XMBN", "XMXS",
+    "XRXF", "XMPX", "XRPX", "XMXS",
 ]
 LOWER_ROW = [
-    "XMBD", "XRBD", "XCPBD", "XRT", "XRSA", "XRSB", "XRG1", PAIR, "XCC1", "XRDEG", "XR3",
-    "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XMDX", "XRDX", "XCXF",
-    "XMDD", "XRDD", "XRDF", "XCDF", "XMDM", "XRDM",
+    "XRT", "XRSA", "XRSB", "XRG1", PAIR, "XCC1",
+    "XRDEGA", "XRDEGB", "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XCXF", "XRLF",
 ]
+
 
 def entry_name(entry):
     return entry.name if isinstance(entry, Group) else entry
@@ -220,13 +228,13 @@ LOW = ("VSW",)
 # Rows that carry one of these nets leave met1 off their source and drain
 # strips. Opposite met1 strips 0.22 um apart couple about 94 aF per um of
 # finger, against 57 aF for the li strips alone.
-BARE = ("X", "LOAD", "IN", "DCG", "SF", "PXS", "SSINK", "DO", "DXD", "S3",
-        "D0", "D1", "D2", "D3", "D4", "DM", "SB", "SA", "FSS", "PBL")
+BARE = ("X", "LOAD", "IN", "DCG", "SF", "PXS", "DO",
+        "D0", "D1", "D2", "D3", "D4", "SB", "SA", "FSS")
 # These nets keep met1 on the strips of the devices whose source they are,
 # since their series resistance counts there. li runs at about 13 ohm per
 # square, so a bare strip down a 10 um finger adds some 50 ohm, against the
-# pair's 24 ohm and the slices' 34 ohm of degeneration and the input's 38 ohm.
-KEEP = ("SA", "SB", "S3", "IN")
+# pair's 24 ohm of degeneration and the input's 38 ohm.
+KEEP = ("SA", "SB", "IN")
 
 
 def snap(value):
@@ -308,6 +316,9 @@ def matched_fingers(group):
     used = {letter: 0 for letter in members}
     fingers, previous = [], None
     letters = pattern.replace(" ", "")
+    strange = sorted(set(letters) - set(members) - {"D"})
+    if strange:
+        sys.exit(f"{group.name}: the pattern has letters for no member: {' '.join(strange)}")
     for position, letter in enumerate(letters):
         if letter == "D":
             fingers.append(None)
@@ -656,8 +667,9 @@ def draw_item(canvas, entry):
         kind, width, length, fingers = matched_fingers(entry)
         members = entry.members.values()
         bodies = {DEVICES[member].nets[3] for member in members}
-        if bodies != {"VSS" if kind == "nfet" else "VDD"}:
-            sys.exit(f"{entry.name}: a group's members sit on the row's own ring, not on {' '.join(sorted(bodies))}")
+        ring = "VSS" if kind == "nfet" else "VDD"
+        if bodies != {ring}:
+            sys.exit(f"{entry.name}: every member's body must be the ring's {ring}, not {' '.join(sorted(bodies))}")
         sources = {terminals(member)[1] for member in members}
         return mos_row(canvas, kind, width, length, fingers, bodies.pop(), keep=sources & set(KEEP))
     name = entry

@@ -22,9 +22,8 @@ SUPPLY_NETS = {"vdd", "vss"}
 LOAD_LINES = (
     ("pair", {"g1", "sa", "sb", "tail"}),
     ("follower", {"sf", "gf", "fss"}),
-    ("x", {"x", "g3", "s3", "pxg", "pxs", "do", "d0", "d1", "d2", "d3", "d4",
-           "dm", "dms", "dmg", "dmms", "ndd", "nds", "ndg", "dxd", "dxs"}),
-    ("feeds", {"dcg", "load", "pbd", "pbs", "pbl"}),
+    ("x", {"x", "g3", "pxg", "pxs", "do", "d0", "d1", "d2", "d3", "d4"}),
+    ("feeds", {"dcg", "load"}),
 )
 LINES = ("follower", "x", "pair", "cascode", "feeds")
 

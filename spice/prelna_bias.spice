@@ -1,5 +1,5 @@
 * prelna_bias: IREF mirror, constant-gm reference and the fixed gate biases of the core
-.subckt prelna_bias IREF NB NG NS VGB VCAS VPAIR VB3 VSW PF VGF VDD VSS
+.subckt prelna_bias IREF NB NG VGB VCAS VPAIR VB3 VSW PF VGF VDD VSS
 
 * IREF diode, 10 uA per um of width at L=0.5, for the buffer and detector
 XMREF IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
@@ -32,40 +32,28 @@ XMNG NGD NGD VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=5
 XRNG NGD NG VSS sky130_fd_pr__res_high_po_0p35 l=20
 XCNG NG VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* sink gate, one finger of the sink and 8 times its resistor
-* The replica is a whole sink finger, and XMSC, a CG replica on VGB, holds its
-* drain near IN. A narrow diode replica at 0.85 V of Vds gave the sink 45
-* times its current at ff and 52 times at ss, which left the CG's gm 8% low at
-* the fast corners. XMPS sets the sink's current at slow_hot, where IN has no
-* room for more.
-XMPS NSD PG VDD VDD sky130_fd_pr__pfet_01v8 W=108 L=0.5 nf=8 ad=15.66 as=19.58 pd=56.32 ps=70.4
-XMSC NSD VGB XSR VSS sky130_fd_pr__nfet_01v8 W=15 L=0.15 nf=2 ad=2.175 as=4.35 pd=8.08 ps=16.16
-XMSR XSR NSD SSR VSS sky130_fd_pr__nfet_01v8 W=9.375 L=0.15 nf=1 ad=2.719 as=2.719 pd=9.955 ps=9.955
-XRSR SSR VSS sky130_fd_pr__res_generic_po w=4 l=77.6
-XRNS NSD NS VSS sky130_fd_pr__res_high_po_0p35 l=20
-XCNS NS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
 * CG gate and cascode stack
 * A replica of the CG device at 1/100 of its current sits on XRINR, so IN lands near 0.4 V and
 * the CG's Vds follows its own threshold.
 XMPC VCAS PG VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-* XRCAS splits the stack's room at slow_hot between the CG (50 mV over
-* saturation) and the sink (47 mV); XMPC is then a little inside triode
-XRCAS VCAS VGB VSS sky130_fd_pr__res_high_po_0p35 l=11.5
+* XRCAS puts DCG near 0.6 V, about 0.2 V over IN, which leaves the cascode
+* about 0.24 V over saturation at slow_hot; XMPC is a little inside triode
+XRCAS VCAS VGB VSS sky130_fd_pr__res_high_po_0p35 l=13
 XMCGR VGB VGB INR VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=2.08 ps=2.08
 XRINR INR VSS sky130_fd_pr__res_generic_po w=0.5 l=246
 
-* transconductor gate, one slice replica on 43 times the slices' resistor
-XMP3 B3D PG VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=4 ad=7.25 as=10.88 pd=26.16 ps=39.24
-XM3R B3D B3D S3R VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XR3R S3R VSS sky130_fd_pr__res_generic_po w=0.5 l=6.5
+* transconductor gate, one slice replica
+* about 0.1 mA a unit: the X node's signal current reaches the steered
+* slices' own DC current near -30 dBm at slow_cold, so this current sets P1dB
+XMP3 B3D PG VDD VDD sky130_fd_pr__pfet_01v8 W=62.5 L=0.5 nf=4 ad=7.25 as=10.88 pd=26.16 ps=39.24
+XM3R B3D B3D VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XRB3 B3D VB3 VSS sky130_fd_pr__res_high_po_0p35 l=10
 XCB3 VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * steering rail
 * A switch replica at the switches' own current density stands on about
-* 0.45 V, which is S3, a slice's Vdsat, 50 mV and G3's swing at slow_hot,
-* so the slices stay saturated on the switch rail.
+* 0.45 V, a slice's Vdsat, 100 mV and G3's swing at slow_hot, so the slices
+* stay saturated on the switch rail.
 XMPW VSW PG VDD VDD sky130_fd_pr__pfet_01v8 W=38.4 L=0.5 nf=2 ad=5.568 as=11.136 pd=19.78 ps=39.56
 XMSWR VSW VSW SWR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XRSWR SWR VSS VSS sky130_fd_pr__res_high_po_0p35 l=6
@@ -73,26 +61,24 @@ XRSWR SWR VSS VSS sky130_fd_pr__res_high_po_0p35 l=6
 * a few millivolts only
 XCVSW VSW VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
-* follower source bias, 1/80 of the core's XMFS and its resistor
+* follower source bias, 1/160 of the core's XMFS and its resistor
 * A mirror of IREF rather than of the constant-gm reference, whose current
 * falls about 20% with the poly at slow_cold. The follower's floor must hold
 * there, and its gm is only a third of the path that sets Gm2.
-* W=4.1 gives the follower back the 80 uA that the CG's larger current at tt
-* draws through the cascode, which keeps the tank's centre at tt where it was.
-XMFN PFD NB VSS VSS sky130_fd_pr__nfet_01v8 W=4.1 L=0.5 nf=1 ad=1.189 as=1.189 pd=4.68 ps=4.68
+* about 20 uA, so XMFS carries about 3 mA
+XMFN PFD NB VSS VSS sky130_fd_pr__nfet_01v8 W=2.05 L=0.5 nf=1 ad=1.189 as=1.189 pd=4.68 ps=4.68
 XMFD PFD PFD FDS VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XRFD VDD FDS sky130_fd_pr__res_generic_po w=0.5 l=22
 XRPF PFD PF VSS sky130_fd_pr__res_high_po_0p35 l=20
 XCPF PF VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * follower gate level
-* A 1/40 replica of the follower hangs from about 0.5 V under VDD, so the
+* A 1/40 replica of the follower hangs from a fixed drop under VDD, so the
 * follower's source sits there at every corner and supply. That holds the
-* source current's Vsd, which sets how well it mirrors, and lifts LOAD
-* with VDD for the cascode's room.
-* XRVR puts SF about 0.5 V under VDD at tt and 0.49 V at slow_hot, which
-* keeps XMFS just saturated at slow_hot
-XRVR VDD VRS VSS sky130_fd_pr__res_high_po_0p35 l=36
+* source current's Vsd, which sets how well it mirrors. XRVR puts SF about
+* 0.35 V under VDD, which keeps the wide XMFS saturated at slow_hot and
+* LOAD's DC through XRDEG small.
+XRVR VDD VRS VSS sky130_fd_pr__res_high_po_0p35 l=32
 XMFR VGF VGF VRS VRS sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XMVN VGF NG VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XCVGF VGF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -101,7 +87,7 @@ XCVGF VGF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * A 1/10 replica of one pair device over 20 times the core's tail resistor
 XMPP VPAIR PG VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=0.5 nf=2 ad=3.625 as=7.25 pd=13.08 ps=26.16
 XMPR VPAIR VPAIR TR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XRTR TR VSS sky130_fd_pr__res_generic_po w=0.5 l=55
+XRTR TR VSS sky130_fd_pr__res_generic_po w=0.5 l=440
 
 * bypass
 XCVCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -111,7 +97,6 @@ XCVPAIR VPAIR VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 CWIREF IREF VSS 20f
 CWNB NB VSS 30f
 CWNG NG VSS 30f
-CWNS NS VSS 20f
 CWVGB VGB VSS 10f
 CWVCAS VCAS VSS 20f
 CWVPAIR VPAIR VSS 20f

@@ -65,12 +65,15 @@ def test_sizes_are_read(script, tmp_path):
     path = write(tmp_path, "XM1 A B VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74\n"
                            "+ pd=3.58 ps=7.16\n"
                            "XR1 A B VSS sky130_fd_pr__res_high_po_0p35 l=12\n"
+                           "XR2 A B VSS sky130_fd_pr__res_high_po_1p41 l=0.9\n"
                            "XC1 A B sky130_fd_pr__cap_mim_m3_1 w=10 l=12")
     ports, devices = script.read_netlist(path)
     assert ports == ["A", "B", "VDD", "VSS"]
     assert devices["XM1"].nets == ["A", "B", "VSS", "VSS"]
     assert devices["XM1"].size == dict(w=6, l=0.15, nf=2)
     assert devices["XR1"].size == dict(w=0.35, l=12)
+    assert devices["XR2"].kind == "res_high_po_1p41"
+    assert devices["XR2"].size == dict(w=1.41, l=0.9)
     assert devices["XC1"].size == dict(w=10, l=12)
 
 
@@ -81,6 +84,9 @@ def test_sizes_are_read(script, tmp_path):
     ("XM1 A B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15", "gives no nf"),
     ("XM1 A B VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 m=2", "multiplier"),
     ("XR1 A B VSS sky130_fd_pr__res_high_po_0p35 w=0.69 l=2", "0.35 um"),
+    ("XR1 A B VSS sky130_fd_pr__res_high_po_1p41 w=0.35 l=2", "1.41 um"),
+    ("XR1 A B VSS sky130_fd_pr__res_high_po_1p41 l=0.4", "at least 0.5 um"),
+    ("XR1 A B sky130_fd_pr__res_high_po_1p41 l=0.9", "2 terminals"),
     ("R1 A B 1k", "no drawing"),
 ])
 def test_unreadable_card_fails(script, tmp_path, card, message):

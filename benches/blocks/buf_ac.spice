@@ -4,7 +4,7 @@ buf_ac: prelna_buf gain, input admittance and compression at 2.44 GHz
 VDD VDD 0 {vdd}
 IREF VDD IREF 10u
 RIREF VDD IREF 10meg
-XB IREF NB NG NS VGB VCASB VPAIR VB3 VSW PF VGF VDD 0 prelna_bias
+XB IREF NB NG VGB VCASB VPAIR VB3 VSW PF VGF VDD 0 prelna_bias
 
 * buffer on its own supply source, so idd is its current alone
 VDDBUF VDDBUF 0 {vdd}

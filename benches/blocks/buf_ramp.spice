@@ -4,7 +4,7 @@ buf_ramp: prelna_buf through a 1 us supply ramp, and whether the follower's p-we
 VDD VDD 0 pwl(0 0 1u {vdd})
 IREF VDD IREF 10u
 RIREF VDD IREF 10meg
-XB IREF NB NG NS VGB VCASB VPAIR VB3 VSW PF VGF VDD 0 prelna_bias
+XB IREF NB NG VGB VCASB VPAIR VB3 VSW PF VGF VDD 0 prelna_bias
 
 * LOAD from the tank's 900 ohm, a tone once the supply is up
 VSRC SOURCE 0 dc 0 sin(0 0.05 2.44g 1.4u)

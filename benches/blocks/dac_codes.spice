@@ -5,7 +5,7 @@ dac_codes: prelna_dac drive levels and edges on the slice switches
 VDD VDD 0 {vdd}
 IREF VDD IREF 10u
 RIREF VDD IREF 10meg
-XB IREF NB NG NS VGB VCAS VPAIR VB3 VSW PF VGF VDD 0 prelna_bias
+XB IREF NB NG VGB VCAS VPAIR VB3 VSW PF VGF VDD 0 prelna_bias
 
 * code drivers, 100 ps edges through 1 kohm, 0 to 31 at 20 ns and back at 40 ns
 VCODE DRIVE 0 dc 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0)

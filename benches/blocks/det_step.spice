@@ -11,7 +11,7 @@ VDD VDD 0 {vdd}
 VDDDET VDDDET 0 {vdd}
 IREF VDD IREF 10u
 RIREF VDD IREF 10meg
-XB IREF NB NG NS VGB VCAS VPAIR VB3 VSW PF VGF VDD 0 prelna_bias
+XB IREF NB NG VGB VCAS VPAIR VB3 VSW PF VGF VDD 0 prelna_bias
 
 * envelope at RFOUT, volts peak, in 20 ns windows
 * for each of 4, 10 and 20 mV: off, A, 1.02 A, 0.3 A, A; then off and 5 mV
