@@ -25,15 +25,15 @@ XCC3 LOAD G3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRG3 VB3 G3 VSS sky130_fd_pr__res_high_po_0p35 l=40
 * Sources on VSS: the degeneration's noise reached X, and gm1 per unit is
 * 1.7 times higher without it.
-XM3O DO G3 VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=12 ad=5.22 as=6.09 pd=21.48 ps=25.06
-XM30 D0 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+XM3O DO G3 VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=12 ad=3.48 as=4.06 pd=15.48 ps=18.06
+XM30 D0 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * Two single fingers: the kit's model bin for W=6 nf=2 carries a tenth of
 * the current and fails its parameter check at ff, -40 C.
-XM31A D1 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XM31B D1 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
-XM32 D2 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=7.16 ps=10.74
-XM33 D3 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=14.32 ps=17.9
-XM34 D4 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=16 ad=6.96 as=7.83 pd=28.64 ps=32.22
+XM31A D1 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XM31B D1 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XM32 D2 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=5.16 ps=7.74
+XM33 D3 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=8 ad=2.32 as=2.9 pd=10.32 ps=12.9
+XM34 D4 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=16 ad=4.64 as=5.22 pd=20.64 ps=23.22
 
 * steering switches
 * Every switch's on gate sits at VSW, so each slice's drain stays at one
