@@ -117,26 +117,26 @@ def core_devices(netlist):
     return {name: (nets, reach(name, set()), name in capacitors) for name, nets in devices.items()}
 
 
+def _part(nets, ends):
+    if len(nets) == 4 and nets[1] == CG_GATE:
+        return "cg"
+    if ends & SINK_NETS:
+        return "input"
+    return "load"
 
-def core_parts(netlist):
+
+def core_parts(netlist, devices=None):
     """Each prelna_core instance's part, from the nets it touches in the netlist.
 
     A device with its gate on VG is the CG device. A device on IN or SSINK
     (also through a chain of resistor pieces over unnamed nets) is the sink.
     Everything else feeds the load node.
     """
-    parts = {}
-    for name, (nets, ends, _) in core_devices(netlist).items():
-        if len(nets) == 4 and nets[1] == CG_GATE:
-            parts[name] = "cg"
-        elif ends & SINK_NETS:
-            parts[name] = "input"
-        else:
-            parts[name] = "load"
-    return parts
+    devices = devices or core_devices(netlist)
+    return {name: _part(nets, ends) for name, (nets, ends, _) in devices.items()}
 
 
-def core_lines(netlist):
+def core_lines(netlist, devices=None):
     """The load line of each prelna_core instance that feeds the load node.
 
     The cascode is the device with its gate on VCAS; the others go to the
@@ -144,11 +144,10 @@ def core_lines(netlist):
     touches none of them fails, since its noise would go unaccounted;
     capacitors make no noise and are left out.
     """
-    devices = core_devices(netlist)
+    devices = devices or core_devices(netlist)
     lines = {}
-    for name, part in core_parts(netlist).items():
-        nets, ends, noiseless = devices[name]
-        if part != "load" or noiseless:
+    for name, (nets, ends, noiseless) in devices.items():
+        if _part(nets, ends) != "load" or noiseless:
             continue
         if len(nets) == 4 and nets[1] == CASCODE_GATE:
             lines[name] = "cascode"
@@ -199,8 +198,9 @@ def part_and_line_densities(text, netlist, bandwidth):
     """part_densities, and the load part's density split by its lines (LINES)."""
     if not bandwidth > 0:
         raise MeasurementError(f"the noise bandwidth {bandwidth:g} Hz is not positive")
-    core = core_parts(netlist)
-    lines = core_lines(netlist)
+    devices = core_devices(netlist)
+    core = core_parts(netlist, devices)
+    lines = core_lines(netlist, devices)
     power = defaultdict(float)
     line_power = dict.fromkeys(LINES, 0.0)
     for name, value in leaves(read_totals(text)).items():
