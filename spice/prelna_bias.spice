@@ -43,7 +43,7 @@ XMCGR VGB VGB INR VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.43
 XRINR INR VSS sky130_fd_pr__res_generic_po w=0.5 l=246
 
 * transconductor gate, one slice replica
-XMP3 B3D PG VDD VDD sky130_fd_pr__pfet_01v8 W=50 L=0.5 nf=4 ad=7.25 as=10.88 pd=26.16 ps=39.24
+XMP3 B3D PG VDD VDD sky130_fd_pr__pfet_01v8 W=62.5 L=0.5 nf=4 ad=7.25 as=10.88 pd=26.16 ps=39.24
 XM3R B3D B3D VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XRB3 B3D VB3 VSS sky130_fd_pr__res_high_po_0p35 l=10
 XCB3 VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
