@@ -43,6 +43,8 @@ XMCGR VGB VGB INR VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.43
 XRINR INR VSS sky130_fd_pr__res_generic_po w=0.5 l=246
 
 * transconductor gate, one slice replica
+* about 0.1 mA a unit: the X node's signal current reaches the steered
+* slices' own DC current near -30 dBm at slow_cold, so this current sets P1dB
 XMP3 B3D PG VDD VDD sky130_fd_pr__pfet_01v8 W=62.5 L=0.5 nf=4 ad=7.25 as=10.88 pd=26.16 ps=39.24
 XM3R B3D B3D VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XRB3 B3D VB3 VSS sky130_fd_pr__res_high_po_0p35 l=10
@@ -50,8 +52,8 @@ XCB3 VB3 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * steering rail
 * A switch replica at the switches' own current density stands on about
-* 0.45 V, which is S3, a slice's Vdsat, 50 mV and G3's swing at slow_hot,
-* so the slices stay saturated on the switch rail.
+* 0.45 V, a slice's Vdsat, 100 mV and G3's swing at slow_hot, so the slices
+* stay saturated on the switch rail.
 XMPW VSW PG VDD VDD sky130_fd_pr__pfet_01v8 W=38.4 L=0.5 nf=2 ad=5.568 as=11.136 pd=19.78 ps=39.56
 XMSWR VSW VSW SWR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 XRSWR SWR VSS VSS sky130_fd_pr__res_high_po_0p35 l=6

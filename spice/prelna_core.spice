@@ -23,8 +23,9 @@ XRBL VDD DCG sky130_fd_pr__res_generic_po w=1 l=35
 * about 1.8 pF, so G3 sees about 0.9 of LOAD over the slices' gates
 XCC3 LOAD G3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRG3 VB3 G3 VSS sky130_fd_pr__res_high_po_0p35 l=40
-* Sources on VSS: the degeneration's noise reached X, and gm1 per unit is
-* 1.7 times higher without it.
+* Sources on VSS, since a degeneration's noise reaches X. 2 um a unit at
+* about 0.1 mA keeps gm/I near 6 for the X node's linear range and puts
+* less gate capacitance on LOAD.
 XM3O DO G3 VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=12 ad=3.48 as=4.06 pd=15.48 ps=18.06
 XM30 D0 G3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 * Two single fingers: the kit's model bin for W=6 nf=2 carries a tenth of
