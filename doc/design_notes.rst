@@ -1,8 +1,9 @@
 Design notes
 ============
 
-These notes explain prelna as it stands after the core was closed on its
-drawn layout. Every row of the amplifier now simulates prelna_core from the
+These notes explain prelna after its load node was redesigned on the third
+revision of the budgets (next section); the sections after it describe the
+closed design of commit 373e7bb where they are not replaced. Every row of the amplifier now simulates prelna_core from the
 capacitance-only extraction of ``layout/prelna_core.py`` and the other leaves
 from their schematics with estimated wire loads. Each figure says whether it
 comes from the extracted core or from the schematic, and each table names the
@@ -17,103 +18,118 @@ are not part of CI.
 Third revision: the load node budgeted by line
 ----------------------------------------------
 
-The noise budget of the third revision counts every source behind LOAD as
-a noise conductance at LOAD, split into lines: the follower path, the X
-node, the pair and tail, the cascode, and the bleed with every other bias
-feed. The model bench prints these lines beside its shares by node
-(``load_line_LINE_ms`` and ``load_line_LINE_share``), from the same .noise
-run, so that CI records them at every corner. ``prelna/noise_parts.py``
-assigns each extracted device to a line by the nets it touches.
+The core now follows the third revision of the budgets, which counts every
+source behind LOAD as a noise conductance at LOAD, split into lines: the
+follower path, the X node, the pair and tail, the cascode, and the bleed
+with every other bias feed. The model bench prints these lines beside its
+shares by node (``load_line_LINE_ms`` and ``load_line_LINE_share``), from
+the same .noise run, so CI records them at every corner.
+``prelna/noise_parts.py`` assigns each extracted device to a line by the
+nets it touches. Where the older sections below describe the bleed's
+mirror, the dump mirror, XR3 or the MOS sink, they describe the closed
+design of commit 373e7bb, which this section replaces.
 
-The circuit that CI judges is still the closed core of commit 373e7bb, with
-two changes outside the core: the buffer's gate resistor is gone and the
-detector chain is powered down in normal mode (Output buffer, Detector).
-The redesign of the load node below reached 7.5 to 9.9 dB but compressed
-at 1.62 V, so it is kept as a recorded attempt at commit d2855c0 and not
-as the design.
+What changed against the closed design, each for a line:
 
-Closed design by line
-~~~~~~~~~~~~~~~~~~~~~
+- X node: the dumped slices' current goes straight to VDD, so the dump
+  mirror and its 2.3 mA at code 0 are gone, and the slices' common
+  degeneration XR3 is gone. The slices are 2 um a unit at about 0.1 mA, for
+  gm/I near 6: the X node's signal current reaches the steered slices' DC
+  current near the input P1dB, so this ratio sets P1dB at 1.62 V. The
+  pull-up carries only the steered current, so X falls by about 0.35 V from
+  code 0 to code 31.
+- follower path: XRDEG is two pieces of high-value poly in parallel, about
+  290 ohm with their heads, for Gm2 near 1.6 mS. This poly spreads 1.39 over
+  the corners against generic poly's 1.51, which keeps the trimmed codes
+  inside 1 to 30. A 700 ohm feed from VDD carries most of the cascode's
+  current into LOAD, so XRDEG carries little DC, and XMFS is twice as wide
+  at the same current, with SF about 0.35 V under VDD.
+- bleed: a 1.7 kohm resistor from VDD to DCG, with no device capacitance on
+  DCG.
+- sink: a poly resistor of about 250 ohm on the CG replica's level, so the
+  CG current is a fixed multiple of the replica's. It has no drain junction
+  on IN, and its conductance lifts the input's real part at slow_hot.
+- pair: a quarter of its former current, since the gyrator's own loss fell.
+- XM31 is two single fingers: the kit's model bin for an nfet of W=6 with
+  nf=2 carries a tenth of the current of two 3 um fingers and fails its
+  parameter check at ff, -40 C, so bit 1 was nearly dead on the schematic.
 
-Shares of F - 1 from the model bench's .noise run on the extracted core
-(``signoff sim signoff/prelna.toml model --corner CORNER --samples 0`` on
-commit 373e7bb), regrouped into lines with the line table of commit
-0d4756c. The conductances at LOAD are the shares times the source's own
-noise conductance at LOAD, about 4.2 mS at tt and 3.6 mS at slow_hot.
+Noise by line
+~~~~~~~~~~~~~
+
+Shares of F - 1 and noise conductances at LOAD from the model bench on the
+extracted core (``signoff sim signoff/prelna.toml model --corner CORNER``).
+The closed design's column comes from the run at commit 373e7bb, regrouped
+with this line table, with conductances taken as the share times the
+source's own noise conductance at LOAD (about 4.2 mS at tt and 3.6 mS at
+slow_hot). The new columns come from the run at commit 189cd5d, whose
+circuit and layout this commit carries unchanged.
 
 .. list-table::
    :header-rows: 1
 
    * - Line
-     - tt, code 13: share / mS
-     - slow_hot, code 23: share / mS
+     - Closed, tt: share / mS
+     - Closed, slow_hot
+     - Now, tt (code 11)
+     - Now, slow_hot (code 19)
      - Budget at slow_hot (mS)
-   * - follower path (XMF, XMFS, XRFS, XRDEG, XRGF)
+   * - follower path
      - 2.14 / 9.0
      - 2.43 / 8.7
+     - 1.14 / 3.97
+     - 1.43 / 4.08
      - 1.5
-   * - X node (slices, switches, pull-up, dump mirror)
+   * - X node
      - 5.27 / 22.1
      - 5.12 / 18.4
+     - 1.90 / 6.63
+     - 2.45 / 6.98
      - 3.0
    * - pair and tail
      - 1.04 / 4.4
      - 1.40 / 5.0
+     - 0.53 / 1.85
+     - 0.64 / 1.83
      - 1.5
    * - cascode
      - 0.31 / 1.3
      - 0.61 / 2.2
+     - 0.24 / 0.85
+     - 0.49 / 1.38
      - 1.2
    * - bleed, bias and DAC feeds
      - 0.68 / 2.9
      - 0.80 / 2.9
+     - 0.47 / 1.65
+     - 0.57 / 1.62
      - 1.2
    * - load node in all
-     - 9.44 / 39.7
-     - 10.36 / 37.3
-     - 8.4
-   * - CG device, IN, buffer and detector
-     - 1.56, 0.37, 0.84
-     - 2.22, 0.38, 0.80
+     - 9.44
+     - 10.36
+     - 4.28
+     - 5.58
+     - 8.4 mS
+   * - CG device
+     - 1.56
+     - 2.22
+     - 1.92
+     - 2.78
+     - 1.46 (share)
+   * - IN and buffer
+     - 0.37, 0.84
+     - 0.38, 0.80
+     - 0.23, 0.29
+     - 0.23, 0.30
      -
+   * - NF (model)
+     - 11.2 dB
+     - 11.7 dB
+     - 8.88 dB
+     - 9.96 dB
+     - 6.6 dB
 
-The three largest single sources at slow_hot are the follower's
-degeneration XRDEG (1.05), the X pull-up with its degeneration (0.99) and
-the dump mirror's output device (0.60). The X node was at r = w0 Cp / gm1
-of about 0.66 (C_X 369 fF, Cp 363 fF, gm1 8.5 mS and Gm2 3.9 mS at tt's
-trimmed code, scratch schematic with the extraction's wiring added, outside
-the project), so its noise reached LOAD at 0.44 of its power.
-
-A schematic find on the way: the kit's model bin for an nfet of W=6 with
-nf=2 carries a tenth of the current of two W=3 fingers and fails its
-parameter check at ff, -40 C. XM31, the two-unit slice, was written that
-way, so on the schematic bit 1 of the code was nearly dead (S21 at code 2
-under code 1). The extracted core splits the device into W=3 fingers, so
-the rows were not touched.
-
-The redesigned load node
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-The redesign (commits 4442011 to d2855c0) changed the core and its bias as
-follows, each against a line:
-
-- X node: the dumped slices' current goes straight to VDD, so the dump
-  mirror and its 2.3 mA at code 0 are gone, and the slices' common
-  degeneration XR3 is gone, which raised gm1 per unit by 1.7. r fell to
-  about 0.3 at the trimmed codes. X now falls by about 0.35 V from code 0
-  to code 31, since the pull-up carries only the steered current.
-- follower path: XRDEG became two pieces of high-value poly (about 290 ohm
-  with their heads), which set Gm2 near 1.6 mS. A 700 ohm feed from VDD
-  carries most of the cascode's current into LOAD, so XRDEG carries little
-  DC, and XMFS is twice as wide with half the mirror ratio.
-- bleed: a 1.7 kohm resistor from VDD to DCG, with no device capacitance on
-  DCG.
-- sink: a poly resistor of about 250 ohm on the CG replica's level, with no
-  drain junction on IN.
-- pair: a quarter of its current, since the gyrator's own loss fell.
-
-Figures on the extracted core, ``signoff sim signoff/prelna.toml rf
---corner CORNER --samples 0`` and the model bench at tt, commit be1ce09:
+Fits at every corner, model bench at commit 189cd5d:
 
 .. list-table::
    :header-rows: 1
@@ -124,72 +140,89 @@ Figures on the extracted core, ``signoff sim signoff/prelna.toml rf
      - slow_hot
      - fast_cold
    * - trimmed code
-     - 13
-     - 21
+     - 11
+     - 15
      - 19
-     - 7
-   * - NF (dB)
-     - 8.81
-     - 7.59
-     - 9.79
-     - 7.53
-   * - S11 (dB)
-     - -11.82
-     - -11.88
-     - -11.65
-     - -10.34
-   * - S21 (dB)
-     - 14.12
-     - 17.98
-     - 16.04
-     - 13.02
-   * - P1dB (dBm)
-     - -24.7
-     - -33.7
-     - -31.7
-     - -23.8
+     - 5
+   * - gm_t (mS) and gm_t Rs
+     - 18.6, 0.93
+     - 17.9, 0.90
+     - 15.3, 0.77
+     - 22.5, 1.13
+   * - L (nH), Rs (ohm)
+     - 11.49, 17.7
+     - 11.53, 11.7
+     - 10.95, 16.7
+     - 12.83, 20.5
+   * - Gp (mS), Cp (fF)
+     - 2.05, 348
+     - 1.48, 354
+     - 1.38, 361
+     - 2.57, 332
 
-The model bench at tt (same commit) put F - 1 at 6.8 (8.93 dB, model):
-CG 1.95, IN 0.24, buffer 0.23, and the load node 4.40, which splits into
-the follower path 4.0 mS, the X node 7.0 mS, the pair 1.9 mS, the cascode
-0.85 mS and the feeds 1.7 mS at LOAD. Power was 21.6 mW at codes 0, 15 and
-31 (power_codes bench, tt), and the core's own configuration passed DRC,
-LVS, its fault and the band row (1.09 to 1.23).
+gm1, Gm2, C_X and G_X are not fitted by the model, which sees the tank from
+LOAD only. A scratch schematic run with the extraction's wiring added
+(outside the project) gave at tt's trimmed code C_X near 315 fF, G_X near
+0.73 mS, gm1 near 17 mS and Gm2 near 1.6 mS, so r = w0 Cp / gm1 is near
+0.3, against 0.66 on the closed design.
+
+DC at slow_hot
+~~~~~~~~~~~~~~
+
+From ``benches/blocks/core_dc.spice`` (schematic, ss, 85 C, 1.62 V, high
+passives), margin over saturation in mV at code 0 / code 31: XMCG 55 / 55,
+XMCAS 329 / 329, the slices 219 to 246 / 172 to 178, the steered switches
+(XMSO, XMX4) 546 / 6, the X pull-up 184 / 434, XMFS 140 / 140, XM1B 210 /
+210. At code 31 X is at its lowest and the switches sit at the edge of
+saturation, and XMXS, the pull-up's level shift, is 53 mV inside triode.
+The trimmed code at slow_hot is 19. gm_t Rs is 0.89 there on the schematic,
+1.11 at tt and 1.45 at fast_cold (the same deck). The supply draws
+13.0 mA at tt (schematic, codes 0 and 31), and the power bench gives
+22.0, 22.0 and 21.9 mW at codes 0, 15 and 31 on the extracted core.
+
+Rows on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff sim signoff/prelna.toml trim rf stability power power_codes
+startup model`` with the mismatch samples, at commit 189cd5d: S11 -11.83 /
+-11.97 / -11.83 / -10.39 dB, S21 12.86 / 16.22 / 14.06 / 12.19 dB, NF 8.81 /
+7.68 / 9.84 / 7.55 dB, P1dB -20.9 / -28.5 / -26.1 / -21.0 dBm (tt /
+slow_cold / slow_hot / fast_cold), code error 0 at every corner and sample,
+trimmed codes 7 to 13 over the samples, kicked decay at most 14.3 ns (15.1
+ns over the samples), start-up at most 1696 ns, power 23.2 mW at code 31
+and at most 23.4 mW over codes 0, 15 and 31, model within 0.13 dB. The
+detector does not settle within the trim bench's 100 ns window, against
+16 to 56 ns on the closed core, because X's level now moves with the code.
 
 Attempts on the noise figure at slow_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-1. The redesigned load node above: 11.55 to 9.79 dB at slow_hot, but P1dB
-   there fell from -22.7 to -31.7 dBm and at slow_cold to -33.7 dBm. The
-   X node now swings about 2.6 times as much for the same LOAD swing,
-   because gm1/(w C_X) grew with gm1, and SF follows it into XMFS's
-   saturation edge at 1.62 V.
+1. The redesign above, with 3 um slices at 80 uA (commit be1ce09): 11.55 to
+   9.79 dB at slow_hot, but P1dB fell to -31.7 dBm there and -33.7 dBm at
+   slow_cold, since X's signal current now reached the slices' DC current.
+   The switch rail lowered by 0.15 V and SF by 0.08 V (commit d2855c0) gave
+   -30.2 and -32.8 dBm. The slices at 2 um and 0.1 mA a unit (commits
+   93d20ff and 189cd5d) gave -26.1 and -28.5 dBm at 9.84 dB.
 2. The CG and its sink 1.5 times wider at the same densities, for gm_t Rs
    of 1.2 at slow_hot (scratch schematic with the extraction's wiring,
-   outside the project): NF at tt fell to 9.28 dB on the closed load node
-   and to 7.68 dB on the redesigned one, but S11 at tt rose to -9.4 and
-   -8.5 dB. The CG costs about 2.6 fF per um of width at IN, against 1 fF
-   of its own Cgs, because its output conductance couples the DCG node's
-   capacitance into the input, and the 6 ohm of the coupling capacitor
-   turns the extra susceptance into more mismatch. With the pad's 310 fF,
-   -10 dB needs the input's susceptance under about 0.6 (0.77 pF at
-   2.48 GHz), which leaves no room for a wider CG. Not kept.
-3. The switch rail lowered by 0.15 V and SF by 0.08 V on the redesign, for
-   the X node's and SF's swing (commit d2855c0): P1dB -31.7 to -30.2 dBm at
-   slow_hot and -33.7 to -32.8 dBm at slow_cold, still under -30 dBm; NF at
-   slow_hot 9.79 to 9.90 dB. Not kept.
+   outside the project): NF at tt fell to 7.68 dB on the redesigned load
+   node, but S11 at tt rose to -8.5 dB. The CG costs about 2.6 fF per um of
+   width at IN, against about 1 fF of its own Cgs, because its output
+   conductance couples DCG's capacitance into the input, and the coupling
+   capacitor's 6 ohm turns the extra susceptance into more mismatch. With
+   the pad's 310 fF, -10 dB needs the input's susceptance under about 0.6
+   (0.77 pF at 2.48 GHz), which leaves no room for a wider CG. Not kept.
+3. A MOS sink in place of the poly sink gave 8.94 dB at slow_hot but S11
+   -9.71 dB there, and a poly resistor in parallel with the MOS sink gave
+   S11 -9.04 dB at fast_cold (scratch schematic). Not kept.
 
-A MOS sink in place of the poly sink on the redesign gave 8.94 dB at
-slow_hot but S11 -9.71 dB there, and a poly resistor in parallel with the
-MOS sink gave S11 -9.04 dB at fast_cold (scratch schematic). The lines that
-stay over their budget on the redesign are the CG at slow_hot (share 2.1
-at gm_t Rs 0.8, budget 1.46 at 1.2), which the input's capacitance holds
-down through S11, the X node (4.5 mS against 3.0) at the low trimmed codes
-that the band row needs, and the follower path (3.1 mS against 1.5),
-whose Gm2 the tank's centre sets once C_X is fixed. A version that meets
-7 dB needs the X node's swing cut at the same gm1, for example a larger
-C_X with a proportionally larger Gm2 budget, or a CG whose input
-capacitance falls with gm_t. The row stays open in ``signoff/pending``.
+The lines still over their budget at slow_hot are the CG (2.78 at gm_t Rs
+0.77 against 1.46 at 1.2), which the input's capacitance holds down through
+S11, the X node (7.0 mS against 3.0) at trimmed codes that the band row and
+P1dB keep low, and the follower path (4.1 mS against 1.5), whose Gm2 the
+tank's centre sets once C_X is fixed. Reaching 7 dB needs a CG whose input
+capacitance does not grow with gm_t, and an X node that carries more
+current at the same gm1. The row stays open in ``signoff/pending``.
 
 How the core works
 ------------------

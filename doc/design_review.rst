@@ -322,9 +322,10 @@ Third round: the budgets' third revision
 ----------------------------------------
 
 The findings DR25 to DR29 come from one reviewer's reading of the third
-revision of the budgets. The column "Covered by" names what was run on
-this design; the redesign that answered them is recorded in the design
-notes (Third revision) and is not the design that CI judges.
+revision of the budgets. The load node was redesigned on it (design notes,
+Third revision). The redesign returns no current into X and switches the
+dump to VDD, which the revision allowed, so no fresh review of a changed
+plan was held.
 
 .. list-table::
    :header-rows: 1
@@ -338,32 +339,32 @@ notes (Third revision) and is not the design that CI judges.
      - The X node's noise grows with gm1, so its line is k (w0 Cp)^2 / gm1
        and cannot close by gm1 alone.
      - blocks NF
-     - Budgeted by line. The model bench prints the X node's line at LOAD
-       at every corner. The redesign removed the dump mirror and the
-       slices' degeneration (X line 22 to 7 mS at tt), but its larger gm1
-       made X swing 2.6 times more and P1dB failed at 1.62 V, so the closed
-       core stays. Open.
-     - model bench's load_line_x_ms; nf row (pending).
+     - Budgeted by line. The dump mirror and the slices' degeneration are
+       gone, and r fell from about 0.66 to 0.3: the X line went from 18.4
+       to 7.0 mS at slow_hot, still over its 3 mS. Open.
+     - model bench's load_line_x_ms at every corner; nf row (pending).
    * - DR26
      - gm_t Rs of 1.3 to 1.5 cannot hold S11 at every corner.
      - blocks S11 or NF
-     - A CG 1.5 times wider gave gm_t Rs 1.25 at tt but S11 -8.5 to -9.4 dB,
-       because the CG costs about 2.6 fF per um at IN. gm_t Rs stays at 0.8
-       to 1.1. Open for NF.
+     - A CG 1.5 times wider gave S11 -8.5 dB at tt, because the CG costs
+       about 2.6 fF per um at IN. The CG keeps its width; the poly sink adds
+       its conductance to the input's real part. gm_t Rs is 0.77 to 1.13.
+       Open for NF.
      - s11 row; design notes, Third revision, attempt 2.
    * - DR27
      - The cascode and the bleed cost more than their line.
      - blocks NF
-     - The redesign's resistor bleed (1.7 kohm, no device on DCG) and load
-       feed brought the two to 0.85 and 1.7 mS at tt; not kept with the rest
-       of the redesign. Open.
+     - Fixed. The bleed is a 1.7 kohm resistor with no device on DCG and a
+       resistor feed carries the DC into LOAD: cascode 1.38 mS and feeds
+       1.62 mS at slow_hot, against 2.2 and 2.9 mS before.
      - model bench's load_line_cascode_ms and load_line_feeds_ms.
    * - DR28
      - A lower loaded Q leaves the detector unable to rank codes.
      - blocks code_error and detector_settle
-     - Not changed here. The closed core keeps its Q, and the detector's
-       chain is unchanged in test mode (it is off in normal mode). Open.
-     - code_error and detector_settle rows.
+     - Not fixed here. The code error is 0 at every corner and sample, but
+       the detector no longer settles within 100 ns, because X's level now
+       moves with the code. Open.
+     - code_error, code_error_mismatch and detector_settle rows.
    * - DR29
      - Fast AC-coupled gates would load the tank.
      - blocks NF or S21

@@ -13,7 +13,7 @@ prelna is an inductorless low-noise amplifier for the 2.40 to 2.48 GHz band on S
 
 ## Results
 
-The table below is of commit cab251c. Since then the buffer's gate resistor has been taken out and the detector chain is powered down in normal mode, which gives NF 10.96 dB at tt (`signoff sim signoff/prelna.toml rf --corner tt --samples 0` at commit 1b15598, extracted core), and the layout script reads its devices from the core's netlist and draws the same core. A redesign of the load node on the third revision of the budgets reached 7.5 to 9.9 dB on the extracted core but compressed at 1.62 V (P1dB -32.8 dBm at slow_cold), so it is recorded in the design notes (Third revision) and not kept. The new row of the project's own configuration, power at codes 0, 15 and 31 at tt, misses at code 0 (26.85 mW) and is listed in `signoff/pending`.
+The load node was redesigned on the third revision of the budgets: the dumped slices' current goes to VDD instead of a mirror into X, the slices lost their common degeneration, the sink is a poly resistor, a resistor bleed and a resistor feed carry the DC into DCG and LOAD, the follower's degeneration is high-value poly, and the pair runs at a quarter of its current. The buffer has no gate resistor and the detector chain is off in normal mode. The noise figure fell from 9.7 to 11.5 dB to 7.5 to 9.8 dB on the extracted core and still misses 7 dB, and power is 22 to 23 mW at every code. The design notes (Third revision) give the noise by line and the attempts.
 
 Each cell gives the worst figure of a row at one corner as schematic / extracted, and / model where the model gives the figure: the first from the whole chip with every leaf a schematic (the core's schematic holds no wiring), the second with the drawn core simulated from its capacitance-only extraction and the other leaves as schematics with estimated wire loads, which is what CI judges, and the third from the model fitted on the extracted core. Mismatch rows fold their 10 samples, and the stability rows their three source resistances. The schematic figures come from `signoff sim signoff/prelna.toml rf trim stability startup power model --schematic --samples 0` and the extracted and model ones from `signoff sim signoff/prelna.toml trim rf stability power startup model` with the samples, both at commit cab251c, whose core layout is that of commit f472ffb. `python3 -m prelna.results_table SCHEMATIC EXTRACTED --model EXTRACTED_RUN` prints the table from the two runs. The datasheet (doc/datasheet.rst) holds the same table with the curves, the model and the test mode.
 
@@ -40,13 +40,13 @@ Each cell gives the worst figure of a row at one corner as schematic / extracted
 
 The core is centred on its extraction: the drawn wiring (about 66 fF on X and 30 fF on LOAD) lowers the tank by about 25%, so the schematic alone resonates high, and its trim picks codes 0 to 7, with trim code 0 a miss of the schematic only at fast_cold. The model's S21 is within 0.16 dB of the transistors' at every corner.
 
-The core's own configuration (`signoff run signoff/prelna_core.toml`, extracted; `signoff sim signoff/prelna_core.toml band --schematic`) passes DRC, LVS and its layout fault, and its band row, 2.44 GHz between the tank's resonance at codes 3 and 28, is met on the extracted core at every corner:
+The core's own configuration (`signoff run signoff/prelna_core.toml` at commit b74e8a6, extracted) passes DRC, LVS and its layout fault, and its band row, 2.44 GHz between the tank's resonance at codes 3 and 28, is met on the extracted core at every corner:
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| band, schematic / extracted | at least 1 | 0.93 / 1.22 | 1.02 / 1.17 | 1.08 / 1.11 | 0.85 / 1.11 |
+| band, extracted | at least 1 | 1.18 | 1.20 | 1.14 | 1.06 |
 
-Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints: the noise figure (9.7 to 11.5 dB on the extracted core, after three recorded attempts), detector settling (16 to 56 ns, after three recorded attempts, because the peak is flat at a loaded Q near 2), the stretch rows, and two crossings outside CI's corners where S21 falls under 10 dB: ff, 85 C and 1.62 V (9.2 dB) and ff, 85 C and 1.98 V (7.8 dB, with a code error of 2). S11 at slow_hot is met by only 0.11 dB, and power at tt and code 31 is 24.5 mW against 25 mW.
+Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints: the noise figure (7.5 to 9.8 dB on the extracted core, after the redesign and three recorded attempts), detector settling (the detector does not settle within the trim bench's 100 ns window, because X's level now moves with the code), the stretch rows, and the two crossings outside CI's corners listed there. P1dB at slow_cold is -28.5 dBm against -30 dBm, and S11 at fast_cold is -10.39 dB.
 
 ## Pins
 
@@ -67,7 +67,7 @@ In test mode the tester must terminate both RFIN and RFOUT in 50 ohm, because RF
 
 | Leaf | File | Contents |
 |---|---|---|
-| prelna_core | spice/prelna_core.spice, drawn by layout/prelna_core.py | CG device, its sink over poly, cascode and bleed; 43 transconductor slices (12 always at X, 31 steered in binary groups) with their switch pairs, the dump current returned to X; the X pull-up; the PMOS follower in its own n-well with its source current; the pair with its poly tail |
+| prelna_core | spice/prelna_core.spice, drawn by layout/prelna_core.py | CG device, its poly sink, cascode, resistor bleed and load feed; 43 transconductor slices (12 always at X, 31 steered in binary groups between X and VDD) with their switch pairs; the X pull-up; the PMOS follower in its own n-well with its source current; the pair with its poly tail |
 | prelna_cin | spice/prelna_cin.spice | 11 pF RFIN coupling capacitor, CG gate bypass |
 | prelna_bias | spice/prelna_bias.spice | constant-gm reference with its start-up branch, the IREF diode, and the replicas that set every gate bias of the core |
 | prelna_dac | spice/prelna_dac.spice | code inverters and the slice switch drives on the VSW rail |
