@@ -1309,6 +1309,26 @@ Figures are from the extracted core unless marked schematic.
 Design failures and their fixes
 -------------------------------
 
+Two-unit slice dead on the schematic.
+  XM31 was one device of W=6 with nf=2. The kit's model bin for that size
+  carries a tenth of the current of two 3 um fingers and fails its
+  parameter check at ff, -40 C, so bit 1 of the code did almost nothing on
+  the schematic (S21 at code 2 under code 1). The extracted core splits the
+  device into single fingers and was not affected. Fix: XM31A and XM31B,
+  one finger each.
+
+Compression at 1.62 V after the slices lost their degeneration.
+  With XR3 gone and 3 um slices at 80 uA, gm1 per unit of current rose so
+  far that X's signal current reached the steered slices' DC current near
+  -32 dBm at slow_cold (P1dB -33.7 dBm, rf bench at be1ce09). Fix: 2 um
+  slices at about 0.1 mA, for gm/I near 6 (-28.5 dBm at 189cd5d).
+
+Detector never settles after a code change.
+  The dump to VDD makes the X pull-up carry only the steered current, so X
+  moves by about 0.35 V over the codes and the pull-up's gate, behind about
+  60 kohm and 1.4 pF, re-settles after every code change. Not fixed: the
+  trim still ranks the codes (code error 0), and settling stays open.
+
 Gyrator Vgs stack does not fit 1.62 V.
   The classic gyrator (NMOS transconductor on LOAD, NMOS follower from X back
   to LOAD) needs X near two gate-source voltages. We AC-couple both the
