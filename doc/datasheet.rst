@@ -120,18 +120,23 @@ at that corner. Each cell gives schematic / extracted / model where the row has
 all three, and a dash where a run does not give the figure. The runs are:
 
 - schematic: ``signoff sim signoff/prelna.toml rf trim stability startup power
-  model --schematic --samples 0`` at commit cab251c, every leaf a schematic
+  model --schematic --samples 0`` at commit b74e8a6, every leaf a schematic
   and no wiring on the core;
-- extracted: ``signoff sim signoff/prelna.toml trim rf stability power startup
-  model`` at commit cab251c, with the mismatch samples, which is what CI
-  judges;
+- extracted: ``signoff sim signoff/prelna.toml trim rf stability power
+  power_codes startup model`` at commit 189cd5d (the same circuit and
+  layout), with the mismatch samples, which is what CI judges;
 - model: the model bench in that extracted run, the model fitted at each
   corner from block AC benches on the extracted core (Model, below).
 
 Mismatch rows fold their 10 samples and stability rows their three source
-resistances into the worst figure. The schematic resonates about 25% above
-the drawn core, whose wiring the centring assumes, so its trim lands near
-code 0 (trim code 0 at fast_cold is a miss of the schematic only).
+resistances into the worst figure. The schematic resonates above the drawn
+core, whose wiring the centring assumes, so its trim lands near code 0
+(trim code 0 at tt and fast_cold is a miss of the schematic only).
+
+Supply power in normal mode at tt is 22.0, 22.0 and 21.9 mW at codes 0, 15
+and 31 (power_codes bench, extracted core, commit 189cd5d), so about 22 mW
+at the trimmed code 11, and 23.2 mW at code 31 in the power bench of the
+same run with its longer settling.
 
 .. list-table::
    :header-rows: 1
@@ -144,61 +149,61 @@ code 0 (trim code 0 at fast_cold is a miss of the schematic only).
      - fast_cold
    * - s11
      - at most -10 dB
-     - -11.1 / -10.95 / -11.19
-     - -11 / -10.76 / -10.97
-     - -10.39 / -10.11 / -10.57
-     - -10.95 / -10.71 / -10.7
+     - -11.99 / -11.83 / -11.71
+     - -12.19 / -11.97 / -11.95
+     - -12.06 / -11.83 / -12.04
+     - -10.62 / -10.39 / -10.12
    * - s21
      - at least 10 dB
-     - 11.1 / 11.85 / 11.75
-     - 12.09 / 13.49 / 13.38
-     - 11.83 / 13.81 / 13.66
-     - 11.79 / 12.13 / 12.05
+     - 11.69 / 12.86 / 12.77
+     - 14.26 / 16.21 / 16.1
+     - 12.25 / 14.05 / 13.92
+     - 10.87 / 12.19 / 12.15
    * - nf
      - at most 7 dB
-     - 12.02 / 11.12 / 11.21
-     - 10.62 / 9.712 / 9.814
-     - 12.45 / 11.55 / 11.69
-     - 10.79 / 9.848 / 9.926
+     - 9.148 / 8.805 / 8.881
+     - 8.033 / 7.675 / 7.774
+     - 10.1 / 9.835 / 9.955
+     - 8.107 / 7.546 / 7.583
    * - p1db
      - at least -30 dBm
-     - -16.02 / -16.99
-     - -19.46 / -21.87
-     - -19.08 / -22.68
-     - -18.93 / -19.82
+     - -17.27 / -20.89
+     - -22.63 / -28.55
+     - -21.51 / -26.12
+     - -17.42 / -21.02
    * - trim_code
      - at least 1 and at most 30
-     - 1 / 13
-     - 5 / 19
-     - 7 / 23
-     - 0 / 7
+     - 0 / 11
+     - 2 / 15
+     - 3 / 19
+     - 0 / 5
    * - code_error
      - at most 1
      - 0 / 0
-     - 0 / 0
+     - 1 / 0
      - 0 / 0
      - 0 / 0
    * - detector_settle
      - at most 15 ns
-     - 28.51 / 55.84
-     - 28.86 / 33.31
-     - 30.22 / 33.38
-     - 14.43 / 16.17
+     - 72.59 / 100
+     - 72.38 / 100
+     - 99.93 / 100
+     - 42.63 / 100
    * - stability
      - at most 20 ns
-     - 8.903 / 10.15
-     - 5.72 / 7.459
-     - 9.421 / 8.994
-     - 9.605 / 10.37
+     - 13.46 / 14
+     - 7.295 / 8.524
+     - 13.47 / 14.33
+     - 13.06 / 13.37
    * - power
      - at most 25 mW
-     - 24.49 / 24.49
+     - 23.22 / 23.23
      - - / -
      - - / -
      - - / -
    * - trim_code_mismatch
      - at least 1 and at most 30
-     - - / 11
+     - - / 7
      - - / -
      - - / -
      - - / -
@@ -210,65 +215,65 @@ code 0 (trim code 0 at fast_cold is a miss of the schematic only).
      - - / -
    * - stability_mismatch
      - at most 20 ns
-     - - / 10.72
+     - - / 15.11
      - - / -
      - - / -
      - - / -
    * - function_tt
      - at least 10 dB
-     - 11.08 / 11.84
+     - 11.68 / 12.85
      - - / -
      - - / -
      - - / -
    * - function
      - at least 10 dB
-     - 11.08 / 11.84
-     - 12.07 / 13.48
-     - 11.81 / 13.82
-     - 11.77 / 12.11
+     - 11.68 / 12.85
+     - 14.24 / 16.15
+     - 12.23 / 14.04
+     - 10.87 / 12.16
    * - startup
      - at most 2000 ns
-     - 1080 / 1113
-     - 1403 / 1446
-     - 1415 / 1454
-     - 870.8 / 901.3
+     - 909.9 / 905.1
+     - 1359 / 1356
+     - 1665 / 1696
+     - 766 / 764.9
    * - model
      - at most 1 dB
-     - 0.082 / 0.101
-     - 0.101 / 0.114
-     - 0.12 / 0.152
-     - 0.064 / 0.087
+     - 0.035 / 0.087
+     - 0.066 / 0.119
+     - 0.053 / 0.134
+     - 0.015 / 0.044
    * - nf_stretch
      - at most 5.5 dB
-     - 12.02 / 11.12 / 11.21
-     - 10.62 / 9.712 / 9.814
-     - 12.45 / 11.55 / 11.69
-     - 10.79 / 9.848 / 9.926
+     - 9.148 / 8.805 / 8.881
+     - 8.033 / 7.675 / 7.774
+     - 10.1 / 9.835 / 9.955
+     - 8.107 / 7.546 / 7.583
    * - s21_stretch
      - at least 14 dB
-     - 11.1 / 11.85 / 11.75
-     - 12.09 / 13.49 / 13.38
-     - 11.83 / 13.81 / 13.66
-     - 11.79 / 12.13 / 12.05
+     - 11.69 / 12.86 / 12.77
+     - 14.26 / 16.21 / 16.1
+     - 12.25 / 14.05 / 13.92
+     - 10.87 / 12.19 / 12.15
 
 Missed rows
 ~~~~~~~~~~~
 
-- Noise figure, at most 7 dB: missed at every corner, 9.7 to 11.6 dB
-  (extracted), after three recorded attempts. The parts on the load node
-  (the gyrator with its X node, the pair, the cascode and the bias feeds)
-  carry most of F - 1 and the CG device at gm_t Rs near 1 most of the rest
-  (the model's shares, below). Neither a larger C_X with more gm1 nor a
-  larger CG gm fits the power and the headroom at slow_hot.
-- Detector settling after a code change, at most 15 ns: missed, 16 to
-  56 ns (extracted), after three recorded attempts. The settling band is half
-  the level step two codes from the peak, which stays small while the tank's
-  Q at the trimmed code is near 2.
-- The stretch rows, a noise figure of 5.5 dB and S21 of 14 dB, are missed
-  at every corner. They gate nothing.
+- Noise figure, at most 7 dB: missed at every corner, 7.5 to 9.8 dB
+  (extracted), after the redesign of the load node and three recorded
+  attempts. At slow_hot the CG device at gm_t Rs 0.77 carries 2.8 of F - 1,
+  which the input's shunt capacitance holds down through S11, and the load
+  node 5.6, mostly its X node and follower path (design notes, Third
+  revision).
+- Detector settling after a code change, at most 15 ns: missed. The
+  detector does not settle within the trim bench's 100 ns window, because
+  the X node's level now moves with the code. The trim still ranks the
+  codes (code error 0 at every corner and sample).
+- The stretch noise figure of 5.5 dB is missed at every corner, and the
+  stretch S21 of 14 dB at tt and fast_cold. They gate nothing.
 
-Margins are thin in two rows: S11 at slow_hot (-10.11 dB against -10 dB)
-and power (24.5 mW against 25 mW).
+Margins are thinnest in P1dB at slow_cold (-28.5 dBm against -30 dBm) and
+S11 at fast_cold (-10.39 dB against -10 dB).
 
 Crossings
 ~~~~~~~~~
@@ -285,6 +290,10 @@ node doubles from -40 to 85 C and the tank's Q falls to about 1.
 
 Curves
 ------
+
+The curves and the model's sweep below are of the closed design (commits
+54d19cb and c70b673), before the load node's redesign, and were not redrawn
+for the present circuit. The tables above are of the present circuit.
 
 All curves in this section come from ``make curves``
 (``signoff sim benches/curves.toml curves``) at commit 54d19cb on the

@@ -15,30 +15,30 @@ prelna is an inductorless low-noise amplifier for the 2.40 to 2.48 GHz band on S
 
 The load node was redesigned on the third revision of the budgets: the dumped slices' current goes to VDD instead of a mirror into X, the slices lost their common degeneration, the sink is a poly resistor, a resistor bleed and a resistor feed carry the DC into DCG and LOAD, the follower's degeneration is high-value poly, and the pair runs at a quarter of its current. The buffer has no gate resistor and the detector chain is off in normal mode. The noise figure fell from 9.7 to 11.5 dB to 7.5 to 9.8 dB on the extracted core and still misses 7 dB, and power is 22 to 23 mW at every code. The design notes (Third revision) give the noise by line and the attempts.
 
-Each cell gives the worst figure of a row at one corner as schematic / extracted, and / model where the model gives the figure: the first from the whole chip with every leaf a schematic (the core's schematic holds no wiring), the second with the drawn core simulated from its capacitance-only extraction and the other leaves as schematics with estimated wire loads, which is what CI judges, and the third from the model fitted on the extracted core. Mismatch rows fold their 10 samples, and the stability rows their three source resistances. The schematic figures come from `signoff sim signoff/prelna.toml rf trim stability startup power model --schematic --samples 0` and the extracted and model ones from `signoff sim signoff/prelna.toml trim rf stability power startup model` with the samples, both at commit cab251c, whose core layout is that of commit f472ffb. `python3 -m prelna.results_table SCHEMATIC EXTRACTED --model EXTRACTED_RUN` prints the table from the two runs. The datasheet (doc/datasheet.rst) holds the same table with the curves, the model and the test mode.
+Each cell gives the worst figure of a row at one corner as schematic / extracted, and / model where the model gives the figure: the first from the whole chip with every leaf a schematic (the core's schematic holds no wiring), the second with the drawn core simulated from its capacitance-only extraction and the other leaves as schematics with estimated wire loads, which is what CI judges, and the third from the model fitted on the extracted core. Mismatch rows fold their 10 samples, and the stability rows their three source resistances. The schematic figures come from `signoff sim signoff/prelna.toml rf trim stability startup power model --schematic --samples 0` at commit b74e8a6 and the extracted and model ones from `signoff sim signoff/prelna.toml trim rf stability power power_codes startup model` with the samples at commit 189cd5d, whose circuit and layout b74e8a6 keeps (it adds comments). `python3 -m prelna.results_table SCHEMATIC EXTRACTED --model EXTRACTED_RUN` prints the table from the two runs. The datasheet (doc/datasheet.rst) holds the same table with the curves, the model and the test mode.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| s11 | at most -10 dB | -11.1 / -10.95 / -11.19 | -11 / -10.76 / -10.97 | -10.39 / -10.11 / -10.57 | -10.95 / -10.71 / -10.7 |
-| s21 | at least 10 dB | 11.1 / 11.85 / 11.75 | 12.09 / 13.49 / 13.38 | 11.83 / 13.81 / 13.66 | 11.79 / 12.13 / 12.05 |
-| nf | at most 7 dB | 12.02 / 11.12 / 11.21 | 10.62 / 9.712 / 9.814 | 12.45 / 11.55 / 11.69 | 10.79 / 9.848 / 9.926 |
-| p1db | at least -30 dBm | -16.02 / -16.99 | -19.46 / -21.87 | -19.08 / -22.68 | -18.93 / -19.82 |
-| trim_code | at least 1 and at most 30 | 1 / 13 | 5 / 19 | 7 / 23 | 0 / 7 |
-| code_error | at most 1 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| detector_settle | at most 15 ns | 28.51 / 55.84 | 28.86 / 33.31 | 30.22 / 33.38 | 14.43 / 16.17 |
-| stability | at most 20 ns | 8.903 / 10.15 | 5.72 / 7.459 | 9.421 / 8.994 | 9.605 / 10.37 |
-| power | at most 25 mW | 24.49 / 24.49 | - / - | - / - | - / - |
-| trim_code_mismatch | at least 1 and at most 30 | - / 11 | - / - | - / - | - / - |
+| s11 | at most -10 dB | -11.99 / -11.83 / -11.71 | -12.19 / -11.97 / -11.95 | -12.06 / -11.83 / -12.04 | -10.62 / -10.39 / -10.12 |
+| s21 | at least 10 dB | 11.69 / 12.86 / 12.77 | 14.26 / 16.21 / 16.1 | 12.25 / 14.05 / 13.92 | 10.87 / 12.19 / 12.15 |
+| nf | at most 7 dB | 9.148 / 8.805 / 8.881 | 8.033 / 7.675 / 7.774 | 10.1 / 9.835 / 9.955 | 8.107 / 7.546 / 7.583 |
+| p1db | at least -30 dBm | -17.27 / -20.89 | -22.63 / -28.55 | -21.51 / -26.12 | -17.42 / -21.02 |
+| trim_code | at least 1 and at most 30 | 0 / 11 | 2 / 15 | 3 / 19 | 0 / 5 |
+| code_error | at most 1 | 0 / 0 | 1 / 0 | 0 / 0 | 0 / 0 |
+| detector_settle | at most 15 ns | 72.59 / 100 | 72.38 / 100 | 99.93 / 100 | 42.63 / 100 |
+| stability | at most 20 ns | 13.46 / 14 | 7.295 / 8.524 | 13.47 / 14.33 | 13.06 / 13.37 |
+| power | at most 25 mW | 23.22 / 23.23 | - / - | - / - | - / - |
+| trim_code_mismatch | at least 1 and at most 30 | - / 7 | - / - | - / - | - / - |
 | code_error_mismatch | at most 1 | - / 0 | - / - | - / - | - / - |
-| stability_mismatch | at most 20 ns | - / 10.72 | - / - | - / - | - / - |
-| function_tt | at least 10 dB | 11.08 / 11.84 | - / - | - / - | - / - |
-| function | at least 10 dB | 11.08 / 11.84 | 12.07 / 13.48 | 11.81 / 13.82 | 11.77 / 12.11 |
-| startup | at most 2000 ns | 1080 / 1113 | 1403 / 1446 | 1415 / 1454 | 870.8 / 901.3 |
-| model | at most 1 dB | 0.082 / 0.101 | 0.101 / 0.114 | 0.12 / 0.152 | 0.064 / 0.087 |
-| nf_stretch | at most 5.5 dB | 12.02 / 11.12 / 11.21 | 10.62 / 9.712 / 9.814 | 12.45 / 11.55 / 11.69 | 10.79 / 9.848 / 9.926 |
-| s21_stretch | at least 14 dB | 11.1 / 11.85 / 11.75 | 12.09 / 13.49 / 13.38 | 11.83 / 13.81 / 13.66 | 11.79 / 12.13 / 12.05 |
+| stability_mismatch | at most 20 ns | - / 15.11 | - / - | - / - | - / - |
+| function_tt | at least 10 dB | 11.68 / 12.85 | - / - | - / - | - / - |
+| function | at least 10 dB | 11.68 / 12.85 | 14.24 / 16.15 | 12.23 / 14.04 | 10.87 / 12.16 |
+| startup | at most 2000 ns | 909.9 / 905.1 | 1359 / 1356 | 1665 / 1696 | 766 / 764.9 |
+| model | at most 1 dB | 0.035 / 0.087 | 0.066 / 0.119 | 0.053 / 0.134 | 0.015 / 0.044 |
+| nf_stretch | at most 5.5 dB | 9.148 / 8.805 / 8.881 | 8.033 / 7.675 / 7.774 | 10.1 / 9.835 / 9.955 | 8.107 / 7.546 / 7.583 |
+| s21_stretch | at least 14 dB | 11.69 / 12.86 / 12.77 | 14.26 / 16.21 / 16.1 | 12.25 / 14.05 / 13.92 | 10.87 / 12.19 / 12.15 |
 
-The core is centred on its extraction: the drawn wiring (about 66 fF on X and 30 fF on LOAD) lowers the tank by about 25%, so the schematic alone resonates high, and its trim picks codes 0 to 7, with trim code 0 a miss of the schematic only at fast_cold. The model's S21 is within 0.16 dB of the transistors' at every corner.
+The core is centred on its extraction: the drawn wiring (about 60 fF on X and 30 fF on LOAD) lowers the tank, so the schematic alone resonates high, and its trim picks codes 0 to 3, with trim code 0 a miss of the schematic only at tt and fast_cold. The model's S21 is within 0.14 dB of the transistors' at every corner.
 
 The core's own configuration (`signoff run signoff/prelna_core.toml` at commit b74e8a6, extracted) passes DRC, LVS and its layout fault, and its band row, 2.44 GHz between the tank's resonance at codes 3 and 28, is met on the extracted core at every corner:
 
