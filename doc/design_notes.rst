@@ -194,6 +194,57 @@ and at most 23.4 mW over codes 0, 15 and 31, model within 0.13 dB. The
 detector does not settle within the trim bench's 100 ns window, against
 16 to 56 ns on the closed core, because X's level now moves with the code.
 
+Crossings and the tester's trims
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` at commit f0c56ae (same circuit as 189cd5d): the block
+testbenches ran at the three crossings without a failure, and the trim and
+rf benches on the extracted core gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - code, code error
+     - S11 (dB)
+     - S21 (dB)
+     - NF (dB)
+     - P1dB (dBm)
+   * - ff, 85 C, 1.62 V
+     - 13, 0
+     - -11.79
+     - 9.29 (9.20 before)
+     - 10.00
+     - -21.2
+   * - ss, 27 C, 1.8 V, low passives
+     - 7, 0
+     - -10.99
+     - 11.86
+     - 9.03
+     - -19.1
+   * - ff, 27 C, 1.8 V, high passives
+     - 15, 0
+     - -11.95
+     - 12.92
+     - 8.67
+     - -22.4
+   * - ff, 85 C, 1.98 V, low passives
+     - 7, 2
+     - -11.37
+     - 6.73 (7.83 before)
+     - 9.66
+     - -13.1
+
+The make target stopped after the first ``signoff sim``, which exits
+non-zero when a row misses, so the fourth crossing and the tester's trims
+were run by their own commands (``signoff sim benches/crossings.toml trim
+rf --corner fast_hot_high_supply --samples 0`` and ``signoff sim
+benches/crossings.toml trim_cases --corner tt --samples 0``). The two hot
+fast crossings still miss S21 and stay listed. The trims of a careless
+tester at tt all chose code 11, the nominal one: RFOUT open, RFIN open and
+the tone 6 dB low (detector swings 20.6, 29.7, 47.2 and 6.1 mV over the
+sweep).
+
 Attempts on the noise figure at slow_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
