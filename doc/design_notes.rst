@@ -642,63 +642,10 @@ response.
 Noise
 -----
 
-From ``benches/blocks/core_noise.spice`` (schematic, commit 280ca96) at the
-trimmed code (code 10 at
-tt, code 23 at ss, 85 C, 1.62 V, high passives), with the 50 ohm source at
-290 K and the output load noiseless; shares of F - 1 by device.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - tt, code 10
-     - slow_hot, code 23
-   * - XMCG, the CG device
-     - 1.58
-     - 2.12
-   * - the buffer (XMS and the rest)
-     - 1.00
-     - 0.85
-   * - XMDX and XRDX, the dump sink at X
-     - 1.39
-     - 0.68
-   * - XMPX and XRPX, the X pull-up
-     - 1.26
-     - 0.83
-   * - the slices XM3O, XM30 to XM34
-     - 1.55
-     - 1.12
-   * - XRDEG, the follower's degeneration
-     - 0.61
-     - 0.80
-   * - XM1A, XM1B, XRT, XRSA, XRSB, the pair
-     - 0.90
-     - 1.16
-   * - XMF and XMFS, XRFS, the follower
-     - 0.88
-     - 0.66
-   * - XMBL and XRBL, the bleed
-     - 0.58
-     - 0.62
-   * - XMCAS, the cascode
-     - 0.29
-     - 0.55
-   * - XMSINK and XRSINK, the sink
-     - 0.37
-     - 0.37
-   * - everything else
-     - 0.36
-     - 0.53
-   * - total F - 1 (noise figure)
-     - 10.8 (10.7 dB)
-     - 10.3 (10.5 dB)
-
-The sink now costs 0.37 against 0.97 in the first cut, inside its budget of
-0.3 to 0.35 only at its limit. The X node costs far more than planned: the
-pull-up, the dump sink and the slices together reach 4.2 at tt, because the
-X node's capacitance is small (about 125 fF) and its noise reaches LOAD
-multiplied by Gm2/(w C_X), near 0.8. The CG costs 1.6 to 2.1 at gm_t Rs of
-about 1. The row misses by about 3.5 dB.
+The noise by line, at tt and slow_hot, for the closed design and the
+present one, is in Third revision (Noise by line). The per-device table of
+the schematic of commit 280ca96 that stood here described the closed design
+and was taken out.
 
 Output buffer
 -------------
@@ -1851,8 +1798,9 @@ S11 at slow_hot (at most -10 dB), met at -10.08 dB with 0.08 dB to spare
   saturation at slow_hot, so more CG current does not fit without first
   moving IN.
 
-Noise figure (at most 7 dB), best 9.7 dB at slow_cold, now 11.5 dB at
-slow_hot.
+Noise figure (at most 7 dB), on the closed design: best 9.7 dB at
+slow_cold, 11.5 dB at slow_hot. The redesign's figures and attempts are in
+Third revision (7.5 to 9.8 dB).
   The schematic's attempts (before the closing) stand: 12.1 to 9.4 dB with
   the dump mirror's gate filters, the pair's poly tail and the reference at
   L=0.5; 10.1 to 9.8 dB with the X pull-up at L=0.3; 10.6 to 11.2 dB with
@@ -1862,7 +1810,7 @@ slow_hot.
   to grow with gm1 (Noise), which the power row does not allow, and a CG
   with a larger gm_t Rs, which the headroom at slow_hot does not allow.
 
-Detector settling (at most 15 ns), 51 ns at tt (55.8 ns since the sink's
+Detector settling (at most 15 ns), on the closed design: 51 ns at tt (55.8 ns since the sink's
 replica was matched), 33 ns at slow_cold, 30 ns
 at slow_hot and 16 ns at fast_cold.
   1. No level behind a coupling capacitor or a large bias resistor moves
