@@ -1227,7 +1227,7 @@ The model's fault, ``tests/faults/input_coupling_hundredth.patch``, types
 the RFIN coupling capacitor 7.4 um square for 74 um (about 0.11 pF). Its
 reactance then dwarfs the CG's input resistance, which the model's input form
 leaves out, and the model row misses by 4.4 to 6.9 dB (signoff sim at tt,
-slow_hot and fast_cold). A capacitor at a tenth of its area (1.1 pF) moves
+slow_hot and fast_cold, commit d20c5e8, on the closed core). A capacitor at a tenth of its area (1.1 pF) moves
 the model by only 0.44 to 0.94 dB, inside the row, so the row does not
 catch that smaller slip.
 
@@ -1306,6 +1306,19 @@ Figures are from the extracted core unless marked schematic.
 
 Design failures and their fixes
 -------------------------------
+
+Sink replica off the sink's bias.
+  The sink's gate came from a narrow diode-connected replica at 0.8 to 0.9 V
+  of Vds against the sink's 0.2 V, so the sink ran at 45 times the
+  replica's current at ff and 52 times at ss, and gm_t fell 8% at the fast
+  corners (S11 -9.64 dB at ff with high passives). Fix: a whole sink finger
+  as the replica, its drain held near IN by a CG replica (commit 64bec09).
+  The redesign's poly sink replaced both.
+
+Trim record cut inside its last number.
+  read_table accepted a record whose last line ended in the middle of a
+  number, and parsed it as a wrong level. Fix: the table must end in a line
+  end, and a test feeds such a record (commit a13645b).
 
 Two-unit slice dead on the schematic.
   XM31 was one device of W=6 with nf=2. The kit's model bin for that size
