@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := "tt 27 1.8" "ss -40 1.62" "ss 85 1.62" "ff -40 1.98"
 CROSSINGS := "ff 85 1.62 typical" "ss 27 1.8 low" "ff 27 1.8 high"
-CROSSING_CORNERS := fast_hot_low_supply,slow_passives_low,fast_passives_high
+CROSSING_CORNERS := fast_hot_low_supply,fast_hot_low_supply_passives_low,slow_passives_low,fast_passives_high
 BLOCK_BENCHES := $(wildcard benches/blocks/*.spice)
 # the layout scripts need a Python with the klayout module
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
