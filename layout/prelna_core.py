@@ -156,8 +156,8 @@ UPPER_ROW = [
     "XRXF", "XMPX", "XRPX", "XMXS",
 ]
 LOWER_ROW = [
-    "XRT", "XRSA", "XRSB", "XRG1", PAIR, "XCC1",
-    "XRDEGA", "XRDEGB", "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XCXF", "XRLF",
+    "XRT", "XRSA", "XRSB", "XRLF", "XRG1", PAIR, "XCC1",
+    "XRDEGA", "XRDEGB", "XRFS", "XMFS", "XMF", "XRGF", "XCCF", "XCXF",
 ]
 
 

@@ -75,19 +75,23 @@ XCPF PF VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * follower gate level
 * A 1/40 replica of the follower hangs from a fixed drop under VDD, so the
 * follower's source sits there at every corner and supply. That holds the
-* source current's Vsd, which sets how well it mirrors. XRVR puts SF about
-* 0.35 V under VDD, which keeps the wide XMFS saturated at slow_hot and
-* LOAD's DC through XRDEG small.
-XRVR VDD VRS VSS sky130_fd_pr__res_high_po_0p35 l=32
+* source current's Vsd, which sets how well it mirrors. XRVR puts SF 0.34 V
+* (slow_cold) to 0.56 V (fast_cold) under VDD, which keeps the wide XMFS
+* saturated under SF's swing at slow_cold's P1dB and LOAD's DC through
+* XRDEG small.
+XRVR VDD VRS VSS sky130_fd_pr__res_high_po_0p35 l=38
 XMFR VGF VGF VRS VRS sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 XMVN VGF NG VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 XCVGF VGF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * pair gate bias
-* A 1/10 replica of one pair device over 20 times the core's tail resistor
-XMPP VPAIR PG VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=0.5 nf=2 ad=3.625 as=7.25 pd=13.08 ps=26.16
+* A 1/10 replica of one pair device over 20 times the core's tail resistor.
+* XMPP must stay saturated, VPAIR under about 1.43 V at 1.62 V: a feed in
+* triode puts VPAIR on VDD, and the pair's current then follows the supply
+* instead of the loss that it cancels.
+XMPP VPAIR PG VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.5 nf=2 ad=1.305 as=2.61 pd=5.08 ps=10.16
 XMPR VPAIR VPAIR TR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-XRTR TR VSS sky130_fd_pr__res_generic_po w=0.5 l=440
+XRTR TR VSS sky130_fd_pr__res_generic_po w=0.5 l=220
 
 * bypass
 XCVCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20

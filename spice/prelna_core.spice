@@ -1,5 +1,5 @@
 * prelna_core: common-gate input stage and the Q-enhanced cascode active inductor
-.subckt prelna_core IN LOAD VG VCAS VPAIR VB3 VSW NG PF VGF B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0 VDD VSS
+.subckt prelna_core IN LOAD VG VCAS VPAIR VB3 VSW NB PF VGF B4 B3 B2 B1 B0 BB4 BB3 BB2 BB1 BB0 VDD VSS
 
 * common-gate input
 * 80 times the W/L of the reference's XMR1, about 1.6 mA at tt
@@ -12,10 +12,10 @@ XRSINK IN VSS sky130_fd_pr__res_generic_po w=4 l=20
 XMCAS LOAD VCAS DCG VSS sky130_fd_pr__nfet_01v8 W=64 L=0.15 nf=8 ad=9.28 as=11.6 pd=34.32 ps=42.9
 
 * bleed
-* About 1.7 kohm from VDD returns 0.5 to 0.6 mA of the CG current below the
+* About 2 kohm from VDD returns about 0.5 mA of the CG current below the
 * cascode with a full 1 V across it, so its noise is that of the resistor
 * alone and no device capacitance lands on DCG.
-XRBL VDD DCG sky130_fd_pr__res_generic_po w=1 l=35
+XRBL VDD DCG sky130_fd_pr__res_generic_po w=1 l=40
 
 * gyrator transconductor LOAD to X
 * 43 slices of one unit share the gate, so each carries the same current in
@@ -54,15 +54,18 @@ XMD4 VDD BB4 D4 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=16 ad=4.64 as=5.22 pd
 
 * X pull-up
 * A diode for DC through XRXF and a current source at RF. XMXS pulls about
-* 10 uA through XRXF, which shifts the gate down and lifts X over one Vsg
-* under VDD. It carries only the slices steered to X, so X falls by about
+* 11 uA of IREF through XRXF, which shifts the gate down and lifts X over one
+* Vsg under VDD. It carries only the slices steered to X, so X falls by about
 * 0.35 V from code 0 to code 31.
 XRPX VDD PXS sky130_fd_pr__res_generic_po w=15 l=14.8
 * L=0.3 cuts its output conductance, the largest loss at X, about threefold
 XMPX X PXG PXS VDD sky130_fd_pr__pfet_01v8 W=300 L=0.3 nf=20 ad=43.5 as=47.85 pd=155.8 ps=171.4
 XRXF X PXG VSS sky130_fd_pr__res_high_po_0p35 l=57
 XCXF PXG VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XMXS PXG NG VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* From IREF rather than the constant-gm reference, whose current rises at ff
+* and with temperature: a larger shift there takes XMPX to the edge of
+* saturation, and its output conductance becomes the largest loss at X.
+XMXS PXG NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.1 L=0.5 nf=1 ad=0.319 as=0.319 pd=1.68 ps=1.68
 
 * gyrator follower X to LOAD
 XCCF X GF sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -85,21 +88,24 @@ XRDEGA SF LOAD VSS sky130_fd_pr__res_high_po_1p41 l=1.4
 XRDEGB SF LOAD VSS sky130_fd_pr__res_high_po_1p41 l=1.4
 
 * load feed
-* about 700 ohm from VDD carries most of the cascode's current into LOAD, so
-* XRDEG carries little DC and SF stays near VDD
-XRLF VDD LOAD sky130_fd_pr__res_generic_po w=1 l=14
+* About 850 ohm from VDD carries most of the cascode's current into LOAD, so
+* XRDEG carries little DC. Its conductance is the largest loss on LOAD, and
+* it rises by a seventh at low resistors.
+XRLF VDD LOAD sky130_fd_pr__res_generic_po w=1 l=17
 
 * loss-cancelling pair
 * M1A senses LOAD, M1B returns its current to LOAD: negative conductance.
 * A poly tail makes a quarter of the noise of a MOS tail at the same drop.
 * VPAIR comes from a replica on 20 times the tail, so the pair's current
-* follows the constant-gm reference. About 0.3 mA: the gyrator's own loss
-* is low, and the pair's noise grows with the loss it cancels.
+* follows the constant-gm reference, and with it the loss on LOAD, which
+* rises with temperature and at low resistors. About 0.4 mA: the gyrator's
+* own loss is low, and the pair's noise grows with the loss it cancels.
+* The tail's drop of about 0.45 V leaves the replica's feed saturated at 1.62 V.
 XCC1 LOAD G1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XRG1 VPAIR G1 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XM1A VDD G1 SA VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 XM1B LOAD VPAIR SB VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 XRSA SA TAIL sky130_fd_pr__res_generic_po w=2 l=1
 XRSB SB TAIL sky130_fd_pr__res_generic_po w=2 l=1
-XRT TAIL VSS sky130_fd_pr__res_generic_po w=2 l=88
+XRT TAIL VSS sky130_fd_pr__res_generic_po w=2 l=44
 .ends prelna_core
