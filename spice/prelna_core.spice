@@ -53,9 +53,9 @@ XMX4 X B4 D4 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=16 ad=4.64 as=5.22 pd=20
 XMD4 VDD BB4 D4 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=16 ad=4.64 as=5.22 pd=20.64 ps=23.22
 
 * X pull-up
-* A diode for DC through XRXF and a current source at RF. XMXS pulls about
-* 11 uA of IREF through XRXF, which shifts the gate down and lifts X over one
-* Vsg under VDD. It carries only the slices steered to X, so X falls by about
+* A diode for DC through XRXF and a current source at RF. XMXS mirrors IREF
+* 1:1 through XRXF, which shifts the gate down and lifts X over one Vsg
+* under VDD. It carries only the slices steered to X, so X falls by about
 * 0.35 V from code 0 to code 31.
 XRPX VDD PXS sky130_fd_pr__res_generic_po w=15 l=14.8
 * L=0.3 cuts its output conductance, the largest loss at X, about threefold
@@ -65,7 +65,7 @@ XCXF PXG VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * From IREF rather than the constant-gm reference, whose current rises at ff
 * and with temperature: a larger shift there takes XMPX to the edge of
 * saturation, and its output conductance becomes the largest loss at X.
-XMXS PXG NB VSS VSS sky130_fd_pr__nfet_01v8 W=1.1 L=0.5 nf=1 ad=0.319 as=0.319 pd=1.68 ps=1.68
+XMXS PXG NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * gyrator follower X to LOAD
 XCCF X GF sky130_fd_pr__cap_mim_m3_1 w=30 l=30
