@@ -402,8 +402,16 @@ def mos_row(canvas, kind, width, length, fingers, body, isolated=False, keep=())
     for _, net in strips:
         if net != "dummy" and net not in bus_nets:
             bus_nets.append(net)
+    # A net with few strips lies between nets with more, whose signal it shares
+    # (the slices' drains), rather than beside a supply bus: there its bus's
+    # capacitance to ground per strip was largest, which gave bit 0 more phase
+    # lag per unit than the other bits and a step in the tank's loss.
+    plain = sorted((net for net in bus_nets if net not in POWER + QUIET),
+                   key=lambda net: -sum(n == net for _, n in strips))
+    middle = plain[0::2] + plain[1::2][::-1]
     # a tank or gyrator net takes the bus nearest the channel, which shortens its riser
-    bus_nets.sort(key=lambda net: net in QUIET)
+    bus_nets = ([net for net in bus_nets if net in POWER] + middle
+                + [net for net in bus_nets if net in QUIET])
     count = len(bus_nets)
     bare = any(net in BARE for net in bus_nets)
     bus_height = min(0.8, (width - 0.2 - 0.3 * (count - 1)) / count)
