@@ -48,7 +48,7 @@ Pins
      - drives 50 ohm in parallel with 200 fF of pad, DC-blocked off chip
    * - IREF
      - input
-     - 10 uA reference current sunk by the chip (buffer, detector and the follower's source current)
+     - 10 uA reference current sunk by the chip (buffer, detector, the follower's source current and the X pull-up's level shift)
    * - CODE4 to CODE0
      - input
      - tuning code, static CMOS levels, CODE4 is the MSB
@@ -120,11 +120,12 @@ at that corner. Each cell gives schematic / extracted / model where the row has
 all three, and a dash where a run does not give the figure. The runs are:
 
 - schematic: ``signoff sim signoff/prelna.toml rf trim stability startup power
-  model --schematic --samples 0`` at commit b74e8a6, every leaf a schematic
+  model --schematic --samples 0`` at commit ebe6e9b, every leaf a schematic
   and no wiring on the core;
 - extracted: ``signoff sim signoff/prelna.toml trim rf stability power
-  power_codes startup model`` at commit 189cd5d (the same circuit and
-  layout), with the mismatch samples, which is what CI judges;
+  power_codes startup model`` at commit 9477e04 (the same circuit, with the
+  core's drain buses reordered), with the mismatch samples, which is what CI
+  judges;
 - model: the model bench in that extracted run, the model fitted at each
   corner from block AC benches on the extracted core (Model, below).
 
@@ -133,10 +134,9 @@ resistances into the worst figure. The schematic resonates above the drawn
 core, whose wiring the centring assumes, so its trim lands near code 0
 (trim code 0 at tt and fast_cold is a miss of the schematic only).
 
-Supply power in normal mode at tt is 22.0, 22.0 and 21.9 mW at codes 0, 15
-and 31 (power_codes bench, extracted core, commit 189cd5d), so about 22 mW
-at the trimmed code 11, and 23.2 mW at code 31 in the power bench of the
-same run with its longer settling.
+Supply power in normal mode at tt is 23.48, 23.42 and 23.31 mW at codes 0,
+15 and 31 (power_codes bench, extracted core, commit 9477e04), and 23.31 mW
+at code 31 in the power bench of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -149,33 +149,33 @@ same run with its longer settling.
      - fast_cold
    * - s11
      - at most -10 dB
-     - -11.99 / -11.83 / -11.71
-     - -12.19 / -11.97 / -11.95
-     - -12.06 / -11.83 / -12.04
-     - -10.62 / -10.39 / -10.12
+     - -12.02 / -11.86 / -11.72
+     - -12.23 / -12.13 / -11.96
+     - -11.88 / -11.55 / -11.99
+     - -10.62 / -10.43 / -10.05
    * - s21
      - at least 10 dB
-     - 11.69 / 12.86 / 12.77
-     - 14.26 / 16.21 / 16.1
-     - 12.25 / 14.05 / 13.92
-     - 10.87 / 12.19 / 12.15
+     - 12.41 / 13.77 / 13.68
+     - 15.01 / 17.39 / 17.26
+     - 13.64 / 16.07 / 15.92
+     - 11.26 / 12.77 / 12.73
    * - nf
      - at most 7 dB
-     - 9.148 / 8.805 / 8.881
-     - 8.033 / 7.675 / 7.774
-     - 10.1 / 9.835 / 9.955
-     - 8.107 / 7.546 / 7.583
+     - 9.072 / 8.695 / 8.771
+     - 7.967 / 7.626 / 7.733
+     - 10.12 / 9.82 / 9.949
+     - 7.898 / 7.325 / 7.359
    * - p1db
      - at least -30 dBm
-     - -17.27 / -20.89
-     - -22.63 / -28.55
-     - -21.51 / -26.12
-     - -17.42 / -21.02
+     - -17.78 / -21.43
+     - -22.66 / -27.65
+     - -22.73 / -27.93
+     - -18.04 / -21.98
    * - trim_code
      - at least 1 and at most 30
-     - 0 / 11
+     - 0 / 10
      - 2 / 15
-     - 3 / 19
+     - 3 / 17
      - 0 / 5
    * - code_error
      - at most 1
@@ -185,19 +185,19 @@ same run with its longer settling.
      - 0 / 0
    * - detector_settle
      - at most 15 ns
-     - 72.59 / 100
-     - 72.38 / 100
-     - 99.93 / 100
-     - 42.63 / 100
+     - 65.5 / 79.33
+     - 74.54 / 100
+     - 78.78 / 100
+     - 48.56 / 75.34
    * - stability
      - at most 20 ns
-     - 13.46 / 14
-     - 7.295 / 8.524
-     - 13.47 / 14.33
-     - 13.06 / 13.37
+     - 12.6 / 12.9
+     - 5.115 / 5.696
+     - 12.97 / 13.5
+     - 12.43 / 12.3
    * - power
      - at most 25 mW
-     - 23.22 / 23.23
+     - 23.3 / 23.31
      - - / -
      - - / -
      - - / -
@@ -209,84 +209,126 @@ same run with its longer settling.
      - - / -
    * - code_error_mismatch
      - at most 1
-     - - / 0
+     - - / 1
      - - / -
      - - / -
      - - / -
    * - stability_mismatch
      - at most 20 ns
-     - - / 15.11
+     - - / 14.47
      - - / -
      - - / -
      - - / -
    * - function_tt
      - at least 10 dB
-     - 11.68 / 12.85
+     - 12.4 / 13.76
      - - / -
      - - / -
      - - / -
    * - function
      - at least 10 dB
-     - 11.68 / 12.85
-     - 14.24 / 16.15
-     - 12.23 / 14.04
-     - 10.87 / 12.16
+     - 12.4 / 13.76
+     - 15 / 17.41
+     - 13.62 / 16.03
+     - 11.26 / 12.74
    * - startup
      - at most 2000 ns
-     - 909.9 / 905.1
-     - 1359 / 1356
-     - 1665 / 1696
-     - 766 / 764.9
+     - 889.5 / 883.6
+     - 1331 / 1327
+     - 1585 / 1647
+     - 746 / 744.3
    * - model
      - at most 1 dB
-     - 0.035 / 0.087
-     - 0.066 / 0.119
-     - 0.053 / 0.134
-     - 0.015 / 0.044
+     - 0.035 / 0.088
+     - 0.065 / 0.13
+     - 0.059 / 0.143
+     - 0.008 / 0.042
    * - nf_stretch
      - at most 5.5 dB
-     - 9.148 / 8.805 / 8.881
-     - 8.033 / 7.675 / 7.774
-     - 10.1 / 9.835 / 9.955
-     - 8.107 / 7.546 / 7.583
+     - 9.072 / 8.695 / 8.771
+     - 7.967 / 7.626 / 7.733
+     - 10.12 / 9.82 / 9.949
+     - 7.898 / 7.325 / 7.359
    * - s21_stretch
      - at least 14 dB
-     - 11.69 / 12.86 / 12.77
-     - 14.26 / 16.21 / 16.1
-     - 12.25 / 14.05 / 13.92
-     - 10.87 / 12.19 / 12.15
+     - 12.41 / 13.77 / 13.68
+     - 15.01 / 17.39 / 17.26
+     - 13.64 / 16.07 / 15.92
+     - 11.26 / 12.77 / 12.73
 
 Missed rows
 ~~~~~~~~~~~
 
-- Noise figure, at most 7 dB: missed at every corner, 7.5 to 9.8 dB
+- Noise figure, at most 7 dB: missed at every corner, 7.3 to 9.8 dB
   (extracted), after the redesign of the load node and three recorded
-  attempts. At slow_hot the CG device at gm_t Rs 0.77 carries 2.8 of F - 1,
+  attempts. At slow_hot the CG device at gm_t Rs 0.76 carries 2.8 of F - 1,
   which the input's shunt capacitance holds down through S11, and the load
-  node 5.6, mostly its X node and follower path (design notes, Third
+  node 5.7, mostly its X node and follower path (design notes, Third
   revision).
-- Detector settling after a code change, at most 15 ns: missed. The
-  detector does not settle within the trim bench's 100 ns window, because
-  the X node's level now moves with the code. The trim still ranks the
-  codes (code error 0 at every corner and sample).
+- Detector settling after a code change, at most 15 ns: missed. After a
+  jump across the code range the detector settles in 79 ns at tt and 75 ns
+  at fast_cold and not within the trim bench's 100 ns window at slow_cold
+  and slow_hot, because the X node's level moves with the code. The trim
+  still ranks the codes: code error 0 at every corner and at most 1 across
+  the mismatch run.
 - The stretch noise figure of 5.5 dB is missed at every corner, and the
   stretch S21 of 14 dB at tt and fast_cold. They gate nothing.
 
-Margins are thinnest in P1dB at slow_cold (-28.5 dBm against -30 dBm) and
-S11 at fast_cold (-10.39 dB against -10 dB).
+Margins are thinnest in S11 at fast_cold (-10.43 dB against -10 dB) and
+P1dB at slow_hot (-27.9 dBm against -30 dBm).
 
 Crossings
 ~~~~~~~~~
 
-The corners that CI leaves out were run with ``make crossings`` (extracted
-core, trim and rf benches). Matching the sink's bias replica to the sink
-mended S11 at the two fast crossings (ff with high passives -10.32 dB, ff at
-85 C and 1.62 V -10.16 dB). Two crossings still miss S21 and stand in the
-project's list of open items: ff, 85 C and 1.62 V with 9.20 dB, and ff, 85 C,
-1.98 V with low passives, a crossing that ``make sweep`` pointed to, with
-7.83 dB (7.78 dB in the model at its best code) and a code error of 2 between
-two codes whose S21 differs by 0.025 dB. At ff the loss at the gyrator's X
-node doubles from -40 to 85 C and the tank's Q falls to about 1.
+One crossing of the supply, temperature and passive ranges is judged in CI
+beside the four corners, in ``signoff/prelna_crossings.toml``: ff at 27 C and
+1.62 V with low passives, where S21 at the trimmed code 7 is 10.60 dB, S11
+-11.39 dB, NF 8.92 dB and P1dB -18.7 dBm with code error 0 (extracted,
+commit 9477e04).
+
+Five more were run once with the trim and rf benches on the extracted core
+(``signoff sim benches/crossings.toml trim rf``, commit 9477e04), each with
+code error 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Trimmed code
+     - S21 (dB)
+     - S11 (dB)
+     - NF (dB)
+   * - ff, 85 C, 1.62 V, typical passives
+     - 13
+     - 10.64
+     - -11.77
+     - 9.93
+   * - ff, 85 C, 1.62 V, low passives
+     - 7
+     - 9.20
+     - -11.56
+     - 10.15
+   * - ff, 85 C, 1.98 V, low passives
+     - 5
+     - 10.12
+     - -11.50
+     - 9.66
+   * - ss, 27 C, 1.8 V, low passives
+     - 7
+     - 13.18
+     - -11.14
+     - 9.02
+   * - ff, 27 C, 1.8 V, high passives
+     - 15
+     - 13.73
+     - -12.03
+     - 8.51
+
+ff at 85 C and 1.62 V with low passives still misses S21 and stands in the
+project's list of open items. With low passives at ff, S21 at the best code
+falls under 10 dB above about 50 C at 1.62 V and above about 75 C at 1.8 V
+(scratch AC runs on the extracted core), because the loss at the gyrator's X
+node grows with temperature.
 
 Curves
 ------
@@ -496,9 +538,8 @@ Test mode and trim
 
 The tester trims each part once, in test mode:
 
-1. Terminate RFIN and RFOUT in 50 ohm. RFOUT's load sets the buffer's input
-   capacitance and so the centre frequency: an open RFOUT moves the trim by
-   two codes.
+1. Terminate RFIN and RFOUT in 50 ohm. An open RFOUT moved the trim at tt
+   from code 10 to code 9 (trim cases, extracted, commit 9477e04).
 2. Drive IREF with 10 uA and VDD at the operating supply, set TEST_EN high,
    and apply a 2.44 GHz tone of 0.1 V peak from 50 ohm (about -16 dBm
    available) at TEST_IN.
@@ -508,12 +549,13 @@ The tester trims each part once, in test mode:
    20 ns step, and keep the code with the highest level.
 5. Set TEST_EN low and apply that code.
 
-Within the sweep the code moves by one step at a time and the levels settle
-inside the 20 ns hold: the trim lands on the S21 peak code at every corner
-(code error 0, extracted, also across the mismatch run). After a jump across
-the code range (to 0 or 31 and back), DET_OUT needs up to 56 ns (tt,
-extracted) to settle within half the level step two codes from the peak, so
-a tester that reads single codes must wait that long after each change.
+With the 20 ns hold the trim lands on the S21 peak code at the four corners
+and within one code of it across the mismatch run (extracted, commit
+9477e04). After a jump across the code range (to 0 or 31 and back), DET_OUT
+settles within half the level step two codes from the peak in 79 ns at tt
+and 75 ns at fast_cold, and not within 100 ns at slow_cold and slow_hot, so
+a tester that reads single codes must wait at least that long after each
+change.
 
 ``make trim RECORD=FILE`` runs the same routine (``prelna/trim.py``) on a
 tester's record: a table with a header line naming time, v(code4) to
@@ -527,7 +569,7 @@ Layout
 
 .. image:: prelna_core_layout.png
 
-The core is 313.9 by 85.0 um (26,685 um2), drawn by ``layout/prelna_core.py``
+The core is 228.4 by 82.6 um (18,866 um2), drawn by ``layout/prelna_core.py``
 (``make layout-png`` redraws the picture). The pair and the 43 slices sit in
 common centroid with dummy fingers, and the follower has its own n-well on
 its source. It passes DRC in KLayout and Magic and LVS in netgen

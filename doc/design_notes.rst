@@ -36,20 +36,26 @@ What changed against the closed design, each for a line:
   degeneration XR3 is gone. The slices are 2 um a unit at about 0.1 mA, for
   gm/I near 6: the X node's signal current reaches the steered slices' DC
   current near the input P1dB, so this ratio sets P1dB at 1.62 V. The
-  pull-up carries only the steered current, so X falls by about 0.35 V from
-  code 0 to code 31.
+  pull-up carries only the steered current, so X falls by 0.27 V
+  (fast_cold) to 0.60 V (slow_hot) from code 0 to code 31 (schematic). Its
+  level shift XMXS mirrors IREF, so the shift does
+  not grow at ff and with temperature, where XMPX would leave saturation.
 - follower path: XRDEG is two pieces of high-value poly in parallel, about
   290 ohm with their heads, for Gm2 near 1.6 mS. This poly spreads 1.39 over
   the corners against generic poly's 1.51, which keeps the trimmed codes
-  inside 1 to 30. A 700 ohm feed from VDD carries most of the cascode's
+  inside 1 to 30. An 850 ohm feed from VDD carries most of the cascode's
   current into LOAD, so XRDEG carries little DC, and XMFS is twice as wide
-  at the same current, with SF about 0.35 V under VDD.
-- bleed: a 1.7 kohm resistor from VDD to DCG, with no device capacitance on
+  at the same current, with SF 0.34 V (slow_cold) to 0.56 V (fast_cold)
+  under VDD.
+- bleed: a 2 kohm resistor from VDD to DCG, with no device capacitance on
   DCG.
 - sink: a poly resistor of about 250 ohm on the CG replica's level, so the
   CG current is a fixed multiple of the replica's. It has no drain junction
   on IN, and its conductance lifts the input's real part at slow_hot.
-- pair: a quarter of its former current, since the gyrator's own loss fell.
+- pair: about 0.4 mA, a quarter of its former current, since the gyrator's
+  own loss fell. Its bias replica's feed XMPP is saturated, so the current
+  follows the constant-gm reference rather than VDD (Loss at fast
+  transistors, low resistors and 1.62 V).
 - XM31 is two single fingers: the kit's model bin for an nfet of W=6 with
   nf=2 carries a tenth of the current of two 3 um fingers and fails its
   parameter check at ff, -40 C, so bit 1 was nearly dead on the schematic.
@@ -62,8 +68,8 @@ extracted core (``signoff sim signoff/prelna.toml model --corner CORNER``).
 The closed design's column comes from the run at commit 373e7bb, regrouped
 with this line table, with conductances taken as the share times the
 source's own noise conductance at LOAD (about 4.2 mS at tt and 3.6 mS at
-slow_hot). The new columns come from the run at commit 189cd5d, whose
-circuit and layout this commit carries unchanged.
+slow_hot). The columns of the present circuit come from the run at commit
+9477e04 (``signoff sim signoff/prelna.toml ... model``, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -71,65 +77,65 @@ circuit and layout this commit carries unchanged.
    * - Line
      - Closed, tt: share / mS
      - Closed, slow_hot
-     - Now, tt (code 11)
-     - Now, slow_hot (code 19)
+     - Now, tt (code 10)
+     - Now, slow_hot (code 17)
      - Budget at slow_hot (mS)
    * - follower path
      - 2.14 / 9.0
      - 2.43 / 8.7
-     - 1.14 / 3.97
-     - 1.43 / 4.08
+     - 1.13 / 4.01
+     - 1.45 / 4.14
      - 1.5
    * - X node
      - 5.27 / 22.1
      - 5.12 / 18.4
-     - 1.90 / 6.63
-     - 2.45 / 6.98
+     - 1.85 / 6.58
+     - 2.41 / 6.88
      - 3.0
    * - pair and tail
      - 1.04 / 4.4
      - 1.40 / 5.0
-     - 0.53 / 1.85
-     - 0.64 / 1.83
+     - 0.53 / 1.88
+     - 0.84 / 2.41
      - 1.5
    * - cascode
      - 0.31 / 1.3
      - 0.61 / 2.2
      - 0.24 / 0.85
-     - 0.49 / 1.38
+     - 0.50 / 1.42
      - 1.2
    * - bleed, bias and DAC feeds
      - 0.68 / 2.9
      - 0.80 / 2.9
-     - 0.47 / 1.65
-     - 0.57 / 1.62
+     - 0.39 / 1.39
+     - 0.48 / 1.38
      - 1.2
    * - load node in all
      - 9.44
      - 10.36
-     - 4.28
-     - 5.58
+     - 4.14
+     - 5.69
      - 8.4 mS
    * - CG device
      - 1.56
      - 2.22
      - 1.92
-     - 2.78
+     - 2.76
      - 1.46 (share)
    * - IN and buffer
      - 0.37, 0.84
      - 0.38, 0.80
-     - 0.23, 0.29
-     - 0.23, 0.30
+     - 0.23, 0.24
+     - 0.23, 0.20
      -
    * - NF (model)
      - 11.2 dB
      - 11.7 dB
-     - 8.88 dB
-     - 9.96 dB
+     - 8.77 dB
+     - 9.95 dB
      - 6.6 dB
 
-Fits at every corner, model bench at commit 189cd5d:
+Fits at every corner, model bench at commit 9477e04:
 
 .. list-table::
    :header-rows: 1
@@ -140,25 +146,25 @@ Fits at every corner, model bench at commit 189cd5d:
      - slow_hot
      - fast_cold
    * - trimmed code
-     - 11
+     - 10
      - 15
-     - 19
+     - 17
      - 5
    * - gm_t (mS) and gm_t Rs
-     - 18.6, 0.93
-     - 17.9, 0.90
-     - 15.3, 0.77
-     - 22.5, 1.13
+     - 18.7, 0.94
+     - 18.1, 0.90
+     - 15.2, 0.76
+     - 23.2, 1.16
    * - L (nH), Rs (ohm)
-     - 11.49, 17.7
-     - 11.53, 11.7
-     - 10.95, 16.7
-     - 12.83, 20.5
+     - 11.86, 17.6
+     - 11.23, 11.7
+     - 11.51, 16.2
+     - 12.65, 20.6
    * - Gp (mS), Cp (fF)
-     - 2.05, 348
-     - 1.48, 354
-     - 1.38, 361
-     - 2.57, 332
+     - 1.84, 335
+     - 1.17, 343
+     - 1.05, 351
+     - 2.41, 321
 
 gm1, Gm2, C_X and G_X are not fitted by the model, which sees the tank from
 LOAD only. A scratch schematic run with the extraction's wiring added
@@ -170,36 +176,41 @@ DC at slow_hot
 ~~~~~~~~~~~~~~
 
 From ``benches/blocks/core_dc.spice`` (schematic, ss, 85 C, 1.62 V, high
-passives), margin over saturation in mV at code 0 / code 31: XMCG 55 / 55,
-XMCAS 329 / 329, the slices 219 to 246 / 172 to 178, the steered switches
-(XMSO, XMX4) 546 / 6, the X pull-up 184 / 434, XMFS 140 / 140, XM1B 210 /
-210. At code 31 X is at its lowest and the switches sit at the edge of
-saturation, and XMXS, the pull-up's level shift, is 53 mV inside triode.
-The trimmed code at slow_hot is 19. gm_t Rs is 0.89 there on the schematic,
-1.11 at tt and 1.45 at fast_cold (the same deck). The supply draws
-13.0 mA at tt (schematic, codes 0 and 31), and the power bench gives
-22.0, 22.0 and 21.9 mW at codes 0, 15 and 31 on the extracted core.
+passives, circuit of commit 9477e04), margin over saturation in mV at code 0 /
+code 31: XMCG 46 / 46, XMCAS 227 / 227, the slices 217 to 243 / 150 to 156,
+the steered switches (XMSO, XMX4) 511 / -51, the X pull-up 221 / 511, XMFS
+202 / 202, XM1B 314 / 314, and XMXS, the pull-up's level shift, 281 / -98.
+At code 31 X is at its lowest (0.53 V) and the switches and XMXS sit inside
+triode; the trimmed code at slow_hot is 17, where the extracted core leaves
+the switches 269 mV and XMXS 42 mV above saturation (scratch operating
+point, extracted core of ebe6e9b). gm_t Rs is 0.88 at slow_hot on the schematic, 1.10
+at tt and 1.44 at fast_cold (the same deck). The supply draws 13.1 and 13.0
+mA at tt (schematic, codes 0 and 31).
 
 Rows on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From ``signoff sim signoff/prelna.toml trim rf stability power power_codes
-startup model`` with the mismatch samples, at commit 189cd5d: S11 -11.83 /
--11.97 / -11.83 / -10.39 dB, S21 12.86 / 16.22 / 14.06 / 12.19 dB, NF 8.81 /
-7.68 / 9.84 / 7.55 dB, P1dB -20.9 / -28.5 / -26.1 / -21.0 dBm (tt /
-slow_cold / slow_hot / fast_cold), code error 0 at every corner and sample,
-trimmed codes 7 to 13 over the samples, kicked decay at most 14.3 ns (15.1
-ns over the samples), start-up at most 1696 ns, power 23.2 mW at code 31
-and at most 23.4 mW over codes 0, 15 and 31, model within 0.13 dB. The
-detector does not settle within the trim bench's 100 ns window, against
-16 to 56 ns on the closed core, because X's level now moves with the code.
+startup model`` with the mismatch samples, at commit 9477e04: S11 -11.86 /
+-12.13 / -11.55 / -10.43 dB, S21 13.77 / 17.39 / 16.07 / 12.77 dB, NF 8.70 /
+7.63 / 9.82 / 7.33 dB, P1dB -21.4 / -27.7 / -27.9 / -22.0 dBm (tt /
+slow_cold / slow_hot / fast_cold), trimmed codes 10 / 15 / 17 / 5 with code
+error 0, trimmed codes 7 to 13 over the samples with code error at most 1,
+kicked decay at most 13.5 ns (14.5 ns over the samples), start-up at most
+1647 ns, power 23.3 mW at code 31 and at most 23.5 mW over codes 0, 15 and
+31, model within 0.15 dB. The detector settles after the jumps in 79 ns at
+tt and 75 ns at fast_cold and not within the trim bench's 100 ns window at
+slow_cold and slow_hot, against 16 to 56 ns on the closed core, because X's
+level moves with the code.
 
 Crossings and the tester's trims
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make crossings`` at commit f0c56ae (same circuit as 189cd5d): the block
-testbenches ran at the three crossings without a failure, and the trim and
-rf benches on the extracted core gave:
+The block testbenches ran at the three crossings of ``make crossings``
+without a failure (``benches/blocks/run``, schematic, circuit of 9477e04),
+and the trim and rf benches on the extracted core (``signoff sim
+benches/crossings.toml trim rf --corner ... --samples 0`` at commit 9477e04)
+gave:
 
 .. list-table::
    :header-rows: 1
@@ -210,40 +221,271 @@ rf benches on the extracted core gave:
      - S21 (dB)
      - NF (dB)
      - P1dB (dBm)
-   * - ff, 85 C, 1.62 V
+   * - ff, 85 C, 1.62 V, typical passives
      - 13, 0
-     - -11.79
-     - 9.29 (9.20 before)
-     - 10.00
-     - -21.2
+     - -11.77
+     - 10.64
+     - 9.93
+     - -21.0
+   * - ff, 85 C, 1.62 V, low passives
+     - 7, 0
+     - -11.56
+     - 9.20
+     - 10.15
+     - -17.5
+   * - ff, 85 C, 1.98 V, low passives
+     - 5, 0
+     - -11.50
+     - 10.12
+     - 9.66
+     - -17.3
    * - ss, 27 C, 1.8 V, low passives
      - 7, 0
-     - -10.99
-     - 11.86
-     - 9.03
-     - -19.1
+     - -11.14
+     - 13.18
+     - 9.02
+     - -19.9
    * - ff, 27 C, 1.8 V, high passives
      - 15, 0
-     - -11.95
-     - 12.92
-     - 8.67
-     - -22.4
-   * - ff, 85 C, 1.98 V, low passives
-     - 7, 2
-     - -11.37
-     - 6.73 (7.83 before)
-     - 9.66
-     - -13.1
+     - -12.03
+     - 13.73
+     - 8.51
+     - -24.4
 
-The make target stopped after the first ``signoff sim``, which exits
-non-zero when a row misses, so the fourth crossing and the tester's trims
-were run by their own commands (``signoff sim benches/crossings.toml trim
-rf --corner fast_hot_high_supply --samples 0`` and ``signoff sim
-benches/crossings.toml trim_cases --corner tt --samples 0``). The two hot
-fast crossings still miss S21 and stay listed. The trims of a careless
-tester at tt all chose code 11, the nominal one: RFOUT open, RFIN open and
-the tone 6 dB low (detector swings 20.6, 29.7, 47.2 and 6.1 mV over the
-sweep).
+On the circuit of 922acd8 the first three gave 9.29, 7.57 and 6.73 dB. ff at
+85 C and 1.62 V with low passives still misses S21 and stays listed; at ff
+with low passives S21 at the best code falls under 10 dB above about 50 C at
+1.62 V and above about 75 C at 1.8 V (scratch AC runs, extracted core). The
+crossing of ff, 27 C, 1.62 V with low passives is a corner of CI (next
+section). The trims of a careless tester at tt (``signoff sim
+benches/crossings.toml trim_cases --corner tt --samples 0``, commit 9477e04)
+chose code 10, the nominal one, with RFIN open and with the tone 6 dB low,
+and code 9 with RFOUT open (detector swings 26.3, 59.4, 7.9 and 37.7 mV over
+the sweep).
+
+Loss at fast transistors, low resistors and 1.62 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossing of ff, 27 C and 1.62 V with low passives missed S21 on the
+circuit of 922acd8: 9.52 dB at the trimmed code 7 (``signoff sim
+signoff/prelna_crossings.toml trim rf``, extracted core, commit b59162e,
+whose circuit is that of 922acd8). No CI corner held it, so it is now the
+corner fast_room_low_supply of ``signoff/prelna_crossings.toml``, which CI
+runs with the trim and rf rows. The load node's impedance there was 280
+ohm, against 386 ohm at tt.
+
+We split the load node's conductance at 2.44 GHz by element, with 1 A of AC
+current into LOAD and each element's own conductance cancelled at AC only by
+a controlled source through a DC block, so the operating point does not move
+(a scratch deck outside the project, extracted core, at each corner's
+trimmed code). Each figure is what the element adds to the real part of
+LOAD's admittance, in mS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - crossing, before
+     - crossing, now
+     - slow_cold, before
+     - slow_cold, now
+     - tt, before
+     - tt, now
+   * - load node in all
+     - 3.63
+     - 3.21
+     - 1.82
+     - 1.52
+     - 2.63
+     - 2.36
+   * - load feed XRLF
+     - 1.64
+     - 1.35
+     - 1.26
+     - 1.04
+     - 1.40
+     - 1.15
+   * - follower source XMFS
+     - 0.53
+     - 0.55
+     - 0.46
+     - 0.44
+     - 0.45
+     - 0.42
+   * - follower XMF
+     - 0.39
+     - 0.41
+     - 0.30
+     - 0.31
+     - 0.34
+     - 0.34
+   * - X pull-up XMPX
+     - 0.31
+     - 0.28
+     - 0.22
+     - 0.25
+     - 0.36
+     - 0.29
+   * - cascode XMCAS
+     - 0.20
+     - 0.21
+     - 0.08
+     - 0.08
+     - 0.13
+     - 0.13
+   * - switches and slices on X
+     - 0.37
+     - 0.42
+     - 0.57
+     - 0.53
+     - 0.45
+     - 0.41
+   * - pair's M1B output conductance
+     - 0.09
+     - 0.07
+     - 0.04
+     - 0.04
+     - 0.07
+     - 0.06
+
+What is left over (XRDEG's part of the follower's loss, the buffer, the
+pair's negative conductance) is 0.09 mS at the crossing before and -0.07 mS
+now. The load feed was the largest part at every corner, and it grows by a
+seventh at low resistors.
+
+Two faults made the crossing worse than it needed to be. The pair's bias
+replica was fed by XMPP at W=25, which sat in triode, so VPAIR was 45 mV
+under VDD at every corner and the pair's current followed the supply: 0.41
+mA at tt and at the crossing, 0.59 mA at fast_cold, 0.29 mA at slow_cold.
+XMPP is now W=9 and saturated (68 mV at slow_hot, the least), with the tail
+at 44 um, and the pair carries 0.42, 0.44, 0.44 and 0.31 mA (tt, crossing,
+fast_cold, slow_cold), following the constant-gm reference as the loss
+does. The X pull-up's level shift XMXS mirrored NG, a current that grows at
+ff and with temperature, where XMPX then came near the edge of saturation;
+it now mirrors IREF 1:1 (NB is a new port of the core).
+
+Any change that raises the tank's Q everywhere costs P1dB at slow_cold
+first: there the load node's conductance is half that of the crossing, so
+its S21 rises about twice as fast in dB, and slow_cold's P1dB falls dB for
+dB with its S21. Scratch runs on the extracted core at 922acd8, S21 at the
+S21 peak code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change alone
+     - S21 at the crossing (dB)
+     - slow_cold S21 (dB), P1dB (dBm)
+     - Kept
+   * - none
+     - 9.52
+     - 16.22, -28.55
+     -
+   * - XRLF 20% longer
+     - 10.14
+     - 17.28, -29.91
+     - no, P1dB margin 0.09 dB
+   * - pair tail 15% shorter (more current)
+     - 9.78
+     - 16.71, not run
+     - no
+   * - cascode at L=0.25
+     - 9.27
+     - 16.09, not run
+     - no, NF 0.3 to 0.6 dB worse
+   * - XMF at L=0.18 (less Gm2)
+     - 10.19
+     - 16.26 at code 19, -30.86
+     - no, X swings past its margin (DR35)
+   * - XMXS from IREF
+     - 9.56
+     - 16.14, -27.92
+     - yes
+   * - XMPP saturated (W=8.6, tail 50 um)
+     - 9.64
+     - 16.13, not run
+     - yes
+
+slow_cold's P1dB was set by XMFS under SF's upward swing (SF reached 1.47
+V at -29 dBm with VDD at 1.62 V), so XRVR went from 32 to 38 um, which
+lowers SF by 50 to 75 mV and gives slow_cold about 1 dB of P1dB back. With
+that room, the load feed went from 14 to 17 um and the bleed from 35 to 40
+um, which also lowers the feeds' noise. In the drawing XRLF moved beside
+the pair, because the shorter tail left the cascode's LOAD riser no room.
+
+The circuit was first committed with XMXS at W=1.1 (commit c18d2ce). There
+the trim at tt, mismatch sample 8, chose code 11 against an S21 peak at 9:
+the two codes' detector levels differed by 6 uV and their S21 by 0.046 dB,
+with code 10 below both. On that sample's mismatch, XMXS at W=1 and XRLF at
+16 um each gave code error 0, and XCXF at 14 um square (a faster PXG) also
+did but cost 0.4 dB of S21 at tt. XMXS at W=1, a 1:1 mirror of IREF, was
+kept, which cleared every sample but left the nominal tt trim on code 11
+against an S21 peak at 9, with S21 at the two codes 0.004 dB apart (signoff
+sim at ebe6e9b).
+
+Those ties came from a step in the tank's loss at every change of bit 0.
+The tank's frequency moved evenly by about 52 MHz a code, but turning bit 0
+on lowered the load node's conductance by about 0.065 mS against 0.045 mS
+per unit for the other bits, so every even code's S21 fell under its odd
+neighbours near the peak. In the drawing the bit-0 drain bus was the top bus
+over the slice row, beside a VSS strip, with about 4.5 fF to VSS for one
+unit: more phase lag through its switch per unit, and so more loss
+cancellation, than the wider bits. The drain buses of a row now go outside
+in by their strip count, so the one- and two-strip buses lie between the
+other bits' drain buses. The step is gone (0.044 to 0.055 mS a code from
+code 8 to 11 at tt), and the S21 of the peak code beats that of the code two
+above it by at least 0.067 dB at every corner, the crossing and every
+mismatch sample (scratch AC runs, extracted core), against 0.004 dB before.
+The detector favours the code two up by about 0.05 dB of S21 (at mismatch
+sample 8 a margin of 0.046 dB went to the upper code and one of 0.054 dB did
+not), so a smaller margin gives a code error of 2. The upward sweep's
+unsettled levels would explain that bias, which was not measured apart.
+
+The rows before (circuit of 922acd8: ``signoff sim`` at 189cd5d and, for the
+crossing, at b59162e) and now (commit 9477e04), extracted core, each at its
+trimmed code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - crossing
+   * - S21 (dB)
+     - 12.86 / 13.77
+     - 16.22 / 17.39
+     - 14.06 / 16.07
+     - 12.19 / 12.77
+     - 9.52 / 10.60
+   * - NF (dB)
+     - 8.81 / 8.70
+     - 7.68 / 7.63
+     - 9.84 / 9.82
+     - 7.55 / 7.33
+     - 9.03 / 8.92
+   * - S11 (dB)
+     - -11.83 / -11.86
+     - -11.97 / -12.13
+     - -11.83 / -11.55
+     - -10.39 / -10.43
+     - -11.34 / -11.39
+   * - P1dB (dBm)
+     - -20.9 / -21.4
+     - -28.5 / -27.7
+     - -26.1 / -27.9
+     - -21.0 / -22.0
+     - -17.6 / -18.7
+
+Power at tt is 23.3 mW at code 31 and at most 23.5 mW over codes 0, 15 and
+31 (23.2 and 23.4 before), the trimmed codes are 10, 15, 17 and 5, and the
+code error is 0 at every corner and at most 1 over the mismatch samples. At
+slow_hot the pair's line rose from 1.83 to 2.41 mS, since the pair now
+carries 0.39 mA there against 0.28 mA, and the feeds' line fell, so NF
+there moved by -0.02 dB. The margins that shrank are P1dB at slow_hot (3.9
+to 2.1 dB) and S11 at slow_hot (1.83 to 1.55 dB).
 
 Attempts on the noise figure at slow_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -267,9 +509,9 @@ Attempts on the noise figure at slow_hot
    -9.71 dB there, and a poly resistor in parallel with the MOS sink gave
    S11 -9.04 dB at fast_cold (scratch schematic). Not kept.
 
-The lines still over their budget at slow_hot are the CG (2.78 at gm_t Rs
-0.77 against 1.46 at 1.2), which the input's capacitance holds down through
-S11, the X node (7.0 mS against 3.0) at trimmed codes that the band row and
+The lines still over their budget at slow_hot are the CG (2.76 at gm_t Rs
+0.76 against 1.46 at 1.2), which the input's capacitance holds down through
+S11, the X node (6.9 mS against 3.0) at trimmed codes that the band row and
 P1dB keep low, and the follower path (4.1 mS against 1.5), whose Gm2 the
 tank's centre sets once C_X is fixed. Reaching 7 dB needs a CG whose input
 capacitance does not grow with gm_t, and an X node that carries more
@@ -1333,6 +1575,26 @@ Compression at 1.62 V after the slices lost their degeneration.
   far that X's signal current reached the steered slices' DC current near
   -32 dBm at slow_cold (P1dB -33.7 dBm, rf bench at be1ce09). Fix: 2 um
   slices at about 0.1 mA, for gm/I near 6 (-28.5 dBm at 189cd5d).
+
+Pair bias on VDD, and too much loss at fast transistors and 1.62 V.
+  The pair's bias replica was fed by XMPP at W=25, which wanted more current
+  than the replica could take, so it sat in triode and VPAIR followed VDD
+  45 mV under it at every corner. The pair's current then followed the
+  supply, 0.59 mA at fast_cold against 0.41 mA at tt and at ff, 27 C,
+  1.62 V, where the load feed's conductance had grown with the low
+  resistors. S21 there fell to 9.52 dB, and no CI corner had that
+  crossing. Fix: XMPP saturated with a shorter tail, the level shift of the
+  X pull-up from IREF, a longer load feed and bleed, and SF lower for
+  slow_cold's P1dB (Third revision, Loss at fast transistors, low resistors
+  and 1.62 V). The crossing is a corner of ``signoff/prelna_crossings.toml``.
+
+Even codes under their neighbours at the S21 peak.
+  The bit-0 drain bus lay at the edge of the slice row's buses, beside VSS,
+  so its node had about 4.5 fF to ground for one unit and bit 0 cancelled
+  more loss than its share. Codes two apart then tied in S21 at the peak,
+  and the detector picked the upper one (code error 2 at tt, signoff sim at
+  ebe6e9b). Fix: drain buses ordered outside in by strip count in
+  ``layout/prelna_core.py`` (commit 9477e04).
 
 Detector never settles after a code change.
   The dump to VDD makes the X pull-up carry only the steered current, so X

@@ -370,3 +370,22 @@ plan was held.
      - blocks NF or S21
      - No gate network was sped up.
      - nf and s21 rows.
+
+Found by a run at a crossing
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ff, 27 C, 1.62 V, low passives: S21 9.52 dB, the pair's replica in
+       triode on VDD.
+     - blocks S21 there
+     - Replica saturated, shift from IREF, longer feed.
+     - prelna_crossings configuration's s21 row.

@@ -55,8 +55,8 @@ XMD4 VDD BB4 D4 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=16 ad=4.64 as=5.22 pd
 * X pull-up
 * A diode for DC through XRXF and a current source at RF. XMXS mirrors IREF
 * 1:1 through XRXF, which shifts the gate down and lifts X over one Vsg
-* under VDD. It carries only the slices steered to X, so X falls by about
-* 0.35 V from code 0 to code 31.
+* under VDD. It carries only the slices steered to X, so X falls by 0.27
+* to 0.6 V from code 0 to code 31.
 XRPX VDD PXS sky130_fd_pr__res_generic_po w=15 l=14.8
 * L=0.3 cuts its output conductance, the largest loss at X, about threefold
 XMPX X PXG PXS VDD sky130_fd_pr__pfet_01v8 W=300 L=0.3 nf=20 ad=43.5 as=47.85 pd=155.8 ps=171.4

@@ -13,40 +13,42 @@ prelna is an inductorless low-noise amplifier for the 2.40 to 2.48 GHz band on S
 
 ## Results
 
-The load node was redesigned on the third revision of the budgets: the dumped slices' current goes to VDD instead of a mirror into X, the slices lost their common degeneration, the sink is a poly resistor, a resistor bleed and a resistor feed carry the DC into DCG and LOAD, the follower's degeneration is high-value poly, and the pair runs at a quarter of its current. The buffer has no gate resistor and the detector chain is off in normal mode. The noise figure fell from 9.7 to 11.5 dB to 7.5 to 9.8 dB on the extracted core and still misses 7 dB, and power is 22 to 23 mW at every code. The design notes (Third revision) give the noise by line and the attempts.
+The load node was redesigned on the third revision of the budgets: the dumped slices' current goes to VDD instead of a mirror into X, the slices lost their common degeneration, the sink is a poly resistor, a resistor bleed and a resistor feed carry the DC into DCG and LOAD, the follower's degeneration is high-value poly, and the pair runs at a quarter of its current. The buffer has no gate resistor and the detector chain is off in normal mode. The pair's bias replica is saturated, so the pair's current follows the constant-gm reference rather than VDD, the X pull-up's level shift mirrors IREF, and the load feed and bleed are longer, which keeps S21 over 10 dB at fast transistors with low passives at 1.62 V (design notes, Loss at fast transistors, low resistors and 1.62 V). The noise figure is 7.3 to 9.8 dB on the extracted core and still misses 7 dB, and power is 23.3 to 23.5 mW at every code. The design notes (Third revision) give the noise by line and the attempts.
 
-Each cell gives the worst figure of a row at one corner as schematic / extracted, and / model where the model gives the figure: the first from the whole chip with every leaf a schematic (the core's schematic holds no wiring), the second with the drawn core simulated from its capacitance-only extraction and the other leaves as schematics with estimated wire loads, which is what CI judges, and the third from the model fitted on the extracted core. Mismatch rows fold their 10 samples, and the stability rows their three source resistances. The schematic figures come from `signoff sim signoff/prelna.toml rf trim stability startup power model --schematic --samples 0` at commit b74e8a6 and the extracted and model ones from `signoff sim signoff/prelna.toml trim rf stability power power_codes startup model` with the samples at commit 189cd5d, whose circuit and layout b74e8a6 keeps (it adds comments). `python3 -m prelna.results_table SCHEMATIC EXTRACTED --model EXTRACTED_RUN` prints the table from the two runs. The datasheet (doc/datasheet.rst) holds the same table with the curves, the model and the test mode.
+Each cell gives the worst figure of a row at one corner as schematic / extracted, and / model where the model gives the figure: the first from the whole chip with every leaf a schematic (the core's schematic holds no wiring), the second with the drawn core simulated from its capacitance-only extraction and the other leaves as schematics with estimated wire loads, which is what CI judges, and the third from the model fitted on the extracted core. Mismatch rows fold their 10 samples, and the stability rows their three source resistances. The schematic figures come from `signoff sim signoff/prelna.toml rf trim stability startup power model --schematic --samples 0` at commit ebe6e9b and the extracted and model ones from `signoff sim signoff/prelna.toml trim rf stability power power_codes startup model` with the samples at commit 9477e04, which changes only the drawing of ebe6e9b. `python3 -m prelna.results_table SCHEMATIC EXTRACTED --model EXTRACTED_RUN` prints the table from the two runs. The datasheet (doc/datasheet.rst) holds the same table with the curves, the model and the test mode.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| s11 | at most -10 dB | -11.99 / -11.83 / -11.71 | -12.19 / -11.97 / -11.95 | -12.06 / -11.83 / -12.04 | -10.62 / -10.39 / -10.12 |
-| s21 | at least 10 dB | 11.69 / 12.86 / 12.77 | 14.26 / 16.21 / 16.1 | 12.25 / 14.05 / 13.92 | 10.87 / 12.19 / 12.15 |
-| nf | at most 7 dB | 9.148 / 8.805 / 8.881 | 8.033 / 7.675 / 7.774 | 10.1 / 9.835 / 9.955 | 8.107 / 7.546 / 7.583 |
-| p1db | at least -30 dBm | -17.27 / -20.89 | -22.63 / -28.55 | -21.51 / -26.12 | -17.42 / -21.02 |
-| trim_code | at least 1 and at most 30 | 0 / 11 | 2 / 15 | 3 / 19 | 0 / 5 |
+| s11 | at most -10 dB | -12.02 / -11.86 / -11.72 | -12.23 / -12.13 / -11.96 | -11.88 / -11.55 / -11.99 | -10.62 / -10.43 / -10.05 |
+| s21 | at least 10 dB | 12.41 / 13.77 / 13.68 | 15.01 / 17.39 / 17.26 | 13.64 / 16.07 / 15.92 | 11.26 / 12.77 / 12.73 |
+| nf | at most 7 dB | 9.072 / 8.695 / 8.771 | 7.967 / 7.626 / 7.733 | 10.12 / 9.82 / 9.949 | 7.898 / 7.325 / 7.359 |
+| p1db | at least -30 dBm | -17.78 / -21.43 | -22.66 / -27.65 | -22.73 / -27.93 | -18.04 / -21.98 |
+| trim_code | at least 1 and at most 30 | 0 / 10 | 2 / 15 | 3 / 17 | 0 / 5 |
 | code_error | at most 1 | 0 / 0 | 1 / 0 | 0 / 0 | 0 / 0 |
-| detector_settle | at most 15 ns | 72.59 / 100 | 72.38 / 100 | 99.93 / 100 | 42.63 / 100 |
-| stability | at most 20 ns | 13.46 / 14 | 7.295 / 8.524 | 13.47 / 14.33 | 13.06 / 13.37 |
-| power | at most 25 mW | 23.22 / 23.23 | - / - | - / - | - / - |
+| detector_settle | at most 15 ns | 65.5 / 79.33 | 74.54 / 100 | 78.78 / 100 | 48.56 / 75.34 |
+| stability | at most 20 ns | 12.6 / 12.9 | 5.115 / 5.696 | 12.97 / 13.5 | 12.43 / 12.3 |
+| power | at most 25 mW | 23.3 / 23.31 | - / - | - / - | - / - |
 | trim_code_mismatch | at least 1 and at most 30 | - / 7 | - / - | - / - | - / - |
-| code_error_mismatch | at most 1 | - / 0 | - / - | - / - | - / - |
-| stability_mismatch | at most 20 ns | - / 15.11 | - / - | - / - | - / - |
-| function_tt | at least 10 dB | 11.68 / 12.85 | - / - | - / - | - / - |
-| function | at least 10 dB | 11.68 / 12.85 | 14.24 / 16.15 | 12.23 / 14.04 | 10.87 / 12.16 |
-| startup | at most 2000 ns | 909.9 / 905.1 | 1359 / 1356 | 1665 / 1696 | 766 / 764.9 |
-| model | at most 1 dB | 0.035 / 0.087 | 0.066 / 0.119 | 0.053 / 0.134 | 0.015 / 0.044 |
-| nf_stretch | at most 5.5 dB | 9.148 / 8.805 / 8.881 | 8.033 / 7.675 / 7.774 | 10.1 / 9.835 / 9.955 | 8.107 / 7.546 / 7.583 |
-| s21_stretch | at least 14 dB | 11.69 / 12.86 / 12.77 | 14.26 / 16.21 / 16.1 | 12.25 / 14.05 / 13.92 | 10.87 / 12.19 / 12.15 |
+| code_error_mismatch | at most 1 | - / 1 | - / - | - / - | - / - |
+| stability_mismatch | at most 20 ns | - / 14.47 | - / - | - / - | - / - |
+| function_tt | at least 10 dB | 12.4 / 13.76 | - / - | - / - | - / - |
+| function | at least 10 dB | 12.4 / 13.76 | 15 / 17.41 | 13.62 / 16.03 | 11.26 / 12.74 |
+| startup | at most 2000 ns | 889.5 / 883.6 | 1331 / 1327 | 1585 / 1647 | 746 / 744.3 |
+| model | at most 1 dB | 0.035 / 0.088 | 0.065 / 0.13 | 0.059 / 0.143 | 0.008 / 0.042 |
+| nf_stretch | at most 5.5 dB | 9.072 / 8.695 / 8.771 | 7.967 / 7.626 / 7.733 | 10.12 / 9.82 / 9.949 | 7.898 / 7.325 / 7.359 |
+| s21_stretch | at least 14 dB | 12.41 / 13.77 / 13.68 | 15.01 / 17.39 / 17.26 | 13.64 / 16.07 / 15.92 | 11.26 / 12.77 / 12.73 |
 
-The core is centred on its extraction: the drawn wiring (about 60 fF on X and 30 fF on LOAD) lowers the tank, so the schematic alone resonates high, and its trim picks codes 0 to 3, with trim code 0 a miss of the schematic only at tt and fast_cold. The model's S21 is within 0.14 dB of the transistors' at every corner.
+The core is centred on its extraction: the drawn wiring (about 60 fF on X and 30 fF on LOAD) lowers the tank, so the schematic alone resonates high, and its trim picks codes 0 to 3, with trim code 0 a miss of the schematic only at tt and fast_cold. The model's S21 is within 0.15 dB of the transistors' at every corner.
 
-The core's own configuration (`signoff run signoff/prelna_core.toml` at commit b74e8a6, extracted) passes DRC, LVS and its layout fault, and its band row, 2.44 GHz between the tank's resonance at codes 3 and 28, is met on the extracted core at every corner:
+The core's own configuration (`signoff run signoff/prelna_core.toml` at commit 9477e04, extracted) passes DRC, LVS and its layout fault, and its band row, 2.44 GHz between the tank's resonance at codes 3 and 28, is met on the extracted core at every corner:
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| band, extracted | at least 1 | 1.18 | 1.20 | 1.14 | 1.06 |
+| band, extracted | at least 1 | 1.15 | 1.24 | 1.14 | 1.04 |
 
-Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints: the noise figure (7.5 to 9.8 dB on the extracted core, after the redesign and three recorded attempts), detector settling (the detector does not settle within the trim bench's 100 ns window, because X's level now moves with the code), the stretch rows, and the two crossings outside CI's corners listed there. P1dB at slow_cold is -28.5 dBm against -30 dBm, and S11 at fast_cold is -10.39 dB.
+signoff/prelna_crossings.toml holds the trim and rf rows at one crossing of the specification's ranges that CI's corners leave out, ff transistors at 27 C and 1.62 V with low passives: S21 there is 10.60 dB at the trimmed code 7, S11 -11.39 dB and P1dB -18.7 dBm (`signoff sim signoff/prelna_crossings.toml trim rf` at commit 9477e04, extracted).
+
+Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints: the noise figure (7.3 to 9.8 dB on the extracted core, after the redesign and three recorded attempts, and 8.9 dB at the crossing), detector settling (75 to 100 ns against 15 ns, because X's level moves with the code), the stretch rows, and the crossing outside CI's configurations listed there, ff at 85 C and 1.62 V with low passives. The thinnest margins are S11 at fast_cold (-10.43 dB against -10 dB) and P1dB at slow_hot (-27.9 dBm against -30 dBm).
 
 ## Pins
 
@@ -55,7 +57,7 @@ Rows that are not met are listed with their reasons in `signoff/pending`, which 
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | RFIN | input | 50 ohm RF input, 200 fF of pad, AC-coupled on chip |
 | RFOUT | output | drives 50 ohm in parallel with 200 fF of pad, DC-blocked off chip |
-| IREF | input | 10 uA reference current sunk by the chip, for the buffer, the detector and the follower's source current |
+| IREF | input | 10 uA reference current sunk by the chip, for the buffer, the detector, the follower's source current and the X pull-up's level shift |
 | CODE4 to CODE0 | input | tuning code, static CMOS levels, CODE4 is the MSB |
 | TEST_EN | input | high selects test mode |
 | TEST_IN | input | test tone from the tester, 50 ohm |
@@ -77,7 +79,7 @@ In test mode the tester must terminate both RFIN and RFOUT in 50 ohm, because RF
 
 spice/prelna.spice is the top level and only connects the leaves. prelna has no clocked logic: the code and test-enable pins are static and drive the switches through transistor inverters, so there is no RTL, no synthesis flow and no logic fault. The core's schematic holds kit devices only; its wiring comes from the extracted layout. The other leaves stay schematic with estimated wire loads.
 
-The specification asks for a DAC fed from the bench reference current. Here the slices are the DAC, and their unit current comes from the constant-gm reference, because a current that follows the mobility would widen the centre frequency's spread over temperature beyond what the codes can cover. IREF still biases the buffer, the detector and the follower's source current. The design review keeps this departure (DR23).
+The specification asks for a DAC fed from the bench reference current. Here the slices are the DAC, and their unit current comes from the constant-gm reference, because a current that follows the mobility would widen the centre frequency's spread over temperature beyond what the codes can cover. IREF still biases the buffer, the detector, the follower's source current and the X pull-up's level shift. The design review keeps this departure (DR23).
 
 ## Layout
 
