@@ -39,7 +39,8 @@ run_blocks = for deck in $(BLOCK_BENCHES); do \
 blocks:
 	@$(call run_blocks,$(CORNERS))
 
-# the crossings of the supply, temperature and passive ranges, and the careless
+# crossings of the supply, temperature and passive ranges that CI leaves out
+# (three for the block benches, four for trim and rf), and the careless
 # tester's trims, once before the corners close; outside CI
 crossings: layout
 	@$(call run_blocks,$(CROSSINGS))

@@ -287,8 +287,10 @@ beside the four corners, in ``signoff/prelna_crossings.toml``: ff at 27 C and
 commit 9477e04).
 
 Five more were run once with the trim and rf benches on the extracted core
-(``signoff sim benches/crossings.toml trim rf``, commit 9477e04), each with
-code error 0:
+(``signoff sim benches/crossings.toml trim rf``, commit 9477e04): ff at 85 C
+and 1.62 V with typical and with low passives, ff at 85 C and 1.98 V with low
+passives, ss at 27 C and 1.8 V with low passives, and ff at 27 C and 1.8 V
+with high passives, each with code error 0:
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +404,11 @@ LOAD at AC ground and the load node measured with RFIN in 50 ohm make the
 chain exact for any linear two-port, so the model's error is that of its
 fitted forms.
 
-Fitted at each corner's trimmed code (model bench, extracted core, commit cab251c):
+The two tables below are of the closed design at commit cab251c (trimmed
+codes 13, 19, 23 and 7), before the load node's redesign, and were not
+rerun for the present circuit; the present model row is in the table of
+results above. Fitted at each corner's trimmed code (model bench, extracted
+core, commit cab251c):
 
 .. list-table::
    :header-rows: 1
@@ -531,15 +537,19 @@ because the trim's code error is 0 at every corner.
 At a fixed code the centre falls by 5 to 9% from -40 to 85 C. A part trimmed
 once at 27 C holds S21 within 1.4 dB over temperature at tt and within
 0.4 dB at ss, 1.62 V, but at ff, 1.98 V it falls from 12.0 dB at -40 C to
-7.8 dB at 85 C, where no code does better (the crossing above).
+7.8 dB at 85 C, where no code does better. Those figures are of the closed
+design; on the present circuit the transistors give 10.12 dB at ff, 85 C,
+1.98 V with low passives (Crossings above).
 
 Test mode and trim
 ------------------
 
 The tester trims each part once, in test mode:
 
-1. Terminate RFIN and RFOUT in 50 ohm. An open RFOUT moved the trim at tt
-   from code 10 to code 9 (trim cases, extracted, commit 9477e04).
+1. Terminate RFIN and RFOUT in 50 ohm; the trim is specified under that
+   condition. With RFOUT open (pad kept) the trim at tt chose code 9 against
+   code 10 (``signoff sim benches/crossings.toml trim_cases``, extracted,
+   commit 9477e04).
 2. Drive IREF with 10 uA and VDD at the operating supply, set TEST_EN high,
    and apply a 2.44 GHz tone of 0.1 V peak from 50 ohm (about -16 dBm
    available) at TEST_IN.
@@ -551,11 +561,12 @@ The tester trims each part once, in test mode:
 
 With the 20 ns hold the trim lands on the S21 peak code at the four corners
 and within one code of it across the mismatch run (extracted, commit
-9477e04). After a jump across the code range (to 0 or 31 and back), DET_OUT
-settles within half the level step two codes from the peak in 79 ns at tt
-and 75 ns at fast_cold, and not within 100 ns at slow_cold and slow_hot, so
-a tester that reads single codes must wait at least that long after each
-change.
+9477e04). DET_OUT does not settle within the hold: after a jump across the
+code range (to 0 or 31 and back) it comes within half the level step two
+codes from the peak after 79 ns at tt and 75 ns at fast_cold, and does not
+within the trim bench's 100 ns window at slow_cold and slow_hot. The trim is
+specified only for the stepped sweep above; a level read at a single code
+after a jump is not a settled level.
 
 ``make trim RECORD=FILE`` runs the same routine (``prelna/trim.py``) on a
 tester's record: a table with a header line naming time, v(code4) to

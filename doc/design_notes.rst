@@ -252,8 +252,9 @@ gave:
      - 8.51
      - -24.4
 
-On the circuit of 922acd8 the first three gave 9.29, 7.57 and 6.73 dB. ff at
-85 C and 1.62 V with low passives still misses S21 and stays listed; at ff
+On the circuit of 922acd8 the first three gave 9.29 dB (typical passives),
+7.57 dB and 6.73 dB (low passives). ff at 85 C and 1.62 V with low passives
+still misses S21 and stays listed; at ff
 with low passives S21 at the best code falls under 10 dB above about 50 C at
 1.62 V and above about 75 C at 1.8 V (scratch AC runs, extracted core). The
 crossing of ff, 27 C, 1.62 V with low passives is a corner of CI (next
@@ -1886,11 +1887,13 @@ tt, trim bench), which matters only because the peak is flat.
 Crossings and the tester's trims
 --------------------------------
 
-The crossings that the specification's ranges allow and CI leaves out were
-run once with ``make crossings`` at the closing commit: every block bench on
-the schematic (``benches/blocks/run DECK PROCESS TEMP VDD PASSIVES``), and
-the trim and rf benches on the whole chip with the extracted core
-(``signoff sim benches/crossings.toml trim rf --corner ... --samples 0``).
+Three crossings that CI leaves out were run once with ``make crossings`` at
+the closing commit, ff at 85 C and 1.62 V with typical passives, ss at 27 C
+and 1.8 V with low passives, and ff at 27 C and 1.8 V with high passives:
+every block bench on the schematic (``benches/blocks/run DECK PROCESS TEMP VDD
+PASSIVES``), and the trim and rf benches on the whole chip with the extracted
+core (``signoff sim benches/crossings.toml trim rf --corner ... --samples
+0``).
 
 .. list-table::
    :header-rows: 1
@@ -1942,12 +1945,12 @@ the trim and rf benches on the whole chip with the extracted core
 
 Two crossings miss rows, and both are listed in ``signoff/pending``:
 
-- ff, 85 C, 1.62 V. The detector's chain loses gain where the short devices'
-  output resistance falls (0.55 mV per 2% at 4 mV), so the detector swings
-  only 3.6 mV from tone off to the peak and the trim picks code 19 against an
-  S21 peak at code 15 (code error 4). S21 at the chosen code is 8.67 dB and
-  the -40 dBm transient gives 8.67 dB, under 10 dB, and S11 reaches -9.69 dB
-  because gm_t Rs falls to 0.87.
+- ff, 85 C, 1.62 V, typical passives. The detector's chain loses gain where
+  the short devices' output resistance falls (0.55 mV per 2% at 4 mV), so the
+  detector swings only 3.6 mV from tone off to the peak and the trim picks
+  code 19 against an S21 peak at code 15 (code error 4). S21 at the chosen
+  code is 8.67 dB and the -40 dBm transient gives 8.67 dB, under 10 dB, and
+  S11 reaches -9.69 dB because gm_t Rs falls to 0.87.
 - ff, 27 C, 1.8 V, high passives. S11 reaches -9.64 dB, because the poly is
   high and gm_t Rs falls to 0.87 (gm follows 1/XRR).
 
@@ -1981,14 +1984,14 @@ extracted core:
    because the larger CG current at tt comes out of the follower through the
    cascode and moves the tt tank half a code up. Not kept.
 2. The same with the follower's source mirror XMFN from W=4 to W=4.1, which
-   returns those 80 uA. S11 at ff with high passives -10.32 dB and at ff,
-   85 C, 1.62 V -10.16 dB, both met. At ff, 85 C, 1.62 V the S21 peak moved
-   to code 19, where the trim lands, so the code error went from 4 to 0, and
-   S21 rose from 8.67 to 9.20 dB, still under 10 dB. At ff, 85 C, 1.98 V S21
-   rose from 7.44 to 7.83 dB, but the trim now picks code 9 against a peak at
-   7 (code error 2): the two codes' detector levels differ by 7 uV and their
-   S21 by 0.025 dB. The four corners stay met, with power 24.49 mW and
-   detector settling 55.8 ns at tt. Kept.
+   returns those 80 uA. S11 at ff with high passives -10.32 dB and at ff, 85
+   C, 1.62 V -10.16 dB, both met. At ff, 85 C, 1.62 V (typical passives) the
+   S21 peak moved to code 19, where the trim lands, so the code error went
+   from 4 to 0, and S21 rose from 8.67 to 9.20 dB, still under 10 dB. At ff,
+   85 C, 1.98 V S21 rose from 7.44 to 7.83 dB, but the trim now picks code 9
+   against a peak at 7 (code error 2): the two codes' detector levels differ
+   by 7 uV and their S21 by 0.025 dB. The four corners stay met, with power
+   24.49 mW and detector settling 55.8 ns at tt. Kept.
 
 The detector chain was tried once against the code error at ff, 85 C,
 1.62 V, before the replica was matched: XM1 and XM2 at L=0.18 (W=8), XM3 at
@@ -2041,9 +2044,10 @@ core (``signoff sim benches/crossings.toml trim_cases --corner tt --samples
      - 13
      - 4.1
 
-An open RFOUT moves the trim by two codes, as DR9 expected, so the tester
-must terminate RFOUT. An open RFIN and a tone 6 dB lower leave the code
-where it was.
+On this closed design an open RFOUT moved the trim by two codes, as DR9
+expected, and an open RFIN and a tone 6 dB lower left the code where it was;
+the present circuit's trims are in Third revision, Crossings and the
+tester's trims.
 
 Rows still missed, and the attempts on them
 --------------------------------------------

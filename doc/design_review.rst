@@ -84,17 +84,18 @@ First review
        injection capacitor it drives IN like an RF input near -47 dBm, about
        18 dB under the input P1dB. A tone 20 dB under leaves slow_hot below
        the detector's 1 mV per 2%, so the last 2 dB are given up.
-     - code_error rows (0 at every corner and across mismatch). The trim at
-       a tone 6 dB lower (make crossings, tt) picks code 13, the same code
-       (design notes, Crossings and the tester's trims).
+     - code_error rows (0 at every corner, at most 1 across mismatch). The
+       trim at a tone 6 dB lower (make crossings, tt, extracted, commit
+       9477e04) picks code 10, the same code (design notes, Third revision,
+       Crossings and the tester's trims).
    * - DR9
      - An open RFOUT moves the resonance by 2 to 6 codes.
      - hides a mistrim
      - The trim benches terminate RFIN and RFOUT in 50 ohm, and the
        datasheet's test-mode section tells the tester to.
-     - trim bench. With RFOUT open the trim picks code 11 against 13, with
-       RFIN open code 13 (make crossings, tt; design notes, Crossings and the
-       tester's trims).
+     - trim bench. With RFOUT open the trim picks code 9 against 10, with
+       RFIN open code 10 (make crossings, tt, extracted, commit 9477e04;
+       design notes, Third revision, Crossings and the tester's trims).
    * - DR10
      - CI on a 2-core machine takes about 80 minutes.
      - costs time

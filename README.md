@@ -48,7 +48,7 @@ The core's own configuration (`signoff run signoff/prelna_core.toml` at commit 9
 
 signoff/prelna_crossings.toml holds the trim and rf rows at one crossing of the specification's ranges that CI's corners leave out, ff transistors at 27 C and 1.62 V with low passives: S21 there is 10.60 dB at the trimmed code 7, S11 -11.39 dB and P1dB -18.7 dBm (`signoff sim signoff/prelna_crossings.toml trim rf` at commit 9477e04, extracted).
 
-Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints: the noise figure (7.3 to 9.8 dB on the extracted core, after the redesign and three recorded attempts, and 8.9 dB at the crossing), detector settling (75 to 100 ns against 15 ns, because X's level moves with the code), the stretch rows, and the crossing outside CI's configurations listed there, ff at 85 C and 1.62 V with low passives. The thinnest margins are S11 at fast_cold (-10.43 dB against -10 dB) and P1dB at slow_hot (-27.9 dBm against -30 dBm).
+Rows that are not met are listed with their reasons in `signoff/pending`, which CI prints: the noise figure (7.3 to 9.8 dB on the extracted core, after the redesign and three recorded attempts, and 8.9 dB at the crossing), detector settling (79 ns at tt and 75 ns at fast_cold, and not within the trim bench's 100 ns window at slow_cold and slow_hot, against 15 ns, because X's level moves with the code), the stretch rows, and the crossing outside CI's configurations listed there, ff at 85 C and 1.62 V with low passives. The thinnest margins are S11 at fast_cold (-10.43 dB against -10 dB) and P1dB at slow_hot (-27.9 dBm against -30 dBm).
 
 ## Pins
 
@@ -63,7 +63,7 @@ Rows that are not met are listed with their reasons in `signoff/pending`, which 
 | TEST_IN | input | test tone from the tester, 50 ohm |
 | DET_OUT | output | detector level, for a load of 1 pF and 1 Mohm |
 
-In test mode the tester must terminate both RFIN and RFOUT in 50 ohm, because RFOUT's load sets the buffer's input capacitance and so the centre frequency. The trim steps the code through 0 to 31, 20 ns a code, with a 2.44 GHz tone of 0.1 V peak (behind 50 ohm) at TEST_IN, takes each code's level as the mean of DET_OUT over the last 5 ns of its step, and picks the code with the highest level.
+In test mode the tester must terminate both RFIN and RFOUT in 50 ohm; the trim is specified under that condition. The trim steps the code through 0 to 31, 20 ns a code, with a 2.44 GHz tone of 0.1 V peak (behind 50 ohm) at TEST_IN, takes each code's level as the mean of DET_OUT over the last 5 ns of its step, and picks the code with the highest level.
 
 ## Blocks
 
@@ -98,7 +98,7 @@ make setup
 make test
 ```
 
-`make layout` draws the core, and `make signoff` runs `signoff run` on every configuration in `signoff/`. `.ci/run` does all of this as CI does, with an empty HOME, printing `signoff/pending` and its own wall time. `make blocks` runs the block testbenches in `benches/blocks/` at the four corners, and `make crossings` runs them at the crossings of the supply, temperature and passive ranges, with the trim and rf benches there and the trims of a careless tester (RFOUT open, RFIN open, the tone 6 dB low); those runs are outside CI.
+`make layout` draws the core, and `make signoff` runs `signoff run` on every configuration in `signoff/`. `.ci/run` does all of this as CI does, with an empty HOME, printing `signoff/pending` and its own wall time. `make blocks` runs the block testbenches in `benches/blocks/` at the four corners, and `make crossings` runs them at three crossings of the supply, temperature and passive ranges that CI leaves out (ff, 85 C, 1.62 V with typical passives; ss, 27 C, 1.8 V with low passives; ff, 27 C, 1.8 V with high passives), the trim and rf benches at those three and at ff, 85 C, 1.62 V with low passives, and the trims of a careless tester at tt (RFOUT open, RFIN open, the tone 6 dB low); those runs are outside CI.
 
 `make curves` draws the datasheet's curves (S21 and NF against frequency, S21 and the detector level against code, the compression curve) from a run of the curves bench on the extracted core at the four corners, and `make sweep` refits the model at every code, at -40 to 85 C in steps of 5 C and at the corners' three process and supply settings, recording `doc/model_sweep.csv` and two plots. Both are outside CI and write their PNGs into `doc/`.
 
